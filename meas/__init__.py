@@ -1,0 +1,1 @@
+"""Mekora measurement scripts: they read what the benches write and print figures as `name = number`."""

@@ -1,0 +1,79 @@
+# Mekora design notes
+
+How the blocks meet: ports, currents, levels and the wake-up order. The plan (the architecture's
+"Blocks", "Levels" and "Wake-up sequence" sections) fixes the structure; this page fixes the numbers the
+blocks are built to. Sizes inside a block, and the reason for each, sit beside the devices in its schematic.
+
+## Ports
+
+| block | file | ports, in order |
+|---|---|---|
+| tuning DAC | `xschem/tdac.sch` | `iref d0 d1 d2 d3 ibb1 ibb2 ib1 ib2 ibr1 ibr2 en enb kick vdd vss` |
+| current-differencing stage | `xschem/cds.sch` | `p n z ib en enb kick vdd vss fbp_d fbp_g fbn_d fbn_g` |
+| linear transconductor | `xschem/lgm.sch` | `z x1 x2 x3 ibb ibr en enb kick vdd vss` |
+| enable | `xschem/enable.sch` | `en en_i enb_i kick vdd vss` |
+| CDTA | `xschem/cdta.sch` | `p n z x1 x2 x3 ib ibb ibr en enb kick vdd vss` |
+| biquad | `spice/mekora.spice` | `in lp bp iref en d0 d1 d2 d3 vdd vss` |
+
+`fbp_d`/`fbp_g` and `fbn_d`/`fbn_g` are the two ends of a break in each virtual-ground loop of `cds` (the node
+that drives the shunt, and the shunt's gate); `cdta.sch` joins each pair, and the `loop` bench puts its probe
+between them (the architecture's "pins joined in the parent").
+
+`ibr` (with `ibr1`, `ibr2` on the DAC) is the other change to the plan's port lists: the squaring active
+resistor needs a current that does not move with the code. Biased from `ibb`, Gm would follow the square root
+of IBB and the span at code 0 to 15 would be sqrt(19/4) = 2.18, short of the 2.33 that 6 to 14 MHz needs
+before any spread (second plan review, case 2).
+
+## Bias currents
+
+Every bias line is a PMOS source in `tdac` that pushes current into the receiving block's pin; each
+receiving block ends the line in a diode-connected NMOS to `vss` (pin at about 0.3 to 0.5 V), so the DAC's
+PMOS keep at least 0.2 V across them at 1.14 V.
+
+| line | current | follows the code | receiver |
+|---|---|---|---|
+| `iref` | 10 uA from the bench, into `tdac` | no | `tdac` NMOS diode |
+| `ibb1`, `ibb2` | Iu x (a + code), Iu = 1 uA, a = 4: 4 to 19 uA, 12 uA at mid code | yes | `lgm` of CDTA1, CDTA2 |
+| `ib1`, `ib2` | 10 uA | no | `cds` of CDTA1, CDTA2 |
+| `ibr1`, `ibr2` | 10 uA | no | `lgm` of CDTA1, CDTA2 (squaring resistor) |
+
+## Levels (closed at ss, -20 C, 1.14 V, code 15, with signal)
+
+- `p`, `n`: held at `vg`, 0.20 to 0.30 V, by local feedback in `cds`; they take DC currents of -30 to +30 uA
+  and signal currents of about 30 uA peak.
+- `z`: rest at the transconductor's reference `zref`, 0.55 to 0.79 V, swinging +-150 mV.
+- `x1..x3`: work from 0.2 V (a virtual ground) to 0.8 V (a 0.6 V load plus swing).
+- `en`, `d0..d3`: CMOS levels, 0 or `vdd`. `en_i` is high and `enb_i` low when enabled. `kick` is a high pulse
+  of 20 to 60 ns from the rising edge of `en`.
+
+## Signs
+
+Each CDTA obeys `v(p) = v(n) = vg`, `iz = ip - in`, `ix = Gm (vz - zref)`, where `ip`, `in` flow into the
+input pins, `iz` flows out of `z` into its capacitor, and `ix` flows out of each `x` pin. With these, the top
+level's state equations are the plan's: `s C1 v1 = -gm2 v2`, `s C2 v2 = iin + gm1 v1 - gm2 v2`.
+
+## Budgets a block is built to (typical unless said)
+
+| block | figure | target |
+|---|---|---|
+| `lgm` | Gm at ibb = 12 uA | 150 uS (w0 = Gm / 2 pF gives 12 MHz), plus what z-node parasitics need |
+| `lgm` | Gm against IBB over 4 to 19 uA | within 3% of the line through the ends, every corner; Vth-free |
+| `lgm` | Gm/IBB spread | within +-15% over process, -20 to 85 C and supply |
+| `lgm` | HD3 of ix for 67 mV peak at z, 2 MHz | <= -46 dBc |
+| `lgm` | excess phase z to x at 12 MHz | <= 1 deg |
+| `lgm` | supply current at code 15 | <= 0.3 mA |
+| `cds` | `vg` | 0.20 to 0.30 V |
+| `cds` | excess phase p/n to z at 12 MHz | <= 1 deg |
+| `cds` + `lgm` | z node | Rz >= 400 kohm, Cz <= 100 fF |
+| `cds` | loop phase margin, `p` loaded by 2 kohm and 1.1 pF, DC -30/0/+30 uA | >= 60 deg (locked 45) |
+| `cds` | supply current | <= 0.3 mA |
+| `tdac` | ibb1/ibb2 copy match | sigma <= 1% |
+| `tdac` | IBB within 1% after the `en` edge | <= 150 ns |
+| all | power-down supply current, 85 C, 1.26 V | <= 1 uA in all (locked 2 uA) |
+
+## Wake-up order
+
+Power-down cuts every branch and drives every gate to its off rail; `iref` is steered to `vss`. At `en`'s edge
+`kick` pre-charges what is slow: the DAC's PMOS gate line and the bias lines (`tdac`), `vg` and the diode gate
+(`cds`), and the transconductor's reference with `z` held at it (`lgm`). The shunts that hold `p` and `n` act
+only once `vg` is up, so `in` never pulls a large current through the source's 2 kohm.
