@@ -541,24 +541,24 @@ C {lab_pin.sym} 2080 4400 0 0 {name=l366 lab=enb}
 C {lab_pin.sym} 2120 4370 0 1 {name=l367 lab=sib2}
 C {lab_pin.sym} 2120 4400 0 1 {name=l368 lab=vdd}
 T {enable switch} 2160 4360 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4600 0 0 {name=MF_ibr1 w=0.7u l=4u m=10 ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4600 0 0 {name=MF_ibr1 w=0.7u l=4u m=7 ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4630 0 1 {name=l369 lab=sibr1}
 C {lab_pin.sym} -20 4600 0 0 {name=l370 lab=pg}
 C {lab_pin.sym} 20 4570 0 1 {name=l371 lab=vdd}
 C {lab_pin.sym} 20 4600 0 1 {name=l372 lab=vdd}
-T {ibr1: 10 units, 10 uA} 60 4560 0 0 0 0.2 0.2 {}
+T {ibr1: 7 units, 7 uA: sets the squaring resistor, so Gm(code 8) covers the z-node parasitics} 60 4560 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 4600 0 0 {name=MSF_ibr1 w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 720 4630 0 1 {name=l373 lab=ibr1}
 C {lab_pin.sym} 680 4600 0 0 {name=l374 lab=enb}
 C {lab_pin.sym} 720 4570 0 1 {name=l375 lab=sibr1}
 C {lab_pin.sym} 720 4600 0 1 {name=l376 lab=vdd}
 T {enable switch} 760 4560 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4600 0 0 {name=MF_ibr2 w=0.7u l=4u m=10 ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4600 0 0 {name=MF_ibr2 w=0.7u l=4u m=7 ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 4630 0 1 {name=l377 lab=sibr2}
 C {lab_pin.sym} 1380 4600 0 0 {name=l378 lab=pg}
 C {lab_pin.sym} 1420 4570 0 1 {name=l379 lab=vdd}
 C {lab_pin.sym} 1420 4600 0 1 {name=l380 lab=vdd}
-T {ibr2: 10 units, 10 uA} 1460 4560 0 0 0 0.2 0.2 {}
+T {ibr2: 7 units, 7 uA (as ibr1)} 1460 4560 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4600 0 0 {name=MSF_ibr2 w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 2120 4630 0 1 {name=l381 lab=ibr2}
 C {lab_pin.sym} 2080 4600 0 0 {name=l382 lab=enb}

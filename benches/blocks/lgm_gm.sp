@@ -1,0 +1,172 @@
+lgm_gm: transconductance of lgm against IBB at every code, large-signal Gm, offset, supply, device regions
+* ibb from a bench current source at Iu x (4 + code), ibr = 10 uA; x1..x3 held at 0.5 V through 0 V ammeters;
+* z from a bench source set about zref, read from the block's internal net after an operating point.
+* Gm: slope of ix1 against vz over +-2 mV about zref (dc sweep); large-signal: (ix(+150 mV) - ix(-150 mV)) / 0.3 V.
+* ix is the current out of x1, i(vx1) (vx1 runs from x1 to the 0.5 V node).
+* Regions: from each device's PSP operating point (@n.xdut.xNAME.nsg13_lv_nmos[vgs, vth, vds, vdss, ids];
+* PMOS values are magnitudes), read from the schematic netlist; printed once at code 15 with vz = zref.
+* Output level: gm_c8_x02_us, gm_c8_x08_us are the code-8 Gm with all x pins at 0.2 V and at 0.8 V (the contract's
+* range: a virtual ground to a loaded output). Offset: ix_off_cN_ua is ix at vz = zref with the x pins at 0.25 V
+* (a virtual ground, as in the filter), codes 0, 8, 15. Input range: gm_c0_p50_us, gm_c0_m50_us are the code-0
+* slopes (+-2 mV) about zref + 50 mV and zref - 50 mV.
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+ibb 0 ibb dc 12u
+ibr 0 ibr dc 7u
+vens ens 0 {vdd}
+ren ens en 1k
+venbs enbs 0 0
+renb enbs enb 1k
+vkick kicks 0 0
+rkick kicks kick 1k
+vz z 0 0.65
+vx1 x1 xm 0
+vx2 x2 xm 0
+vx3 x3 xm 0
+vxm xm 0 0.5
+xdut z x1 x2 x3 ibb ibr en enb kick vdd vss lgm
+.control
+set noaskquit
+setplot const
+let gmv = vector(16)
+let code = 0
+let zr = 0
+let ival = 0
+let vddv = 0
+let lo = 0
+let hi = 0
+op
+let const.vddv = v(vdd)
+while code < 16
+  let const.ival = (4 + code) * 1e-6
+  alter ibb dc = $&ival
+  op
+  let const.zr = v(xdut.zref)
+  let const.lo = zr - 0.002
+  let const.hi = zr + 0.002
+  dc vz $&lo $&hi 0.002
+  let const.gmv[code] = (i(vx1)[2] - i(vx1)[0]) / 0.004
+  let gmus = gmv[code] * 1e6
+  set cs = "$&code"
+  echo gm_c{$cs}_us = $&gmus
+  if code = 0
+    let const.lo = zr + 0.048
+    let const.hi = zr + 0.052
+    dc vz $&lo $&hi 0.002
+    let gm_c0_p50_us = (i(vx1)[2] - i(vx1)[0]) / 0.004 * 1e6
+    print gm_c0_p50_us
+    let const.lo = zr - 0.052
+    let const.hi = zr - 0.048
+    dc vz $&lo $&hi 0.002
+    let gm_c0_m50_us = (i(vx1)[2] - i(vx1)[0]) / 0.004 * 1e6
+    print gm_c0_m50_us
+  end
+  if code = 0 | code = 8 | code = 15
+    alter vz dc = $&zr
+    alter vxm dc = 0.25
+    op
+    let ixo = i(vx1) * 1e6
+    echo ix_off_c{$cs}_ua = $&ixo
+    alter vxm dc = 0.5
+  end
+  if code = 8
+    let zref_v = zr
+    print zref_v
+    alter vz dc = $&zr
+    op
+    let ix_off_ua = i(vx1) * 1e6
+    print ix_off_ua
+    let const.lo = zr - 0.15
+    let const.hi = zr + 0.15
+    dc vz $&lo $&hi 0.15
+    let gm_ls_c8_us = (i(vx1)[2] - i(vx1)[0]) / 0.3 * 1e6
+    print gm_ls_c8_us
+    let const.lo = zr - 0.002
+    let const.hi = zr + 0.002
+    alter vxm dc = 0.2
+    dc vz $&lo $&hi 0.002
+    let gm_c8_x02_us = (i(vx1)[2] - i(vx1)[0]) / 0.004 * 1e6
+    print gm_c8_x02_us
+    alter vxm dc = 0.8
+    dc vz $&lo $&hi 0.002
+    let gm_c8_x08_us = (i(vx1)[2] - i(vx1)[0]) / 0.004 * 1e6
+    print gm_c8_x08_us
+    alter vxm dc = 0.5
+  end
+  if code = 15
+    let const.lo = zr - 0.15
+    let const.hi = zr + 0.15
+    dc vz $&lo $&hi 0.15
+    let gm_ls_c15_us = (i(vx1)[2] - i(vx1)[0]) / 0.3 * 1e6
+    print gm_ls_c15_us
+    alter vz dc = $&zr
+    op
+    let idd_c15_ua = -i(vvdd) * 1e6
+    print idd_c15_ua
+    echo "regions at code 15, vz = zref: vgs, vth, vds, vdsat (the PSP operating-point vdss) in V, id in uA;"
+    echo "sat when vds > vdsat; strong when vgs - vth > 0.1 V, moderate above -0.1 V, else weak"
+    foreach d mnbb mta mtb mnp mnpc mnbr mnr ma1 ma2 mr1 mr2 mc mb1 mb2 moc mo mx1 mx2 mx3 mok mxk1 mxk2 mxk3 mvc mvb moc2 mo2 mzr mtr mdn1 mdn2 mdn3 mdn4 mdn5 mdn6 mdn7 mkn msn1 mzk mtk msk
+      let rg_id = @n.xdut.x{$d}.nsg13_lv_nmos[ids] * 1e6
+      let rg_vgs = @n.xdut.x{$d}.nsg13_lv_nmos[vgs]
+      let rg_vth = @n.xdut.x{$d}.nsg13_lv_nmos[vth]
+      let rg_vds = @n.xdut.x{$d}.nsg13_lv_nmos[vds]
+      let rg_vdss = @n.xdut.x{$d}.nsg13_lv_nmos[vdss]
+      set rs = triode
+      if rg_vds > rg_vdss
+        set rs = sat
+      end
+      set ri = weak
+      if rg_vgs - rg_vth > -0.1
+        set ri = moderate
+      end
+      if rg_vgs - rg_vth > 0.1
+        set ri = strong
+      end
+      echo "region $d nmos id $&rg_id vgs $&rg_vgs vth $&rg_vth vds $&rg_vds vdsat $&rg_vdss $rs $ri"
+    end
+    foreach d mpbp mpa1 mpa2 mpb1 mpb2 mpvc mpx1 mpx2 mpx3 mpz mpbr mpr1 mpr2 mdp1 mdp2 mkp msp1 mpk
+      let rg_id = @n.xdut.x{$d}.nsg13_lv_pmos[ids] * 1e6
+      let rg_vgs = @n.xdut.x{$d}.nsg13_lv_pmos[vgs]
+      let rg_vth = @n.xdut.x{$d}.nsg13_lv_pmos[vth]
+      let rg_vds = @n.xdut.x{$d}.nsg13_lv_pmos[vds]
+      let rg_vdss = @n.xdut.x{$d}.nsg13_lv_pmos[vdss]
+      set rs = triode
+      if rg_vds > rg_vdss
+        set rs = sat
+      end
+      set ri = weak
+      if rg_vgs - rg_vth > -0.1
+        set ri = moderate
+      end
+      if rg_vgs - rg_vth > 0.1
+        set ri = strong
+      end
+      echo "region $d pmos id $&rg_id vsg $&rg_vgs vth $&rg_vth vsd $&rg_vds vdsat $&rg_vdss $rs $ri"
+    end
+  end
+  let code = code + 1
+end
+* power-down: en low, enb high, the DAC's lines off (ibb, ibr sources at 0)
+alter ibb dc = 0
+alter ibr dc = 0
+alter vens dc = 0
+alter venbs dc = $&vddv
+op
+let idd_pd_ua = -i(vvdd) * 1e6
+print idd_pd_ua
+* largest departure from the line through codes 0 and 15, in % of the line
+setplot const
+let err = 0
+let k = 0
+while k < 16
+  let line = gmv[0] + (gmv[15] - gmv[0]) * k / 15
+  let e = abs(gmv[k] - line) / line * 100
+  if e > err
+    let err = e
+  end
+  let k = k + 1
+end
+let gm_lin_err_pct = err
+print gm_lin_err_pct
+.endc
+.end

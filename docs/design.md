@@ -35,7 +35,7 @@ PMOS keep at least 0.2 V across them at 1.14 V.
 | `iref` | 10 uA from the bench, into `tdac` | no | `tdac` NMOS diode |
 | `ibb1`, `ibb2` | Iu x (a + code), Iu = 1 uA, a = 4: 4 to 19 uA, 12 uA at mid code | yes | `lgm` of CDTA1, CDTA2 |
 | `ib1`, `ib2` | 10 uA | no | `cds` of CDTA1, CDTA2 |
-| `ibr1`, `ibr2` | 10 uA | no | `lgm` of CDTA1, CDTA2 (squaring resistor) |
+| `ibr1`, `ibr2` | 7 uA | no | `lgm` of CDTA1, CDTA2 (squaring resistor) |
 
 ## Levels (closed at ss, -20 C, 1.14 V, code 15, with signal)
 
@@ -77,3 +77,20 @@ Power-down cuts every branch and drives every gate to its off rail; `iref` is st
 `kick` pre-charges what is slow: the DAC's PMOS gate line and the bias lines (`tdac`), `vg` and the diode gate
 (`cds`), and the transconductor's reference with `z` held at it (`lgm`). The shunts that hold `p` and `n` act
 only once `vg` is up, so `in` never pulls a large current through the source's 2 kohm.
+
+## Lead compensation
+
+Each integrating capacitor unit (1 pF `cap_cmim`; C1 one unit, C2 four) has a 1.2 kohm `rppd` in series. The
+z node then sees R + 1/(sC): a phase lead of w R C, 5.4 deg at 12.6 MHz, which cancels the lag of the CDTA's
+p/n -> z and z -> x paths. Both grow in proportion to frequency, so the correction holds over the tuning range; the
+lag left over moves with the corner (more at ff_hot). Without it the first-cut blocks (about 4 deg in `cds`'s p path,
+2 deg in its n path, 2 deg in `lgm`, against 1 deg a path) raised Q at mid code from 2 to 2.55. Equal R C in every
+unit keeps C1's and C2's leads equal.
+
+## Netlist checks
+
+- Junction areas: the kit's `sg13_lv_*` subcircuits compute as, ad, ps, pd when the schematic leaves them 0. In
+  the filter's `mid` deck at tt, `show` on `xa1.xd.xmsp` (5 um / 0.5 um, ng = 2) gave as = 1.7 pm2, ad = 0.95 pm2,
+  ps = 11.4 um, pd = 5.8 um: the simulated netlist carries them.
+- Estimated wire loads: `cap_cpara` on the top level's long nets (z1, z2, n1, n2, in, lp, bp; spice/mekora.spice)
+  and on z inside `cdta.sch`.

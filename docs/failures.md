@@ -2,3 +2,72 @@
 
 Each failure met while designing Mekora: what was seen, its cause, and the fix. Newest last.
 
+## Tuning DAC and enable (first cut)
+
+- Kick too narrow (27 ns at tt with a 70 kohm rppd): the RC was short. Fix: rppd of about 92 kohm, 35 ns at tt,
+  28 to 45 ns over the corners.
+- IBB settled in 130 ns at tt with a 10 uA reference: the PMOS gate line (tau about 38 ns) was not pre-charged
+  accurately. Fix: the reference doubled to 20 uA.
+- A 30 mV glitch on the gate line at the end of the kick (86 ns to settle): the kick sink, switched at its drain,
+  pulled charge off `iref`. Fix: switch the kick sink and kick diode at their gates (45 ns).
+- ibb1/ibb2 copy sigma 1.18% at code 0 with 0.6u/2.4u units: too little unit area. Fix: 0.7u/4u units, 0.885%.
+- The larger units made wake-up slower (108 ns at tt): the gate line no longer reached its level within the kick.
+  Fix: kick ratio 4 with quarter-area kick diodes (64 ns).
+- Bench: a .control loop of `op` runs lost its stored values (each run is a new plot). Fix: one `dc` sweep of a
+  code source; and a first `op` before any `alter` that uses the supply's value.
+
+## Current-differencing stage
+
+- A diode-generated `vg` spread 0.19 to 0.34 V over the corners (it follows Vth). Fix: 10 uA into a 25 kohm rppd.
+- One PMOS at z carrying about 90 uA gave only 100 to 200 kohm and entered triode at z = 0.94 V. Fix: the DC
+  removed at node y, so z carries 30 uA (Rz 554 to 649 kohm).
+- A plain cascode at y let the y node's conductance steal signal (n gain 0.88). Fix: a regulated cascode.
+- The p-path copies ran at 0.5 V against the shunt's 0.25 V (p gain 0.90, 9.6 uA offset). Fix: cascoded copy and
+  diode so both drains sit near vg.
+- Cutting the loop compensation to 37 to 75 fF dropped the p margin at +30 uA to 36 to 48 deg. Fix: back to about
+  150 fF behind a 5.2 kohm lead resistor.
+- At ff_hot the gains fell to +0.87 / -0.85 with a 9.9 uA z offset: y was regulated to a VGS of 0.17 V, leaving the
+  copy mirrors and cascodes without headroom. Fix: y regulated to n by a PMOS pair, and an NMOS follower that
+  gives node a its headroom; gains now within 1.1% of +-1 and offsets within 0.76 uA at five corners.
+- The follower peaked by 16 dB: fix, a 37 fF bypass. The new a-node loop coupled into the p loop through dg and
+  dropped the margin at ss_cold to 46 deg: fix, 150 fF on dg. The 20 um follower leaked 0.43 uA at ff_hot in
+  power-down: fix, a switch in its drain.
+
+## Linear transconductor
+
+- L = 1 um NMOS mirrors: DIBL made the PMOS balance line 19% high, so 1.3 uA of pair A's DC leaked into the
+  squaring diodes and R followed IBB. Fix: a cascode copy of the input device holds the feeder at the tail's Vds.
+- L = 2 um signal devices gave 12.7 deg of lag at 12 MHz. Fix: signal devices at 0.3 to 1 um and a 75 fF lead
+  capacitor from z to a2 (about 2 deg left).
+- Short L raises Vth in this kit: zref reached 0.87 to 0.93 V at ss_cold and the PMOS sources entered triode
+  (16% line error). Fix: the input pair at L = 1 um, wider level diodes.
+- Very wide level diodes fell to 0.1 V at ff_hot and put the tails in triode (12.8% line error). Fix: NMOS unit
+  W/L of 4, narrower diodes.
+- A kick switch to a node that floated at 0 V when off leaked 80 nA from z at ss_cold. Fix: z switched straight to
+  zref.
+- The kick replica, switched at its foot, pulled zref down for 250 ns after the kick. Fix: switched at its top.
+- In the filter the x outputs lost 15% of their gain at a virtual ground (0.26 V): low-pass DC gain +1.37 dB and
+  f0 20% below Gm / (2 pi sqrt(C1 C2)). A longer, lower-overdrive plain mirror could not fix it (DIBL: 20 to 35%
+  over 0.2 to 0.8 V even at L = 2 um). Fix: a low-voltage cascode output mirror; the x-level error is now 4.5 to
+  7.5% and the low-pass DC gain +0.2 dB.
+- Pair B's second drain went to vdd: the 0.48 V Vds difference split its tail 7% unevenly, up to 3.6 uA at x.
+  Fix: a replica load for that drain.
+- A narrower input pair for more range at code 0 put pair A's tail in triode at ff_hot (code-0 Gm 17 uS).
+  Reverted: the code-0 input range is still short of its target.
+
+## Whole filter
+
+- Q 2.55 and a band-pass peak of +2.9 dB at mid code, tt; the 10 MHz tone's gain 2.37 dB over the 2 dB bar of
+  `bp_gain_tt`: the first-cut blocks lag by about 5 deg an integrator at 12 MHz (cds p path 4 deg, lgm 2 deg),
+  where the budget was 1 deg a path. Fix: a 1.2 kohm rppd lead resistor in series with each 1 pF capacitor unit
+  (w R C = 5.4 deg at 12.6 MHz, growing with frequency as the lags do): Q 1.95, peak +0.6 dB at tt. The blocks'
+  own lag stays listed against its budget in docs/design.md.
+- f0 at code 15 was 12.95 MHz at ss, 85 C, high C (row f0_code15 needs 14): the z nodes carry about 140 fF of
+  block and wire capacitance on top of C1, and Gm/IBB falls 17% hot. Fix: the squaring resistor's current
+  `ibr` from 10 to 7 uA, which raises Gm by sqrt(10/7) = 1.19 at every code (f0 at code 8, tt: 10.7 -> 12.6 MHz).
+- The tune bench's post failed at tt, 85 C: the centre at code 0 lay below the 1 MHz start of the sweep, because
+  x-output offsets had pushed z off the pair's linear range at the lowest Gm. Fix: the lgm offsets (above), and the
+  sweep starts at 0.2 MHz.
+- At ff, -20 C the filter's operating point failed at several codes (gmin and source stepping, then the transient
+  op) although a power-up transient settles cleanly: nodes held only by switched-off devices leave the Jacobian
+  near singular. Fix: `rshunt=1e10` in the configuration's options (1e11 still failed 5 of 16 codes).
