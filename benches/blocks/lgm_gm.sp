@@ -1,7 +1,8 @@
 lgm_gm: transconductance of lgm against IBB at every code, large-signal Gm, offset, supply, device regions
-* ibb from a bench current source at Iu x (4 + code), ibr = 10 uA; x1..x3 held at 0.5 V through 0 V ammeters;
+* ibb from a bench current source at Iu x (4 + code), ibr = 7 uA (the DAC's ibr line); x1..x3 held at 0.5 V through 0 V ammeters;
 * z from a bench source set about zref, read from the block's internal net after an operating point.
-* Gm: slope of ix1 against vz over +-2 mV about zref (dc sweep); large-signal: (ix(+150 mV) - ix(-150 mV)) / 0.3 V.
+* Gm: slope of ix1 against vz over +-2 mV about zref (dc sweep); large-signal, at every code (design review R1:
+* z swinging +-150 mV): gm_ls_cN_us = (ix(+150 mV) - ix(-150 mV)) / 0.3 V, and its line error gm_ls_lin_err_pct.
 * ix is the current out of x1, i(vx1) (vx1 runs from x1 to the 0.5 V node).
 * Regions: from each device's PSP operating point (@n.xdut.xNAME.nsg13_lv_nmos[vgs, vth, vds, vdss, ids];
 * PMOS values are magnitudes), read from the schematic netlist; printed once at code 15 with vz = zref.
@@ -29,6 +30,7 @@ xdut z x1 x2 x3 ibb ibr en enb kick vdd vss lgm
 set noaskquit
 setplot const
 let gmv = vector(16)
+let gmls = vector(16)
 let code = 0
 let zr = 0
 let ival = 0
@@ -49,6 +51,12 @@ while code < 16
   let gmus = gmv[code] * 1e6
   set cs = "$&code"
   echo gm_c{$cs}_us = $&gmus
+  let const.lo = zr - 0.15
+  let const.hi = zr + 0.15
+  dc vz $&lo $&hi 0.15
+  let const.gmls[code] = (i(vx1)[2] - i(vx1)[0]) / 0.3
+  let gmlsus = gmls[code] * 1e6
+  echo gm_ls_c{$cs}_us = $&gmlsus
   if code = 0
     let const.lo = zr + 0.048
     let const.hi = zr + 0.052
@@ -76,11 +84,6 @@ while code < 16
     op
     let ix_off_ua = i(vx1) * 1e6
     print ix_off_ua
-    let const.lo = zr - 0.15
-    let const.hi = zr + 0.15
-    dc vz $&lo $&hi 0.15
-    let gm_ls_c8_us = (i(vx1)[2] - i(vx1)[0]) / 0.3 * 1e6
-    print gm_ls_c8_us
     let const.lo = zr - 0.002
     let const.hi = zr + 0.002
     alter vxm dc = 0.2
@@ -94,11 +97,6 @@ while code < 16
     alter vxm dc = 0.5
   end
   if code = 15
-    let const.lo = zr - 0.15
-    let const.hi = zr + 0.15
-    dc vz $&lo $&hi 0.15
-    let gm_ls_c15_us = (i(vx1)[2] - i(vx1)[0]) / 0.3 * 1e6
-    print gm_ls_c15_us
     alter vz dc = $&zr
     op
     let idd_c15_ua = -i(vvdd) * 1e6
@@ -168,5 +166,17 @@ while k < 16
 end
 let gm_lin_err_pct = err
 print gm_lin_err_pct
+let err = 0
+let k = 0
+while k < 16
+  let line = gmls[0] + (gmls[15] - gmls[0]) * k / 15
+  let e = abs(gmls[k] - line) / line * 100
+  if e > err
+    let err = e
+  end
+  let k = k + 1
+end
+let gm_ls_lin_err_pct = err
+print gm_ls_lin_err_pct
 .endc
 .end

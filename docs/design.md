@@ -94,3 +94,8 @@ unit keeps C1's and C2's leads equal.
   ps = 11.4 um, pd = 5.8 um: the simulated netlist carries them.
 - Estimated wire loads: `cap_cpara` on the top level's long nets (z1, z2, n1, n2, in, lp, bp; spice/mekora.spice)
   and on z inside `cdta.sch`.
+- Poly resistor noise: an `rppd` of 1.2 kohm gives 4.46 nV/sqrt(Hz) in `.noise`, as a 1.2 kohm resistor does
+  (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` resistor are counted in the noise figure.
+- Start-up: no block is self-biased. Every bias comes from `iref` through `tdac`, and `en` gates it, so there is
+  no second operating point to start out of; the benches' operating points and the wake-up transients from
+  power-down agree (z1, z2 at their references).

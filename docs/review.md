@@ -19,12 +19,17 @@ them; "schematic" means the leaf blocks simulated from their xschem netlists (no
 Filled from the run named in each line.
 Run: `signoff run signoff/mekora.toml` on 2026-12-23 (schematic, three corners, tuning rows at -20 C and 85 C),
 and `signoff sim signoff/mekora.toml BENCH --corner C --samples 0` for the block benches that no locked row uses
-(lgm_ac, lgm_hd3), on the same sources.
+(lgm_ac, lgm_hd3) and for `lgm_gm` at ss_cold with its large-signal figures, on the same sources.
 
-- R1: `lgm_gm` at ss_cold: Gm 56.2 / 209.6 / 336.5 uS at codes 0 / 8 / 15, line error 2.04% (row
-  `lgm_linearity`, 3%); every signal and bias device is saturated at code 15 by the bench's rule (vds > vdsat);
-  zref 0.768 V at code 8. At ff_hot the line error is 4.19%: the row is open (signoff/pending). `tune` at every
-  corner and both temperature ends: line error 1.71 to 5.04% against 6% (met).
+- R1: `lgm_gm` at ss_cold: small-signal Gm 56.2 / 209.6 / 336.5 uS at codes 0 / 8 / 15, line error 2.04% (row
+  `lgm_linearity`, 3%); with z swinging +-150 mV the large-signal Gm is 35.7 / 168.5 / 258.9 uS and its line
+  error 12.1% (`gm_ls_lin_err_pct`): the pairs compress at the top codes, the case the review feared (it
+  estimated 16%). No locked row is missed by it (the tune rows are small-signal, `hd3_lp` is met at -57.5 dBc
+  there); it stays listed (signoff/pending, budget_lgm_large_signal). At code 15 every signal device is
+  saturated by the bench's rule (vds > vdsat); the one device in triode is MVB, the lower device of the
+  self-cascode that biases the output cascodes, which works there by design. zref 0.768 V at code 8. At
+  ff_hot the small-signal line error is 4.19%: the row is open (signoff/pending). `tune` at every corner and
+  both temperature ends: line error 1.71 to 5.04% against 6% (met).
 - R2: `tune`, 6 runs: f0 at code 0 at most 4.26 MHz (ff_hot, -20 C; limit 6), f0 at code 15 at least 15.20 MHz
   (ss_cold, 85 C; limit 14): met, with DAC offset a = 4. The lgm's Gm/IBB spread is -21% / +20% about tt,
   wider than the plan's +-15% budget (listed); the span's margin absorbs it.
