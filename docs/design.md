@@ -97,5 +97,6 @@ unit keeps C1's and C2's leads equal.
 - Poly resistor noise: an `rppd` of 1.2 kohm gives 4.46 nV/sqrt(Hz) in `.noise`, as a 1.2 kohm resistor does
   (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` resistor are counted in the noise figure.
 - Start-up: no block is self-biased. Every bias comes from `iref` through `tdac`, and `en` gates it, so there is
-  no second operating point to start out of; the benches' operating points and the wake-up transients from
-  power-down agree (z1, z2 at their references).
+  no start-up circuit to show. One cross-check was run: at ff, -20 C, code 3 (before the lead resistors and the
+  ibr change), a 3 us transient from all nodes at 0 V settled to z1 = 0.5894 V, z2 = 0.5325 V, the values of the
+  operating point found with rshunt; the `wake` runs from power-down end at the amplitude of the steady runs.
