@@ -99,4 +99,4 @@ unit keeps C1's and C2's leads equal.
 - Start-up: no block is self-biased. Every bias comes from `iref` through `tdac`, and `en` gates it, so there is
   no start-up circuit to show. One cross-check was run: at ff, -20 C, code 3 (before the lead resistors and the
   ibr change), a 3 us transient from all nodes at 0 V settled to z1 = 0.5894 V, z2 = 0.5325 V, the values of the
-  operating point found with rshunt; the `wake` runs from power-down end at the amplitude of the steady runs.
+  operating point found with rshunt; the `wake` runs from power-down end within 1 dB of the steady runs.
