@@ -12,8 +12,9 @@
 * p is loaded as the filter's input is: 2 kohm || 1 pF to vret, the drain of a transconductor's x output (a real
 * lgm at mid-code bias, x1 on p, x2 on n, x3 on a 0.6 V load) and 15 fF of estimated wire. That lgm's kick pin is
 * held high, which closes its z-to-zref switch: its z sits at its own reference and its x outputs carry only
-* their offset, as in the filter where the DC loop holds z there. vret is p's enabled rest with no forced current (from an operating point first). DC of -30, 0 and
-* +30 uA is forced equally into p and n, one value a run. z is held at 0.7 V.
+* their offset, as in the filter where the DC loop holds z there. vret is p's enabled rest with no forced
+* current (from an operating point first). DC of -30, 0 and +30 uA is forced equally into p and n, one value a
+* run. The cds's z is held at 0.7 V.
 * Prints pm_p_deg, pm_n_deg (worst over the three currents), pm_deg (worst of all six) and ugf_mhz (the unity
 * crossing of the worst case); a loop with no unity crossing is reported in words and gets no number.
 vdd vdd 0 {vdd}

@@ -22,7 +22,7 @@
 * Enable: buffers en into en_i/enb_i for every block's gating, and fires kick (20 to 60 ns) at the rising edge.
 xen en en_i enb_i kick vdd vss enable
 
-* Tuning DAC: ibb1 = ibb2 = 1 uA x (4 + code), ib1 = ib2 = ibr1 = ibr2 = 10 uA, all from iref.
+* Tuning DAC: ibb1 = ibb2 = 1 uA x (4 + code), ib1 = ib2 = 10 uA, ibr1 = ibr2 = 7 uA, all from iref.
 xdac iref d0 d1 d2 d3 ibb1 ibb2 ib1 ib2 ibr1 ibr2 en_i enb_i kick vdd vss tdac
 
 * CDTA1: p1 alone (held at vg, no signal); n1 <- CDTA2 x3; z1 on C1; x1 -> in (DC return), x2 -> lp,
