@@ -28,7 +28,7 @@ bias current: two NMOS pairs around a squaring active resistor that takes its va
     bp = gm2 v2: unity peak at w0 = gm / sqrt(C1 C2);   lp = gm1 v1: unity DC gain, inverted;   Q = sqrt(gm1 C2 / (gm2 C1)) = 2
 
 C1 is one 1 pF `cap_cmim` unit and C2 four of them, each unit with a 1.2 kohm lead resistor in series
-(docs/design.md, "Lead compensation").
+(doc/design.md, "Lead compensation").
 
 ## Results
 
@@ -63,9 +63,9 @@ each corner. The run ended `SIGNOFF OPEN`: what is not met or not built is in `s
 Printed with no bar: the peak current in the source's 2 kohm after the enable edge (`wake.iret_peak_ua`,
 design review R4) is 71.6 uA at tt, 52.2 uA at ss_cold and 85.3 uA at ff_hot.
 
-![Low-pass and band-pass response at tt, code 8](docs/mekora_mid_tt.png)
+![Low-pass and band-pass response at tt, code 8](doc/mekora_mid_tt.png)
 
-The plot is written by `make sim` (meas/showcase.py, from the `mid` bench at tt, schematic) and copied into docs/.
+The plot is written by `make sim` (meas/showcase.py, from the `mid` bench at tt, schematic) and copied into doc/.
 
 ## Getting started
 
@@ -92,10 +92,10 @@ not built yet, which CI prints.
 | `benches/` | ngspice decks: the filter's benches (`tune`, `mid`, `wake`, `hd3`, `power`, `pd`, `noise`, `loop`) and `blocks/` (each block's own) |
 | `meas/` | measurement scripts (Python, numpy and scipy) that the benches' `post` runs; `tests/` their tests |
 | `signoff/` | `mekora.limits.toml` (the locked limits, a copy), `mekora.toml` (cells, benches), `pending` |
-| `docs/` | design notes, review table, design failures; `doc/design_review.rst`, the second review's cases |
+| `doc/` | design notes, the design review table, design failures, plots |
 
 ## Documents
 
-- docs/design.md: ports, currents, levels, signs and budgets the blocks are built to.
-- docs/review.md: each finding of the plan reviews, the test that covers it and its result.
-- docs/failures.md: each design failure met, its cause and fix.
+- doc/design.md: ports, currents, levels, signs and budgets the blocks are built to.
+- doc/design_review.rst: each finding of the design reviews, the test or run that covers it and its result.
+- doc/failures.md: each design failure met, its cause and fix.

@@ -61,7 +61,7 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   `bp_gain_tt`: the first-cut blocks lag by about 5 deg an integrator at 12 MHz (cds p path 4 deg, lgm 2 deg),
   where the budget was 1 deg a path. Fix: a 1.2 kohm rppd lead resistor in series with each 1 pF capacitor unit
   (w R C = 5.4 deg at 12.6 MHz, growing with frequency as the lags do): Q 1.95, peak +0.6 dB at tt. The blocks'
-  own lag stays listed against its budget in docs/design.md.
+  own lag stays listed against its budget in doc/design.md.
 - f0 at code 15 was 12.95 MHz at ss, 85 C, high C (row f0_code15 needs 14): the z nodes carry about 140 fF of
   block and wire capacitance on top of C1, and Gm/IBB falls 17% hot. Fix: the squaring resistor's current
   `ibr` from 10 to 7 uA, which raises Gm by sqrt(10/7) = 1.19 at every code (f0 at code 8, tt: 10.7 -> 12.6 MHz).
