@@ -1,38 +1,53 @@
-# Mekora build.
-#   make          netlist every xschem schematic into build/xschem/
-#   make sim      the filter at typical, mid code: AC of lp and bp, plot in build/sim/
-#   make test     measurement tests, then signoff run on each configuration in signoff/
+# Mekora build
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+SHELL := /bin/bash
 
 BLOCKS := tdac cds lgm enable cdta
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist sim test pytest signoff clean
+# A target whose recipe fails is deleted, so no half-written netlist or plot is taken for a good one.
+.DELETE_ON_ERROR:
+.PHONY: all netlist kit sim test pytest signoff crossings clean
 all: netlist
 netlist: $(NETLISTS)
 
+kit:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem" || { echo "make: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
 # xschem wants a ~/.xschem folder; several runs at once need the undo buffer in memory.
-build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+# A symbol xschem could not find leaves 'IS MISSING' in the netlist: that netlist is refused, with the log.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | kit
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< >$(@D)/$*.xschem.log 2>&1
-	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(@D)/$*.xschem.log; exit 1; }
+	@echo "xschem: $< -> $@"
+	@status=0; xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< \
+	  >$(@D)/$*.xschem.log 2>&1 || status=$$?; \
+	if [ $$status -ne 0 ] || [ ! -s $@ ] || grep -q 'IS MISSING' $@; then \
+	  echo "make: no good netlist for $* (xschem exit $$status)"; \
+	  if [ -f $@ ]; then grep 'IS MISSING' $@; fi; cat $(@D)/$*.xschem.log; rm -f $@; exit 1; fi
 
 build/xschem/cdta.spice: xschem/cds.sch xschem/cds.sym xschem/lgm.sch xschem/lgm.sym
 
+# The filter at typical, mid code: AC of lp and bp, plot in build/sim/.
 sim: netlist
 	$(PYTHON) -m meas.showcase --out build/sim
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration in signoff/, whole; a line as it starts, its verdict as it ends.
 signoff: netlist
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -eo pipefail; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c: started $$(date -u +%H:%M:%S)"; \
+	  status=0; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log || status=$$?; \
+	  echo "== signoff run $$c: $$(tail -n 1 build/signoff-$$(basename $$c .toml).log | cut -c1-60) (exit $$status)"; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
 
+# The README's test command: measurement tests, then signoff run on each configuration.
 test: pytest signoff
 
 clean:

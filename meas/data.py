@@ -1,9 +1,4 @@
-"""Reading ngspice `wrdata` files.
-
-`wrdata FILE a b c` writes one row per point: for each vector, the scale and then the value, so a row holds
-2 x (number of vectors) numbers. Anything else (a missing file, an empty file, a short row, text) is an error:
-a figure is never made from a file that was not read in full.
-"""
+"""Reading ngspice `wrdata` files."""
 from pathlib import Path
 
 import numpy as np

@@ -1,9 +1,4 @@
-"""Amplitude of a tone against time, by a one-period lock-in.
-
-The record is resampled on a uniform grid of `per_period` points a period; over each window of one whole
-period the tone's in-phase and quadrature parts are averaged (a constant or a slow drift averages out over the
-whole period), and the amplitude sqrt(I^2 + Q^2) is given at the window's centre time.
-"""
+"""Amplitude of a tone against time, by a one-period lock-in."""
 import numpy as np
 
 from .data import DataError

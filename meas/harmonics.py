@@ -1,8 +1,4 @@
-"""Harmonic distortion of a tone over whole periods of a record.
-
-The last `periods` whole periods are resampled uniformly (256 points a period) and transformed; with a whole
-number of periods the fundamental and its harmonics fall exactly on bins, so no window is needed.
-"""
+"""Harmonic distortion of a tone over whole periods of a record."""
 import numpy as np
 
 from .data import DataError

@@ -1,7 +1,4 @@
-"""`hd3` bench: third harmonic of the low-pass output for a 2 MHz tone at mid code.
-
-Reads hd3.dat (time, lp load current) and prints hd3_dbc and hd2_dbc over the last whole periods.
-"""
+"""`hd3` bench: third harmonic of the low-pass output for a 2 MHz tone at mid code."""
 import argparse
 import os
 import sys

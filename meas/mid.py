@@ -1,7 +1,4 @@
-"""`mid` bench: band-pass Q at mid code, Q = f0 / (-3 dB bandwidth of bp).
-
-Reads mid.dat (frequency, |bp/iin|, |lp/iin|) from the run folder; prints f0_mhz, q, bp_peak_db and lp_dc_db.
-"""
+"""`mid` bench: band-pass Q at mid code, Q = f0 / (-3 dB bandwidth of bp)."""
 import os
 import sys
 from pathlib import Path

@@ -1,9 +1,4 @@
-"""`noise` bench: input-referred current noise integrated over the band-pass centre +- 1 MHz.
-
-Reads noise.dat (frequency, |bp / iin|, input-referred noise density in A/sqrt(Hz)) and prints f0_mhz and
-in_rms_na = sqrt(integral of inoise^2 over f0 - 1 MHz .. f0 + 1 MHz), by the trapezoid rule on the bench's grid
-with the band's ends interpolated.
-"""
+"""`noise` bench: input-referred current noise integrated over the band-pass centre +- 1 MHz."""
 import os
 import sys
 from pathlib import Path

@@ -1,8 +1,4 @@
-"""Band-pass response figures: centre frequency, peak and -3 dB bandwidth from sampled |H(f)|.
-
-The centre is the peak of |H|: a parabola through the three highest samples in (log f, dB) places it between
-samples. The -3 dB edges are found by linear interpolation of dB against log f on each side of the peak.
-"""
+"""Band-pass response figures: centre frequency, peak and -3 dB bandwidth from sampled |H(f)|."""
 import numpy as np
 
 from .data import DataError

@@ -1,8 +1,4 @@
-"""`make sim`: the filter at typical, mid code; a plot of its lp and bp responses.
-
-Runs the `mid` bench through `signoff sim` (typical corner, schematic), then plots |bp / iin| and |lp / iin|
-from the run's mid.dat into OUT/mekora_mid_tt.png and prints the bench's figures.
-"""
+"""`make sim`: the filter at typical, mid code; a plot of its lp and bp responses."""
 import argparse
 import subprocess
 import sys

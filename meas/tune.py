@@ -1,9 +1,4 @@
-"""`tune` bench: band-pass centre at each of the 16 codes, and its departure from the line through the ends.
-
-Reads tune_cN.dat (N = 0..15; frequency, |bp/iin|) from the run folder, prints f0_cN_mhz, f0_lo_mhz (code 0),
-f0_hi_mhz (code 15) and lin_err_pct: the largest |f0(N) - line(N)| / line(N) over the codes, where the line runs
-through the centres at codes 0 and 15.
-"""
+"""`tune` bench: band-pass centre at each of the 16 codes, and its departure from the line through the ends."""
 import os
 import sys
 from pathlib import Path

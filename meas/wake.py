@@ -1,14 +1,4 @@
-"""`wake` bench: band-pass amplitude of a running tone after the enable edge.
-
-Reads wake.dat (time, bp load current, current in the source's 2 kohm) from the transient that starts in
-power-down, and steady.dat (time, bp load current) from a second transient of the same deck that starts from an
-enabled operating point with the same tone and code. The final amplitude is the steady run's, over its last whole
-periods, so a slow drift in the wake-up run is never taken as final.
-
-Prints settle_ns (from the middle of the enable edge until the amplitude stays within 1 dB of final),
-bp_gain_db (final amplitude over the input amplitude), final_ua and iret_peak_ua (largest |current| in the 2 kohm
-after the edge).
-"""
+"""`wake` bench: band-pass amplitude of a running tone after the enable edge."""
 import argparse
 import os
 import sys

@@ -67,12 +67,33 @@ design review R4) is 71.6 uA at tt, 52.2 uA at ss_cold and 85.3 uA at ff_hot.
 
 The plot is written by `make sim` (meas/showcase.py, from the `mid` bench at tt, schematic) and copied into doc/.
 
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| `in` | current input | a virtual ground at `vg`, 0.20 to 0.30 V (0.26 V at tt) | signal current from the mixer, whose source is 2 kohm in parallel with 1 pF; its common mode follows `in` |
+| `lp` | current output | works into 0.2 to 0.8 V; each output drives 500 ohm in parallel with 0.5 pF to 0.6 V | low-pass: unity DC gain, inverted; Q times the input at f0 |
+| `bp` | current output | as `lp` | band-pass: unity gain at the centre f0 |
+| `iref` | current input | 10 uA pushed into the pin, which sits at about 0.39 V (a diode-connected NMOS) | the bias reference; steered to `vss` in power-down |
+| `en` | CMOS input | 0 or `vdd` | high: enabled, awake within 500 ns; low: power-down, at most 2 uA from `vdd` |
+| `d3` .. `d0` | CMOS inputs | 0 or `vdd` | the 4-bit tuning code (`d3` the most significant); f0 follows the code in a straight line, mid code 8 is 1000 |
+| `vdd` | supply | 1.14 to 1.26 V | |
+| `vss` | ground | 0 V | |
+
 ## Getting started
 
 Two commands do all the set-up and the work on a fresh machine with the tools below:
 
     make sim     # the filter at typical, mid code: AC of lp and bp, plot in build/sim/mekora_mid_tt.png
     make test    # the README's test command: measurement tests, then `signoff run` on each configuration
+
+One bench at one corner, while designing (its figures and the rows they meet, not a sign-off):
+
+    make netlist && signoff sim signoff/mekora.toml mid --corner tt --samples 0
+
+The corners are `tt`, `ss_cold` and `ff_hot` (signoff/mekora.limits.toml); `--at temp=-20` moves the temperature;
+`--samples 30` runs the fixed-seed mismatch samples. The crossings of the specification's ranges are further
+corners in benches/crossings.toml (`signoff sim benches/crossings.toml tune --corner ff_wcs --samples 0`).
 
 `.ci/run` installs what the project imports (pip: numpy, scipy, pytest, matplotlib; apt: make if it is missing)
 and runs `make test`.

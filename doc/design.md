@@ -78,12 +78,32 @@ Power-down cuts every branch and drives every gate to its off rail; `iref` is st
 (`cds`), and the transconductor's reference with `z` held at it (`lgm`). The shunts that hold `p` and `n` act
 only once `vg` is up, so `in` never pulls a large current through the source's 2 kohm.
 
+## Top level
+
+`spice/mekora.spice` joins two CDTAs into the plan's loop ("Signal flow" of the architecture):
+
+    s C1 v1 = -gm2 v2                 CDTA1: n1 <- CDTA2 x3, a lossless integrator
+    s C2 v2 = iin + gm1 v1 - gm2 v2   CDTA2: p <- in and CDTA1 x1, n2 <- its own x2, a lossy integrator
+    bp = gm2 v2 (CDTA2 x1): unity peak gain at w0 = gm / sqrt(C1 C2) = gm / 2 pF
+    lp = gm1 v1 (CDTA1 x2): unity DC gain, inverted;   Q = sqrt(gm1 C2 / (gm2 C1)) = 2 with equal Gm, C2 = 4 C1
+
+At DC, CDTA1's x1 returns the input current into `in`, so no virtual ground carries a DC signal current. CDTA1's
+p sits alone at its virtual ground and its x3 is parked on vdd as a spare copy, so that both instances are one
+cell. The benches `.include` build/xschem/cdta.spice (the CDTA, which holds cds and lgm) and this file; tdac and
+enable come from their own netlists.
+
+A capacitor unit is a `cap_cmim` of 25.8 um x 25.8 um (1.5 fF/um2 plus 4 x 25.8 um x 0.04 fF/um of fringe,
+1.00 pF) in series with an `rppd` lead resistor of 1.2 kohm (w = 1 um, l = 4.4 um: 257 ohm/sq plus its
+contacts). C1 is one unit and C2 four, drawn as separate instances (not `m`) so that the 1:4 ratio is a unit
+ratio and every unit has the same R C.
+
 ## Lead compensation
 
 Each integrating capacitor unit (1 pF `cap_cmim`; C1 one unit, C2 four) has a 1.2 kohm `rppd` in series. The
 z node then sees R + 1/(sC): a phase lead of w R C, 5.4 deg at 12.6 MHz, which cancels the lag of the CDTA's
 p/n -> z and z -> x paths. Both grow in proportion to frequency, so the correction holds over the tuning range; the
-lag left over moves with the corner (more at ff_hot). Without it the first-cut blocks (about 4 deg in `cds`'s p path,
+lag left over moves with the corner (more at ff_hot). R C = 1.2 ns gave Q = 1.96 at mid code at the typical corner
+in the first cut. Without it the first-cut blocks (about 4 deg in `cds`'s p path,
 2 deg in its n path, 2 deg in `lgm`, against 1 deg a path) raised Q at mid code from 2 to 2.55. Equal R C in every
 unit keeps C1's and C2's leads equal.
 
