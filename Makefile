@@ -50,5 +50,9 @@ signoff: netlist
 # The README's test command: measurement tests, then signoff run on each configuration.
 test: pytest signoff
 
+# Once, outside CI: each block's shortest bench and the filter's mid and tune at the crossings, into doc/.
+crossings: netlist
+	$(PYTHON) benches/crossings.py --out doc/crossings.md
+
 clean:
 	rm -rf build

@@ -1,0 +1,75 @@
+"""Crossings run once outside CI: signoff sim of each listed bench at each crossing corner, into doc/crossings.md."""
+import argparse
+import datetime
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "benches/crossings.toml"
+# The crossing corners of benches/crossings.toml and what each crosses.
+CORNERS = {
+    "ss_cold_low": "ss, -20 C, 1.14 V, R and C typical",
+    "ff_hot_low": "ff, 85 C, 1.14 V, R and C typical",
+    "ff_wcs": "ff, 85 C, 1.26 V, R and C high (wcs)",
+    "ff_wcs_low": "ff, 85 C, 1.14 V, R and C high (wcs)",
+    "ss_bcs": "ss, -20 C, 1.14 V, R and C low (bcs)",
+}
+# Each block's shortest bench, then the filter's mid and tune.
+BENCHES = ["tdac_dc", "enable_kick", "cds_dc", "lgm_gm", "loop", "mid", "tune"]
+
+
+def run(bench, corner):
+    """One signoff sim; returns the command, its summary line and the rows' status lines from its table."""
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    proc = subprocess.run(cmd, capture_output=True, text=True)
+    out = proc.stdout.splitlines()
+    summary = [line for line in out if line.startswith(f"{bench} {corner}:")]
+    rows = [line for line in out if line.startswith("row ")]
+    if proc.returncode != 0 or not summary:
+        tail = " / ".join((proc.stdout + proc.stderr).strip().splitlines()[-3:])
+        return shlex.join(cmd), f"no figures: the run failed (exit {proc.returncode}): {tail}", rows, False
+    return shlex.join(cmd), summary[0].split(":", 1)[1].strip(), rows, True
+
+
+def verdict(rows, ran):
+    if not ran:
+        return "not run: see figures"
+    if not rows:
+        return "no row (printed only)"
+    missed = [r for r in rows if " missed" in r or "not measured" in r]
+    return "missed: " + "; ".join(missed) if missed else "met: " + "; ".join(r.split(",")[0][4:] for r in rows)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--out", default="doc/crossings.md")
+    ap.add_argument("--benches", nargs="*", default=BENCHES)
+    ap.add_argument("--corners", nargs="*", default=list(CORNERS))
+    args = ap.parse_args(argv)
+    lines = [
+        "# Crossings",
+        "",
+        f"Written by `make crossings` (benches/crossings.py) on {datetime.date.today()}: each block's shortest bench and",
+        "the filter's `mid` and `tune`, once, at the crossings that the specification's ranges allow, outside CI, on the",
+        "schematic as the project's configuration simulates it (so the CDTA is the extracted layout where the configuration",
+        "names one). Figures are the bench's own, as `signoff sim` printed them; the last column holds the rows the bench's",
+        "figures feed, met or missed at that corner, as `signoff sim` judged them.",
+        "",
+        "| crossing | bench | figures | rows | command |",
+        "|---|---|---|---|---|",
+    ]
+    failed = 0
+    for corner in args.corners:
+        for bench in args.benches:
+            print(f"crossings: {bench} at {corner}", flush=True)
+            cmd, figures, rows, ran = run(bench, corner)
+            failed += not ran
+            lines.append(f"| {corner}: {CORNERS[corner]} | `{bench}` | {figures} | {verdict(rows, ran)} | `{cmd}` |")
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"crossings: wrote {args.out}; {failed} run(s) failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
