@@ -565,3 +565,88 @@ C {lab_pin.sym} 2080 4600 0 0 {name=l382 lab=enb}
 C {lab_pin.sym} 2120 4570 0 1 {name=l383 lab=sibr2}
 C {lab_pin.sym} 2120 4600 0 1 {name=l384 lab=vdd}
 T {enable switch} 2160 4560 0 0 0 0.2 0.2 {}
+T {Power-down ties (R11): each source node between a current source and its switches goes to vdd through a PMOS that only en low turns on, so no node is left to leakage} -1000 4760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4900 0 0 {name=MPU_sa1 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 4930 0 1 {name=l385 lab=sa1}
+C {lab_pin.sym} -20 4900 0 0 {name=l386 lab=en}
+C {lab_pin.sym} 20 4870 0 1 {name=l387 lab=vdd}
+C {lab_pin.sym} 20 4900 0 1 {name=l388 lab=vdd}
+T {ties sa1 to vdd in power-down; minimum size: off when enabled} 60 4860 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 4900 0 0 {name=MPU_sa2 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 720 4930 0 1 {name=l389 lab=sa2}
+C {lab_pin.sym} 680 4900 0 0 {name=l390 lab=en}
+C {lab_pin.sym} 720 4870 0 1 {name=l391 lab=vdd}
+C {lab_pin.sym} 720 4900 0 1 {name=l392 lab=vdd}
+T {ties sa2 to vdd in power-down; minimum size: off when enabled} 760 4860 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4900 0 0 {name=MPU_s1_1 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1420 4930 0 1 {name=l393 lab=s1_1}
+C {lab_pin.sym} 1380 4900 0 0 {name=l394 lab=en}
+C {lab_pin.sym} 1420 4870 0 1 {name=l395 lab=vdd}
+C {lab_pin.sym} 1420 4900 0 1 {name=l396 lab=vdd}
+T {ties s1_1 to vdd in power-down; minimum size: off when enabled} 1460 4860 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4900 0 0 {name=MPU_s2_1 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 2120 4930 0 1 {name=l397 lab=s2_1}
+C {lab_pin.sym} 2080 4900 0 0 {name=l398 lab=en}
+C {lab_pin.sym} 2120 4870 0 1 {name=l399 lab=vdd}
+C {lab_pin.sym} 2120 4900 0 1 {name=l400 lab=vdd}
+T {ties s2_1 to vdd in power-down; minimum size: off when enabled} 2160 4860 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5100 0 0 {name=MPU_s4_1 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 5130 0 1 {name=l401 lab=s4_1}
+C {lab_pin.sym} -20 5100 0 0 {name=l402 lab=en}
+C {lab_pin.sym} 20 5070 0 1 {name=l403 lab=vdd}
+C {lab_pin.sym} 20 5100 0 1 {name=l404 lab=vdd}
+T {ties s4_1 to vdd in power-down; minimum size: off when enabled} 60 5060 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 5100 0 0 {name=MPU_s8_1 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 720 5130 0 1 {name=l405 lab=s8_1}
+C {lab_pin.sym} 680 5100 0 0 {name=l406 lab=en}
+C {lab_pin.sym} 720 5070 0 1 {name=l407 lab=vdd}
+C {lab_pin.sym} 720 5100 0 1 {name=l408 lab=vdd}
+T {ties s8_1 to vdd in power-down; minimum size: off when enabled} 760 5060 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5100 0 0 {name=MPU_s1_2 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1420 5130 0 1 {name=l409 lab=s1_2}
+C {lab_pin.sym} 1380 5100 0 0 {name=l410 lab=en}
+C {lab_pin.sym} 1420 5070 0 1 {name=l411 lab=vdd}
+C {lab_pin.sym} 1420 5100 0 1 {name=l412 lab=vdd}
+T {ties s1_2 to vdd in power-down; minimum size: off when enabled} 1460 5060 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5100 0 0 {name=MPU_s2_2 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 2120 5130 0 1 {name=l413 lab=s2_2}
+C {lab_pin.sym} 2080 5100 0 0 {name=l414 lab=en}
+C {lab_pin.sym} 2120 5070 0 1 {name=l415 lab=vdd}
+C {lab_pin.sym} 2120 5100 0 1 {name=l416 lab=vdd}
+T {ties s2_2 to vdd in power-down; minimum size: off when enabled} 2160 5060 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5300 0 0 {name=MPU_s4_2 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 5330 0 1 {name=l417 lab=s4_2}
+C {lab_pin.sym} -20 5300 0 0 {name=l418 lab=en}
+C {lab_pin.sym} 20 5270 0 1 {name=l419 lab=vdd}
+C {lab_pin.sym} 20 5300 0 1 {name=l420 lab=vdd}
+T {ties s4_2 to vdd in power-down; minimum size: off when enabled} 60 5260 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 5300 0 0 {name=MPU_s8_2 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 720 5330 0 1 {name=l421 lab=s8_2}
+C {lab_pin.sym} 680 5300 0 0 {name=l422 lab=en}
+C {lab_pin.sym} 720 5270 0 1 {name=l423 lab=vdd}
+C {lab_pin.sym} 720 5300 0 1 {name=l424 lab=vdd}
+T {ties s8_2 to vdd in power-down; minimum size: off when enabled} 760 5260 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5300 0 0 {name=MPU_sib1 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1420 5330 0 1 {name=l425 lab=sib1}
+C {lab_pin.sym} 1380 5300 0 0 {name=l426 lab=en}
+C {lab_pin.sym} 1420 5270 0 1 {name=l427 lab=vdd}
+C {lab_pin.sym} 1420 5300 0 1 {name=l428 lab=vdd}
+T {ties sib1 to vdd in power-down; minimum size: off when enabled} 1460 5260 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5300 0 0 {name=MPU_sib2 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 2120 5330 0 1 {name=l429 lab=sib2}
+C {lab_pin.sym} 2080 5300 0 0 {name=l430 lab=en}
+C {lab_pin.sym} 2120 5270 0 1 {name=l431 lab=vdd}
+C {lab_pin.sym} 2120 5300 0 1 {name=l432 lab=vdd}
+T {ties sib2 to vdd in power-down; minimum size: off when enabled} 2160 5260 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5500 0 0 {name=MPU_sibr1 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 5530 0 1 {name=l433 lab=sibr1}
+C {lab_pin.sym} -20 5500 0 0 {name=l434 lab=en}
+C {lab_pin.sym} 20 5470 0 1 {name=l435 lab=vdd}
+C {lab_pin.sym} 20 5500 0 1 {name=l436 lab=vdd}
+T {ties sibr1 to vdd in power-down; minimum size: off when enabled} 60 5460 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 5500 0 0 {name=MPU_sibr2 w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 720 5530 0 1 {name=l437 lab=sibr2}
+C {lab_pin.sym} 680 5500 0 0 {name=l438 lab=en}
+C {lab_pin.sym} 720 5470 0 1 {name=l439 lab=vdd}
+C {lab_pin.sym} 720 5500 0 1 {name=l440 lab=vdd}
+T {ties sibr2 to vdd in power-down; minimum size: off when enabled} 760 5460 0 0 0 0.2 0.2 {}

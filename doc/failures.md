@@ -13,6 +13,11 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
 - ibb1/ibb2 copy sigma 1.18% at code 0 with 0.6u/2.4u units: too little unit area. Fix: 0.7u/4u units, 0.885%.
 - The larger units made wake-up slower (108 ns at tt): the gate line no longer reached its level within the kick.
   Fix: kick ratio 4 with quarter-area kick diodes (64 ns).
+- Power-down ties (design review R11): an NMOS holding `kp`, the kick diode's source, at `pg` between kicks slowed
+  IBB's settling from 42 to 61 ns at tt (`signoff sim signoff/mekora.toml tdac_wake --corner tt --samples 0`): at the
+  kick's end it dumped the charge of `kp` (the source diffusion of 80 units) onto `pg`. Fix: dropped; `kp` is held by
+  the kick diode's own subthreshold current. The 14 source nodes between the current sources and their switches get
+  minimum PMOS pull-ups that only `en` low turns on (40 ns, and 0.31 uA in power-down at 85 C, 1.26 V).
 - Bench: a .control loop of `op` runs lost its stored values (each run is a new plot). Fix: one `dc` sweep of a
   code source; and a first `op` before any `alter` that uses the supply's value.
 
