@@ -7,12 +7,9 @@ E {}
 T {CDTA: the current-differencing stage (cds) and the linear transconductor (lgm), joined at z.} -200 -330 0 0 0.3 0.3 {}
 T {v(p) = v(n) = vg; iz = ip - in (out of z into the integrating capacitor); ix = Gm (vz - zref) out of each x.} -200 -300 0 0 0.2 0.2 {}
 T {fbp and fbn close the two virtual-ground loops of cds: the loop bench breaks them here to probe the loop gain.} -200 -280 0 0 0.2 0.2 {}
-T {z: a few um of Metal2 between cds and lgm, 3 fF estimated wire load.} -200 -260 0 0 0.2 0.2 {}
+T {z carries no estimated wire load: the cell is drawn, and its extraction carries the real one.} -200 -260 0 0 0.2 0.2 {}
 C {cds.sym} 0 0 0 0 {name=xd}
 C {lgm.sym} 400 0 0 0 {name=xg}
-C {sg13g2_pr/cap_cpara.sym} 200 -180 0 0 {name=Cwz model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 -210 0 1 {name=l90 lab=z}
-C {lab_pin.sym} 200 -150 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} -80 -130 0 0 {name=l1 lab=p}
 C {lab_pin.sym} -80 -110 0 0 {name=l2 lab=n}
 C {lab_pin.sym} 80 -130 0 1 {name=l3 lab=z}

@@ -1,0 +1,604 @@
+# CDTA layout: cds and lgm joined at z, one cell
+#
+# Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/cdta.tcl
+# Writes cdta.mag and cdta_raw.gds (layout/extblock.py then adds the rppd markers).
+#
+# Scheme (the architecture's "Layout"): devices in rows, bottom to top. Every source/drain stripe drops up in
+# Metal2 to its net's Metal3 track in the channel above its row; every gate drops down to a track in the channel
+# below. A net on more than one track is joined by a vertical Metal4 spine. Tracks and spines are only as long
+# as their terminals need. A p-tap ring encloses the cell, with a p-tap bar across each NMOS channel, and the
+# PMOS rows sit in one n-well inside its n-tap ring (bars across its channels), so every device is within the
+# latch-up distance of a tap.
+
+# ---- Device table: one line a device, names as in the schematic (xd = cds, xg = lgm, as in cdta.sch) ----
+# kind n/p: w = one finger's width, l, nf fingers per unit, units = drawn copies (total W = w nf units = the
+#   schematic's w m), nets drain gate source (bodies: vss for n, vdd for p).
+# kind r (rppd): w, l of one segment, units = segments in series (total l = l units), nets end_a end_b.
+# kind c (cap_cmim): w, l, units 1, nets top bottom (the top plate first, as in the schematic).
+# When a device changes: edit its line. When one is added: add a line and place its units in a row below.
+set devices {
+    {xd.MB0    n  2     1    1  1  ib     ib     vss}
+    {xd.MB1    n  1.9   1    1  1  pg     ib     vss}
+    {xd.MB2    n  1.9   1    1  1  pz     ib     vss}
+    {xd.MB1K   n  2     1    1  4  kq     ib     vss}
+    {xd.MSS    n  1     1    1  1  ag     ib     vss}
+    {xd.MSW3   n  1     0.13 1  1  ib     enb    vss}
+    {xd.MSK1   n  2     0.13 1  1  pg     kick   kq}
+    {xd.MSK2   n  2     0.13 1  1  pg     kick   kr}
+    {xd.MSK3   n  1     0.13 1  1  vdd    kick   dg}
+    {xd.MD     n  4     0.5  1  1  dg     dg     vg}
+    {xd.MCGP   n  4.5   0.5  2  2  fbp    dg     p}
+    {xd.MCGN   n  4.5   0.5  2  2  fbn    dg     n}
+    {xd.MKA2   n  4     0.5  2  2  a      dg     ad}
+    {xd.MSW4   n  1     0.13 1  1  dg     enb    vss}
+    {xd.MSP    n  2.5   0.5  1  2  p      fbp    vss}
+    {xd.MCP1   n  1.28  0.5  1  2  ad     fbp    vss}
+    {xd.MSW5   n  1     0.13 1  1  fbp    enb    vss}
+    {xd.MSN    n  2.5   0.5  1  2  n      fbn    vss}
+    {xd.MZN    n  2.5   0.5  1  2  y      fbn    vss}
+    {xd.MSW6   n  1     0.13 1  1  fbn    enb    vss}
+    {xd.MA     n  3     0.5  1  2  ad     ag     vss}
+    {xd.MZA    n  3     0.5  1  4  y      ag     vss}
+    {xd.MSW9   n  1     0.13 1  1  ag     enb    vss}
+    {xd.MK     n  6     0.5  2  1  z      rg     y}
+    {xd.MSW8   n  1     0.13 1  1  rg     enb    vss}
+    {xd.MNRD   n  0.5   6    1  2  rd     rd     vss}
+    {xd.MNRO   n  0.5   6    1  2  rg     rd     vss}
+    {xd.MFA    n  5     0.5  4  1  fd     a      ag}
+    {xd.MSW7   n  1     0.13 1  1  a      enb    vss}
+    {xd.MPR    p  3     1    1  1  pg     pg     vdd}
+    {xd.MPD    p  3.15  1    1  1  dg     pg     vdd}
+    {xd.MPCP   p  4.5   2    3  2  fbp    pg     vdd}
+    {xd.MPCN   p  4.5   2    3  2  fbn    pg     vdd}
+    {xd.MPA    p  5     2    3  2  a      pg     vdd}
+    {xd.MPY    p  5.125 1    4  1  y      pg     vdd}
+    {xd.MPT    p  2.25  1    1  1  tl     pg     vdd}
+    {xd.MPRK   p  3     1    4  1  kr     pg     vdd}
+    {xd.MSW1   p  1     0.13 1  1  pg     en     vdd}
+    {xd.MPZR   p  4     3    1  2  pz     pz     vdd}
+    {xd.MPZ    p  4     3    1  6  z      pz     vdd}
+    {xd.MSW2   p  1     0.13 1  1  pz     en     vdd}
+    {xd.MPRY   p  2     1    1  2  rg     y      tl}
+    {xd.MPRV   p  2     1    1  2  rd     n      tl}
+    {xd.MSW10  p  1     0.13 1  1  fd     enb    vdd}
+    {xd.RVG    r  1     48   1  2  vg     vss}
+    {xd.RCP    r  1     20   1  1  fbp    cpp}
+    {xd.RCN    r  1     20   1  1  fbn    cpn}
+    {xd.CCP    c  10    10   1  1  cpp    vss}
+    {xd.CCN    c  10    10   1  1  cpn    vss}
+    {xd.CDG    c  10    10   1  1  dg     vss}
+    {xd.CSA    c  5     5    1  1  a      ag}
+    {xg.MNBB   n  4     1    1  4  ibb    ibb    vss}
+    {xg.MTA    n  4     1    1  4  ta     ibb    vss}
+    {xg.MTB    n  4     1    1  8  tb     ibb    vss}
+    {xg.MNP    n  4     1    1  2  np     ibb    vss}
+    {xg.MDN1   n  0.5   0.13 1  1  ibb    enb    vss}
+    {xg.MNPC   n  2     1    1  1  vbp    zref   np}
+    {xg.MNBR   n  2     1    1  2  ibr    ibr    vss}
+    {xg.MNR    n  2     1    1  1  vbpr   ibr    vss}
+    {xg.MDN2   n  0.5   0.13 1  1  ibr    enb    vss}
+    {xg.MA1    n  1     1    1  2  a1     z      ta}
+    {xg.MA2    n  1     1    1  2  a2     zref   ta}
+    {xg.MR1    n  0.38  0.5  1  2  a1     a1     sr}
+    {xg.MR2    n  0.38  0.5  1  2  a2     a2     sr}
+    {xg.MC     n  5     1    4  1  sr     sr     vss}
+    {xg.MB1    n  0.6   0.5  1  2  db1    a2     tb}
+    {xg.MB2    n  0.6   0.5  1  2  db2    a1     tb}
+    {xg.MOC    n  5     1    1  2  db1    db1    dm}
+    {xg.MOC2   n  5     1    1  2  db2    db2    dm2}
+    {xg.MO     n  2     0.2  1  2  so     dm     vss}
+    {xg.MX1    n  2     0.2  1  6  s1     dm     vss}
+    {xg.MX2    n  2     0.2  1  6  s2     dm     vss}
+    {xg.MX3    n  2     0.2  1  6  s3     dm     vss}
+    {xg.MO2    n  2     0.2  1  2  dm2    dm2    vss}
+    {xg.MOK    n  5     1    1  2  dm     vc     so}
+    {xg.MXK1   n  5     1    1  6  x1     vc     s1}
+    {xg.MXK2   n  5     1    1  6  x2     vc     s2}
+    {xg.MXK3   n  5     1    1  6  x3     vc     s3}
+    {xg.MZR    n  1     1    1  1  zref   zref   tr}
+    {xg.MTR    n  10    1    1  1  tr     tr     vss}
+    {xg.MVC    n  3.33  1    1  1  vc     vc     vm}
+    {xg.MVB    n  1     1    1  1  vm     vc     vss}
+    {xg.MDN3   n  0.3   0.13 1  1  zref   enb    vss}
+    {xg.MDN4   n  0.3   0.13 1  1  a1     enb    vss}
+    {xg.MDN5   n  0.3   0.13 1  1  a2     enb    vss}
+    {xg.MDN6   n  0.3   0.13 1  1  dm     enb    vss}
+    {xg.MDN7   n  0.3   0.13 1  1  vc     enb    vss}
+    {xg.MKN    n  0.5   0.13 1  1  kickb  kick   vss}
+    {xg.MSN1   n  2     0.13 1  1  z      kick   zref}
+    {xg.MSK    n  10    0.13 1  1  zref   kick   zkd}
+    {xg.MZK    n  1     1    16 4  zkd    zref   trk}
+    {xg.MTK    n  10    1    32 2  trk    trk    vss}
+    {xg.MPBP   p  1     0.5  2  1  vbp    vbp    vdd}
+    {xg.MPA1   p  1.03  0.5  2  1  a1     vbp    vdd}
+    {xg.MPA2   p  1.03  0.5  2  1  a2     vbp    vdd}
+    {xg.MPB1   p  1     0.5  7  1  db1    vbp    vdd}
+    {xg.MPB2   p  1     0.5  7  1  db2    vbp    vdd}
+    {xg.MPX1   p  0.94  0.5  3  3  x1     vbp    vdd}
+    {xg.MPX2   p  0.94  0.5  3  3  x2     vbp    vdd}
+    {xg.MPX3   p  0.94  0.5  3  3  x3     vbp    vdd}
+    {xg.MPZ    p  1     0.5  1  1  zref   vbp    vdd}
+    {xg.MPVC   p  1     0.5  1  1  vc     vbp    vdd}
+    {xg.MDP1   p  0.5   0.13 1  1  vbp    en     vdd}
+    {xg.MPBR   p  2     1    1  1  vbpr   vbpr   vdd}
+    {xg.MPR1   p  1.2   1    1  2  a1     vbpr   vdd}
+    {xg.MPR2   p  1.2   1    1  2  a2     vbpr   vdd}
+    {xg.MDP2   p  0.5   0.13 1  1  vbpr   en     vdd}
+    {xg.MKP    p  1     0.13 1  1  kickb  kick   vdd}
+    {xg.MSP1   p  2     0.13 1  1  zref   kickb  z}
+    {xg.MPK    p  5     0.5  1  1  zref   kickb  vdd}
+    {xg.CFF    c  8.5   8.5  1  1  z      a2}
+}
+
+# ---- Rows, bottom to top: each a list of units by device name, left to right (a device's name once for each
+# of its units); "d" is a dummy, a copy of its neighbouring unit with every terminal on the rail. Matched
+# groups are written in common-centroid order (ABBA, or mirror-symmetric halves).
+set rows {
+    {xd.RVG xd.RVG}
+    {xd.RCP xd.CCP xd.RCN xd.CCN xd.CDG xd.CSA}
+    {d xg.MTK xg.MTK d}
+    {d xg.MZK^ xg.MZK^ xg.MZK^ xg.MZK^ d}
+    {d xg.MSK xg.MKN xg.MDN1 xg.MDN2 xg.MDN3 xg.MDN4 xg.MDN5 xg.MDN6 xg.MDN7 d xg.MTR xg.MZR xg.MVC xg.MVB d
+     xg.MNBR xg.MNR xg.MNBR d xg.MC d xg.MNPC d}
+    {d xg.MTB xg.MTA xg.MTB xg.MNBB xg.MTB xg.MNP xg.MTA xg.MTB xg.MNBB xg.MNBB xg.MTB xg.MTA xg.MNP xg.MTB
+     xg.MNBB xg.MTB xg.MTA xg.MTB d xg.MB1 xg.MB2 xg.MB2 xg.MB1 d xg.MR1 xg.MR2 xg.MR2 xg.MR1 d}
+    {d xg.MO2 xg.MX1 xg.MX2 xg.MX3 xg.MX1 xg.MX2 xg.MX3 xg.MX1 xg.MX2 xg.MX3 xg.MO xg.MO xg.MX3 xg.MX2 xg.MX1
+     xg.MX3 xg.MX2 xg.MX1 xg.MX3 xg.MX2 xg.MX1 xg.MO2 d xg.MOC xg.MOC2 xg.MOC2 xg.MOC d}
+    {d xg.MOK^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK3^ xg.MXK2^
+     xg.MXK1^ xg.MXK3^ xg.MXK2^ xg.MXK1^ xg.MXK3^ xg.MXK2^ xg.MXK1^ xg.MOK^ d}
+    {d xd.MSS xd.MB1K xd.MB1 xd.MB1K xd.MB0 xd.MB1K xd.MB2 xd.MB1K d xd.MSK1 xd.MSK2 d xd.MNRD xd.MNRO xd.MNRO
+     xd.MNRD d xd.MSW3 xd.MSW4 xd.MSW5 xd.MSW6 xd.MSW7 xd.MSW8 xd.MSW9 xd.MSK3 d}
+    {d xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 d xd.MSP xd.MCP1 xd.MCP1 xd.MSP d xd.MSN xd.MZN
+     xd.MZN xd.MSN d xd.MZA xd.MA xd.MZA xd.MZA xd.MA xd.MZA d xd.MFA d}
+    {d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MSN1 xd.MK d}
+    {d xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d xg.CFF^ xg.MSP1^ d xd.MPRY xd.MPRV
+     xd.MPRV xd.MPRY d}
+    {d xd.MPCP xd.MPCN xd.MPCN xd.MPCP d xd.MPA xd.MPA d xd.MPY d xd.MPR xd.MPD xd.MPT xd.MPRK d}
+    {d xg.MPBP xg.MPA1 xg.MPA2 xg.MPB1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3
+     xg.MPB2 xg.MPZ xg.MPVC d xg.MPR1 xg.MPR2 xg.MPBR xg.MPR2 xg.MPR1 d xg.MKP xg.MPK xd.MSW1 xd.MSW2 xd.MSW10
+     xg.MDP1 xg.MDP2 d}
+}
+
+# The cell's ports, in the order of cdta.sch.
+set ports {p n z x1 x2 x3 ib ibb ibr en enb kick vdd vss}
+
+# ---- Rules used (um): tracks, drops and spines 0.22 wide over 0.2 via areas; Metal2-4 space 0.21; vias 0.055 from wire ends ----
+set G 200.0                     ;# internal units per um (5 nm grid)
+proc i {um} {global G; return [expr {int(round($um * $G))}]}
+set TW   [i 0.22]               ;# track, drop and spine width
+set E    [i 0.15]               ;# a wire's end past its last via's centre (0.055 endcap)
+set TP   [i 0.44]               ;# track and spine pitch
+set VS   [i 0.20]               ;# via size (Via1 to Via4)
+set GAP  [i 0.50]               ;# space between units in a row
+set CGAP [i 0.40]               ;# row edge to its first track
+set MID  [i 1.20]               ;# between the two halves of a channel (holds the tap bar)
+set RM   [i 1.60]               ;# rows to the rings
+
+units internal
+load cdta
+
+# ---- Helpers ----
+proc box4 {x0 y0 x1 y1} {box values [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]}
+proc rect {layer x0 y0 x1 y1} {box4 $x0 $y0 $x1 $y1; paint $layer}
+# a via cut area (0.2 um square) alone, where both wires already pass 0.15 beyond its centre
+proc cut {v x y} {
+    global VS
+    set s [expr {$VS / 2}]
+    rect $v [expr {$x-$s}] [expr {$y-$s}] [expr {$x+$s}] [expr {$y+$s}]
+}
+# a via with both metals round it as pads 0.3 wide and len tall (0.3 x 0.5 meets the least metal area)
+proc via {v lo hi x y {len 0}} {
+    if {$len == 0} {set len [i 0.3]}
+    set h [i 0.15]; set hl [expr {$len / 2}]
+    rect $lo [expr {$x-$h}] [expr {$y-$hl}] [expr {$x+$h}] [expr {$y+$hl}]
+    rect $hi [expr {$x-$h}] [expr {$y-$hl}] [expr {$x+$h}] [expr {$y+$hl}]
+    cut $v $x $y
+}
+
+# Read a generated cell's .mag: rectangles by layer and labels, in internal units.
+proc readmag {name} {
+    set f [open $name.mag]; set txt [read $f]; close $f
+    set sc 2; set layer ""; set rects {}; set labels {}
+    foreach line [split $txt "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set sc [expr {2 * $a / $b}]}
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1] && $layer ne "checkpaint"} {
+            lappend rects [list $layer [expr {$x0*$sc}] [expr {$y0*$sc}] [expr {$x1*$sc}] [expr {$y1*$sc}]]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> ly x0 y0 x1 y1 t]} {
+            lappend labels [list $t $ly [expr {$x0*$sc}] [expr {$y0*$sc}]]
+        }
+    }
+    return [list $rects $labels]
+}
+proc bbox {rects} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach r $rects {lassign $r l a b c d
+        set x0 [expr {min($x0,$a)}]; set y0 [expr {min($y0,$b)}]; set x1 [expr {max($x1,$c)}]; set y1 [expr {max($y1,$d)}]}
+    return [list $x0 $y0 $x1 $y1]
+}
+# the rectangle of layer ly that holds the point (x, y)
+proc under {rects ly x y} {
+    foreach r $rects {lassign $r l a b c d
+        if {$l eq $ly && $a <= $x && $x <= $c && $b <= $y && $y <= $d} {return [list $a $b $c $d]}}
+    error "no $ly under $x $y"
+}
+
+# Make (once) the kit cell of a unit and return {cell bbox terminals orient}, in the cell's own coordinates as
+# placed. A terminal is {role x y dir}: the point where its Metal2 drop starts, going up or down. A flipped unit
+# ("^" in a row) has its gate contacts on top, so that its gate drops up and its sources and drains down.
+array set made {}
+proc unit {kind w l nf flip} {
+    global made
+    set key "$kind $w $l $nf $flip"
+    if {[info exists made($key)]} {return $made($key)}
+    set up [expr {$flip ? "down" : "up"}]; set dn [expr {$flip ? "up" : "down"}]
+    set sg [expr {$flip ? -1 : 1}]
+    switch $kind {
+        n - p {
+            set dev [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+            # no generator vias (they would block the drops), gate contacts on one side, one gate bar
+            set c [magic::gencell_makecell sg13g2::$dev w $w l $l nf $nf m 1 viasrc 0 viadrn 0 viagate 0 \
+                       topc $flip botc [expr {!$flip}] conn_gates [expr {$nf > 1}] guard 0]
+        }
+        r {set c [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]}
+        c {set c [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]}
+    }
+    writeall force $c
+    lassign [readmag $c] rects labels
+    set terms {}
+    switch $kind {
+        n - p {
+            lassign [bbox $rects] x0 y0 x1 y1
+            set dc [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+            # source/drain stripes from the left: drain, source, drain, ... (the kit labels only some of them);
+            # each drops from 0.15 past its contact's end
+            set ends [dict create]
+            foreach r $rects {lassign $r ly a b cc d
+                if {$ly eq $dc} {set x [expr {($a + $cc) / 2}]; set e [expr {$flip ? $b : $d}]
+                    dict set ends $x [expr {[dict exists $ends $x] ? ($flip ? min($e, [dict get $ends $x]) : max($e, [dict get $ends $x])) : $e}]}}
+            set k 0
+            foreach x [lsort -integer [dict keys $ends]] {
+                lappend terms [list [expr {$k % 2 ? "S" : "D"}] $x [expr {[dict get $ends $x] + $sg * [i 0.15]}] $up]
+                incr k
+            }
+            # one gate drop, from the middle finger's contact (the gate bar joins the others)
+            set gates {}
+            foreach lab $labels {lassign $lab t ly x y
+                if {[string index $t 0] eq "G"} {lassign [under $rects polycont $x $y] a b cc d
+                    lappend gates [list $x [expr {$flip ? $d : $b}]]}
+            }
+            lassign [lindex [lsort -integer -index 0 $gates] [expr {[llength $gates] / 2}]] gx gy
+            lappend terms [list G $gx [expr {$gy - $sg * [i 0.20]}] $dn]
+            if {$flip} {set bb [list $x0 [expr {$y0 - [i 0.10]}] $x1 [expr {$gy + [i 0.35]}]]
+            } else {set bb [list $x0 [expr {$gy - [i 0.35]}] $x1 [expr {$y1 + [i 0.10]}]]}
+            set orient 0
+        }
+        r {
+            # laid on its side (90: x' = y, y' = -x): R1 ends on the right, R2 on the left; both drop the same way
+            lassign [bbox $rects] x0 y0 x1 y1
+            set bb [list $y0 [expr {-$x1}] $y1 [expr {-$x0}]]
+            foreach lab $labels {lassign $lab t ly x y
+                lappend terms [list [expr {$t eq "R1" ? "A" : "B"}] $y [expr {-$x}] $up]}
+            set orient 90
+        }
+        c {
+            # the bottom plate (Metal5) reaches its via stack through a tab; the top plate through a TopMetal1
+            # strap, a TopVia1 onto a Metal5 pad 0.6 clear of the plate, and Via4 to Via2 (unit_extras)
+            lassign [bbox $rects] x0 y0 x1 y1
+            if {$flip} {
+                lappend terms [list T 0 [expr {$y0 - [i 1.10]}] down] [list B 0 [expr {$y1 + [i 0.70]}] up]
+                set bb [list $x0 [expr {$y0 - [i 1.90]}] $x1 [expr {$y1 + [i 1.0]}]]
+            } else {
+                lappend terms [list T 0 [expr {$y1 + [i 1.10]}] up] [list B 0 [expr {$y0 - [i 0.70]}] down]
+                set bb [list $x0 [expr {$y0 - [i 1.0]}] $x1 [expr {$y1 + [i 1.90]}]]
+            }
+            set orient 0
+        }
+    }
+    set made($key) [list $c $bb $terms $orient]
+    return $made($key)
+}
+
+# Draw what a placed unit needs beyond the kit cell: a Metal1 pad and Via1 on each MOS terminal, the stacks of a
+# cap. Metal pads on stacks are 0.3 x 0.5 (least area 0.144 um2).
+proc unit_extras {kind x y terms} {
+    global VS
+    set s [expr {$VS / 2}]
+    foreach t $terms {lassign $t role tx ty dir
+        set X [expr {$x + $tx}]; set Y [expr {$y + $ty}]
+        set sg [expr {$dir eq "up" ? 1 : -1}]
+        if {$kind eq "n" || $kind eq "p"} {
+            # the pad reaches back to its contact: 0.25 for a stripe, 0.36 for a gate contact
+            set back [expr {$role eq "G" ? [i 0.36] : [i 0.25]}]
+            rect m1 [expr {$X-[i 0.13]}] [expr {$Y - $sg*$back}] [expr {$X+[i 0.13]}] [expr {$Y + $sg*[i 0.15]}]
+            rect m2 [expr {$X-[i 0.15]}] [expr {$Y-[i 0.15]}] [expr {$X+[i 0.15]}] [expr {$Y+[i 0.15]}]
+            rect via1 [expr {$X-$s}] [expr {$Y-$s}] [expr {$X+$s}] [expr {$Y+$s}]
+        } elseif {$kind eq "c"} {
+            if {$role eq "T"} {
+                # TopMetal1 strap from the plate's centre past a TopVia1 on its own Metal5 pad
+                rect m6 [expr {$X-[i 0.82]}] $y [expr {$X+[i 0.82]}] [expr {$Y + $sg*[i 0.75]}]
+                rect m5 [expr {$X-[i 0.50]}] [expr {$Y-[i 0.50]}] [expr {$X+[i 0.50]}] [expr {$Y+[i 0.50]}]
+                rect via5 [expr {$X-[i 0.31]}] [expr {$Y-[i 0.31]}] [expr {$X+[i 0.31]}] [expr {$Y+[i 0.31]}]
+            } else {
+                # a Metal5 tab from the bottom plate
+                rect m5 [expr {$X-[i 0.50]}] [expr {$Y + $sg*[i 0.30]}] [expr {$X+[i 0.50]}] [expr {$Y - $sg*[i 1.0]}]
+            }
+            via via4 m4 m5 $X $Y [i 0.5]
+            via via3 m3 m4 $X $Y [i 0.5]
+            via via2 m2 m3 $X $Y [i 0.5]
+        }
+    }
+}
+
+# ---- Units: check the table against the rows, then make every kit cell ----
+array set dev {}
+foreach d $devices {set dev([lindex $d 0]) [lrange $d 1 end]}
+array set count {}
+foreach row $rows {foreach u $row {set u [string trimright $u "^"]; if {$u ne "d"} {incr count($u)}}}
+foreach name [array names dev] {
+    set want [lindex $dev($name) 4]
+    if {![info exists count($name)] || $count($name) != $want} {
+        error "$name: [expr {[info exists count($name)] ? $count($name) : 0}] units placed, the table has $want"
+    }
+}
+foreach name [array names count] {if {![info exists dev($name)]} {error "$name is placed but not in the table"}}
+
+# Resolve each row into units {name kind cell bb terms orient nets}; dummies copy a neighbouring MOS unit.
+set rowunits {}
+foreach row $rows {
+    set list {}
+    set n [llength $row]
+    for {set k 0} {$k < $n} {incr k} {
+        set name [lindex $row $k]
+        set flip [string match "*^" $name]; set name [string trimright $name "^"]
+        if {$name eq "d"} {
+            # the nearest MOS unit, before it or else after it
+            set nb ""
+            foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+                set c [string trimright [lindex $row $j] "^"]
+                if {$nb eq "" && $c ne "" && $c ne "d" && [lindex $dev($c) 0] in {n p}} {set nb $c}
+            }
+            lassign $dev($nb) kind w l
+            set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
+            set nets [list $rail $rail $rail]; set nf 1; set name "dummy"
+        } else {
+            lassign $dev($name) kind w l nf units
+            set nets [lrange $dev($name) 5 end]
+        }
+        lassign [unit $kind $w $l $nf $flip] cell bb terms orient
+        lappend list [list $name $kind $cell $bb $terms $orient $nets]
+    }
+    lappend rowunits $list
+}
+
+# Net of a terminal role for a unit kind; for resistor chains the segment's own ends.
+proc termnet {kind role nets seg nseg name} {
+    switch $kind {
+        n - p {return [lindex $nets [dict get {D 0 G 1 S 2} $role]]}
+        c     {return [lindex $nets [expr {$role eq "T" ? 0 : 1}]]}
+        r {
+            # segment k (0..nseg-1) runs from node k to node k+1, left to right; nodes 0 and nseg are the ends
+            set k [expr {$role eq "B" ? $seg : $seg + 1}]
+            if {$k == 0} {return [lindex $nets 0]}
+            if {$k == $nseg} {return [lindex $nets 1]}
+            return "$name.$k"
+        }
+    }
+}
+
+# ---- Place rows in x, and gather each row's terminals ----
+set rowx {}
+set width 0
+set seen {}
+set r 0
+foreach list $rowunits {
+    set x 0; set placed {}
+    array unset segs
+    foreach u $list {
+        lassign $u name kind cell bb terms orient nets
+        lassign $bb bx0 by0 bx1 by1
+        if {$kind eq "r" && $x > 0} {set x [expr {$x - $GAP + [i 1.0]}]}
+        set ox [expr {$x - $bx0}]
+        if {$kind eq "r"} {
+            if {![info exists segs($name)]} {set segs($name) 0}
+            set seg $segs($name); incr segs($name)
+            set nseg [lindex $dev($name) 4]
+        } else {set seg 0; set nseg 1}
+        set tl {}
+        foreach t $terms {lassign $t role tx ty dir
+            set net [termnet $kind $role $nets $seg $nseg $name]
+            lappend tl [list $net [expr {$ox + $tx}] $ty $dir]
+        }
+        lappend placed [list $name $kind $cell $bb $terms $orient $ox $tl]
+        set x [expr {$x + $bx1 - $bx0 + ($kind eq "r" ? [i 1.0] : $GAP)}]
+    }
+    set width [expr {max($width, $x - $GAP)}]
+    puts "row $r: [format %.1f [expr {($x - $GAP) / $G}]] um"
+    lappend rowx $placed
+    incr r
+}
+
+# ---- Channels: channel k lies below row k (k = 0..nrows); its lower half holds the source/drain tracks of row
+# k-1, its upper half the gate tracks of row k. Each net gets one track in a half, in order of its first drop.
+set nrows [llength $rowx]
+proc rowkind {placed} {
+    set k ""
+    foreach u $placed {set t [lindex $u 1]; if {$t eq "p"} {return p}; if {$t eq "n"} {set k n}}
+    return [expr {$k eq "" ? "x" : $k}]
+}
+for {set k 0} {$k <= $nrows} {incr k} {set lo($k) {}; set hi($k) {}}
+for {set r 0} {$r < $nrows} {incr r} {
+    foreach u [lindex $rowx $r] {
+        foreach t [lindex $u 7] {lassign $t net x y dir
+            if {$dir eq "up"} {set k [expr {$r + 1}]; if {[lsearch $lo($k) $net] < 0} {lappend lo($k) $net}
+            } else {set k $r; if {[lsearch $hi($k) $net] < 0} {lappend hi($k) $net}}
+        }
+    }
+}
+# Vertical extents of each row relative to its base (the units' bounding-box bottoms sit on the base).
+for {set r 0} {$r < $nrows} {incr r} {
+    set bot 0; set top 0
+    foreach u [lindex $rowx $r] {
+        lassign [lindex $u 3] bx0 by0 bx1 by1
+        set top [expr {max($top, $by1 - $by0)}]
+    }
+    set rtop($r) $top
+}
+# y of everything, bottom up
+set y [expr {$RM}]
+for {set k 0} {$k <= $nrows} {incr k} {
+    set chbot($k) $y
+    set y [expr {$y + $CGAP}]
+    set i 0
+    foreach net $lo($k) {set trk(lo,$k,$net) [expr {$y + $i * $TP + $TW / 2}]; incr i}
+    set y [expr {$y + [llength $lo($k)] * $TP}]
+    set chmid($k) [expr {$y + $MID / 2}]
+    set y [expr {$y + $MID}]
+    set i 0
+    foreach net $hi($k) {set trk(hi,$k,$net) [expr {$y + $i * $TP + $TW / 2}]; incr i}
+    set y [expr {$y + [llength $hi($k)] * $TP + $CGAP}]
+    set chtop($k) $y
+    if {$k < $nrows} {set rbase($k) $y; set y [expr {$y + $rtop($k)}]}
+}
+set height [expr {$y + $RM}]
+
+# ---- Place the units and their pads ----
+for {set r 0} {$r < $nrows} {incr r} {
+    set n 0
+    foreach u [lindex $rowx $r] {
+        lassign $u name kind cell bb terms orient ox tl
+        set oy [expr {$rbase($r) - [lindex $bb 1]}]
+        getcell $cell $orient child 0 0 parent $ox $oy
+        identify [string map {. _} "${name}_r${r}_$n"]
+        unit_extras $kind $ox $oy $terms
+        incr n
+    }
+}
+
+# ---- Drops and tracks ----
+array set span {}
+proc grow {key x} {
+    global span
+    if {![info exists span($key)]} {set span($key) [list $x $x]}
+    lassign $span($key) a b
+    set span($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+}
+set h [expr {$TW / 2}]
+for {set r 0} {$r < $nrows} {incr r} {
+    foreach u [lindex $rowx $r] {
+        set oy [expr {$rbase($r) - [lindex [lindex $u 3] 1]}]
+        foreach t [lindex $u 7] {lassign $t net x ty dir
+            set y0 [expr {$oy + $ty}]
+            if {$dir eq "up"} {set key "lo,[expr {$r+1}],$net"} else {set key "hi,$r,$net"}
+            set yt $trk($key)
+            rect m2 [expr {$x-$h}] $y0 [expr {$x+$h}] [expr {$yt + ($dir eq "up" ? $E : -$E)}]
+            cut via2 $x $yt
+            grow $key $x
+            lappend nettracks($net) $key
+        }
+    }
+}
+
+# ---- Spines: a net on more than one track gets one Metal4 spine at a free x near its drops ----
+set spines {}
+# the caps' via stacks block Metal4 where they stand
+for {set r 0} {$r < $nrows} {incr r} {
+    foreach u [lindex $rowx $r] {
+        if {[lindex $u 1] ne "c"} continue
+        set oy [expr {$rbase($r) - [lindex [lindex $u 3] 1]}]
+        foreach t [lindex $u 7] {lassign $t net x ty dir
+            lappend spines [list $x [expr {$oy+$ty-[i 0.25]}] [expr {$oy+$ty+[i 0.25]}] stack [i 0.48]]}
+    }
+}
+proc free {x ylo yhi} {
+    global spines TP
+    foreach s $spines {lassign $s sx sa sb net clr
+        if {abs($sx - $x) < $clr && $ylo < $sb + $TP && $sa < $yhi + $TP} {return 0}}
+    return 1
+}
+foreach net [lsort [array names nettracks]] {
+    set keys [lsort -unique $nettracks($net)]
+    if {[llength $keys] < 2} continue
+    set ys {}; set xs {}
+    foreach key $keys {lappend ys $trk($key); lappend xs {*}$span($key)}
+    set ylo [tcl::mathfunc::min {*}$ys]; set yhi [tcl::mathfunc::max {*}$ys]
+    set xs [lsort -real $xs]
+    set xc [lindex $xs [expr {[llength $xs] / 2}]]
+    set best ""
+    for {set d 0} {$d < 4000} {incr d} {
+        foreach x [list [expr {$xc + $d * [i 0.05]}] [expr {$xc - $d * [i 0.05]}]] {
+            if {$x > $TP && $x < $width && [free $x $ylo $yhi]} {set best $x; break}
+        }
+        if {$best ne ""} break
+    }
+    if {$best eq ""} {error "no room for the spine of $net"}
+    lappend spines [list $best $ylo $yhi $net $TP]
+    rect m4 [expr {$best-$h}] [expr {$ylo-$E}] [expr {$best+$h}] [expr {$yhi+$E}]
+    foreach key $keys {cut via3 $best $trk($key); grow $key $best}
+}
+
+# ---- Rings and tap bars: the p-tap ring round the cell, the n-well with its n-tap ring round the PMOS rows ----
+set x0 [expr {-$RM}]; set x1 [expr {$width + $RM}]
+set pr {}
+for {set r 0} {$r < $nrows} {incr r} {if {[rowkind [lindex $rowx $r]] eq "p"} {lappend pr $r}}
+set nw0 [expr {$chmid([lindex $pr 0])}]
+set nw1 [expr {$chmid([expr {[lindex $pr end] + 1}])}]
+set nx0 [expr {$x0 + [i 1.2]}]; set nx1 [expr {$x1 - [i 1.2]}]
+box4 $nx0 $nw0 $nx1 $nw1
+sg13g2::nwell_draw
+box4 [expr {$x0 - [i 0.3]}] 0 [expr {$x1 + [i 0.3]}] $height
+sg13g2::subconn_guard_draw
+for {set k 1} {$k < $nrows} {incr k} {
+    set below [rowkind [lindex $rowx [expr {$k-1}]]]; set above [rowkind [lindex $rowx $k]]
+    if {$below eq "p" && $above eq "p"} {
+        # n-tap bar across the n-well
+        set yy $chmid($k)
+        rect nsd [expr {$nx0}] [expr {$yy-[i 0.15]}] [expr {$nx1}] [expr {$yy+[i 0.15]}]
+        rect m1 [expr {$nx0}] [expr {$yy-[i 0.08]}] [expr {$nx1}] [expr {$yy+[i 0.08]}]
+        rect nsc [expr {$nx0}] [expr {$yy-[i 0.08]}] [expr {$nx1}] [expr {$yy+[i 0.08]}]
+    } elseif {$k < [lindex $pr 0]} {
+        # p-tap bar across the substrate
+        box4 [expr {$x0 - [i 0.3]}] [expr {$chmid($k)-[i 0.08]}] [expr {$x1 + [i 0.3]}] [expr {$chmid($k)+[i 0.08]}]
+        sg13g2::subconn_draw
+    }
+}
+
+# Supply tracks also land on their ring's left side (a Via2 and Via1 stack on a Metal1 pad).
+foreach key [array names trk] {
+    lassign [split $key ,] half k net
+    if {$net ne "vss" && $net ne "vdd"} continue
+    set yt $trk($key)
+    if {$net eq "vdd" && $yt > $nw0 && $yt < $nw1} {set xr $nx0} elseif {$net eq "vss"} {set xr [expr {$x0 - [i 0.3]}]} else continue
+    via via2 m2 m3 $xr $yt [i 0.5]
+    via via1 m1 m2 $xr $yt [i 0.5]
+    grow $key $xr
+}
+
+# Draw every track over its span.
+foreach key [array names span] {
+    lassign $span($key) a b
+    # at least 0.7 long (least area)
+    if {$b - $a < [i 0.4]} {set a [expr {($a + $b) / 2 - [i 0.2]}]; set b [expr {$a + [i 0.4]}]}
+    set span($key) [list $a $b]
+    set yt $trk($key)
+    rect m3 [expr {$a-$E}] [expr {$yt-$h}] [expr {$b+$E}] [expr {$yt+$h}]
+}
+
+# ---- Ports: a label on each port net's first track ----
+set pn 1
+foreach p $ports {
+    set key [lindex [lsort [lsearch -all -inline [array names span] "*,$p"]] 0]
+    if {$key eq ""} {error "port $p has no track"}
+    lassign $span($key) a b
+    set yt $trk($key)
+    box4 $a [expr {$yt-[i 0.1]}] [expr {$a+[i 0.1]}] [expr {$yt+[i 0.1]}]
+    label $p c metal3
+    port make $pn
+    incr pn
+}
+
+puts "cdta: [format %.2f [expr {($x1 - $x0 + [i 0.6]) / $G}]] um x [format %.2f [expr {$height / $G}]] um"
+save cdta
+gds write cdta_raw.gds
+quit -noprompt
