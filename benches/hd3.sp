@@ -1,7 +1,6 @@
 * hd3: a 2 MHz tone of 10 uA peak at `in`, mid code, from an enabled operating point; 4 us, of which the last
 * 4 whole periods (2 us) are transformed by meas.hd3 for the third harmonic of the lp output current.
 .param code=8
-.include build/xschem/cdta.spice
 .include spice/mekora.spice
 .include benches/fixture.inc
 iin vret in dc 0 sin(0 10u 2meg)

@@ -17,6 +17,8 @@
 * run. The cds's z is held at 0.7 V.
 * Prints pm_p_deg, pm_n_deg (worst over the three currents), pm_deg (worst of all six) and ugf_mhz (the unity
 * crossing of the worst case); a loop with no unity crossing is reported in words and gets no number.
+.include build/xschem/cds.spice
+.include build/xschem/lgm.spice
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 1k

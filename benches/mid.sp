@@ -2,7 +2,6 @@
 * An enabled operating point sets vret; AC from 0.5 to 60 MHz, 400 points a decade; |bp / iin| and |lp / iin|
 * go to mid.dat, and meas.mid gives f0, Q = f0 / (-3 dB bandwidth of bp) and the peak.
 .param code=8
-.include build/xschem/cdta.spice
 .include spice/mekora.spice
 .include benches/fixture.inc
 iin vret in dc 0 ac 1

@@ -3,7 +3,6 @@
 * inoise (A/sqrt(Hz)) and |bp / iin| on the same 1 to 40 MHz grid go to noise.dat; meas.noise integrates
 * inoise^2 over the band-pass centre +- 1 MHz. The default sparse solver is kept (KLU breaks .noise).
 .param code=8
-.include build/xschem/cdta.spice
 .include spice/mekora.spice
 .include benches/fixture.inc
 iin vret in dc 0 ac 1

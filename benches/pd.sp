@@ -1,7 +1,6 @@
 * pd: supply current in power-down (en low), from a transient: mean of the vdd source's current over 0.2 to 1 us,
 * mid code, with the reference source still pushing its 10 uA into iref (steered to vss inside).
 .param code=8
-.include build/xschem/cdta.spice
 .include spice/mekora.spice
 .include benches/fixture.inc
 iin vret in dc 0

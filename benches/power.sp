@@ -2,7 +2,6 @@
 * transient from the enabled operating point, times vdd. The 10 uA reference comes from its own supply and is
 * not counted.
 .param code=15
-.include build/xschem/cdta.spice
 .include spice/mekora.spice
 .include benches/fixture.inc
 iin vret in dc 0

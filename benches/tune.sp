@@ -3,7 +3,6 @@
 * 60 MHz, 200 points a decade; |bp / iin| is written to tune_cN.dat. meas.tune finds each centre (the peak of
 * |bp|) and the largest departure from the line through codes 0 and 15.
 .param code=0
-.include build/xschem/cdta.spice
 .include spice/mekora.spice
 .include benches/fixture.inc
 iin vret in dc 0 ac 1

@@ -5,7 +5,6 @@
 * 3. wake: a transient from power-down (en low at t = 0), 1.4 us; bp and the current in the source's 2 kohm.
 * meas.wake prints settle_ns from the middle of the edge (200.5 ns), bp_gain_db, final_ua and iret_peak_ua.
 .param code=8 en0=1
-.include build/xschem/cdta.spice
 .include spice/mekora.spice
 .include benches/fixture.inc
 iin vret in dc 0 sin(0 10u 10meg)

@@ -11,11 +11,12 @@
 # latch-up distance of a tap.
 
 # ---- Device table: one line a device, names as in the schematic (xd = cds, xg = lgm, as in cdta.sch) ----
-# kind n/p: w = one finger's width, l, nf fingers per unit, units = drawn copies (total W = w nf units = the
-#   schematic's w m), nets drain gate source (bodies: vss for n, vdd for p).
+# kind n/p: w = one finger's width, which must be the schematic's finger width (w / ng: a narrower drawn finger is
+#   another device, though LVS, which adds widths, would pass it), l, nf fingers per unit, units = drawn copies
+#   (nf units = the schematic's ng m), nets drain gate source (bodies: vss for n, vdd for p).
 # kind r (rppd): w, l of one segment, units = segments in series (total l = l units), nets end_a end_b.
 # kind c (cap_cmim): w, l, units 1, nets top bottom (the top plate first, as in the schematic).
-# When a device changes: edit its line. When one is added: add a line and place its units in a row below.
+# When a device changes, edit its line; when one is added, add a line and place its units in a row below.
 set devices {
     {xd.MB0    n  2     1    1  1  ib     ib     vss}
     {xd.MB1    n  1.9   1    1  1  pg     ib     vss}
@@ -32,34 +33,34 @@ set devices {
     {xd.MKA2   n  4     0.5  2  2  a      dg     ad}
     {xd.MSW4   n  1     0.13 1  1  dg     enb    vss}
     {xd.MSP    n  2.5   0.5  1  2  p      fbp    vss}
-    {xd.MCP1   n  1.28  0.5  1  2  ad     fbp    vss}
+    {xd.MCP1   n  2.56  0.5  1  1  ad     fbp    vss}
     {xd.MSW5   n  1     0.13 1  1  fbp    enb    vss}
     {xd.MSN    n  2.5   0.5  1  2  n      fbn    vss}
     {xd.MZN    n  2.5   0.5  1  2  y      fbn    vss}
     {xd.MSW6   n  1     0.13 1  1  fbn    enb    vss}
-    {xd.MA     n  3     0.5  1  2  ad     ag     vss}
-    {xd.MZA    n  3     0.5  1  4  y      ag     vss}
+    {xd.MA     n  6     0.5  1  1  ad     ag     vss}
+    {xd.MZA    n  6     0.5  1  2  y      ag     vss}
     {xd.MSW9   n  1     0.13 1  1  ag     enb    vss}
     {xd.MK     n  6     0.5  2  1  z      rg     y}
     {xd.MSW8   n  1     0.13 1  1  rg     enb    vss}
-    {xd.MNRD   n  0.5   6    1  2  rd     rd     vss}
-    {xd.MNRO   n  0.5   6    1  2  rg     rd     vss}
+    {xd.MNRD   n  1     6    1  1  rd     rd     vss}
+    {xd.MNRO   n  1     6    1  1  rg     rd     vss}
     {xd.MFA    n  5     0.5  4  1  fd     a      ag}
     {xd.MSW7   n  1     0.13 1  1  a      enb    vss}
     {xd.MPR    p  3     1    1  1  pg     pg     vdd}
     {xd.MPD    p  3.15  1    1  1  dg     pg     vdd}
-    {xd.MPCP   p  4.5   2    3  2  fbp    pg     vdd}
-    {xd.MPCN   p  4.5   2    3  2  fbn    pg     vdd}
-    {xd.MPA    p  5     2    3  2  a      pg     vdd}
+    {xd.MPCP   p  9     2    1  3  fbp    pg     vdd}
+    {xd.MPCN   p  9     2    1  3  fbn    pg     vdd}
+    {xd.MPA    p  10    2    3  1  a      pg     vdd}
     {xd.MPY    p  5.125 1    4  1  y      pg     vdd}
     {xd.MPT    p  2.25  1    1  1  tl     pg     vdd}
     {xd.MPRK   p  3     1    4  1  kr     pg     vdd}
     {xd.MSW1   p  1     0.13 1  1  pg     en     vdd}
-    {xd.MPZR   p  4     3    1  2  pz     pz     vdd}
-    {xd.MPZ    p  4     3    1  6  z      pz     vdd}
+    {xd.MPZR   p  8     3    1  1  pz     pz     vdd}
+    {xd.MPZ    p  6     3    1  4  z      pz     vdd}
     {xd.MSW2   p  1     0.13 1  1  pz     en     vdd}
-    {xd.MPRY   p  2     1    1  2  rg     y      tl}
-    {xd.MPRV   p  2     1    1  2  rd     n      tl}
+    {xd.MPRY   p  4     1    1  1  rg     y      tl}
+    {xd.MPRV   p  4     1    1  1  rd     n      tl}
     {xd.MSW10  p  1     0.13 1  1  fd     enb    vdd}
     {xd.RVG    r  1     48   1  2  vg     vss}
     {xd.RCP    r  1     20   1  1  fbp    cpp}
@@ -77,24 +78,24 @@ set devices {
     {xg.MNBR   n  2     1    1  2  ibr    ibr    vss}
     {xg.MNR    n  2     1    1  1  vbpr   ibr    vss}
     {xg.MDN2   n  0.5   0.13 1  1  ibr    enb    vss}
-    {xg.MA1    n  1     1    1  2  a1     z      ta}
-    {xg.MA2    n  1     1    1  2  a2     zref   ta}
-    {xg.MR1    n  0.38  0.5  1  2  a1     a1     sr}
-    {xg.MR2    n  0.38  0.5  1  2  a2     a2     sr}
-    {xg.MC     n  5     1    4  1  sr     sr     vss}
-    {xg.MB1    n  0.6   0.5  1  2  db1    a2     tb}
-    {xg.MB2    n  0.6   0.5  1  2  db2    a1     tb}
-    {xg.MOC    n  5     1    1  2  db1    db1    dm}
-    {xg.MOC2   n  5     1    1  2  db2    db2    dm2}
-    {xg.MO     n  2     0.2  1  2  so     dm     vss}
-    {xg.MX1    n  2     0.2  1  6  s1     dm     vss}
-    {xg.MX2    n  2     0.2  1  6  s2     dm     vss}
-    {xg.MX3    n  2     0.2  1  6  s3     dm     vss}
-    {xg.MO2    n  2     0.2  1  2  dm2    dm2    vss}
-    {xg.MOK    n  5     1    1  2  dm     vc     so}
-    {xg.MXK1   n  5     1    1  6  x1     vc     s1}
-    {xg.MXK2   n  5     1    1  6  x2     vc     s2}
-    {xg.MXK3   n  5     1    1  6  x3     vc     s3}
+    {xg.MA1    n  2     1    1  1  a1     z      ta}
+    {xg.MA2    n  2     1    1  1  a2     zref   ta}
+    {xg.MR1    n  0.76  0.5  1  1  a1     a1     sr}
+    {xg.MR2    n  0.76  0.5  1  1  a2     a2     sr}
+    {xg.MC     n  20    1    1  1  sr     sr     vss}
+    {xg.MB1    n  1.2   0.5  1  1  db1    a2     tb}
+    {xg.MB2    n  1.2   0.5  1  1  db2    a1     tb}
+    {xg.MOC    n  10    1    1  1  db1    db1    dm}
+    {xg.MOC2   n  10    1    1  1  db2    db2    dm2}
+    {xg.MO     n  4     0.2  1  1  so     dm     vss}
+    {xg.MX1    n  4     0.2  1  3  s1     dm     vss}
+    {xg.MX2    n  4     0.2  1  3  s2     dm     vss}
+    {xg.MX3    n  4     0.2  1  3  s3     dm     vss}
+    {xg.MO2    n  4     0.2  1  1  dm2    dm2    vss}
+    {xg.MOK    n  10    1    1  1  dm     vc     so}
+    {xg.MXK1   n  10    1    1  3  x1     vc     s1}
+    {xg.MXK2   n  10    1    1  3  x2     vc     s2}
+    {xg.MXK3   n  10    1    1  3  x3     vc     s3}
     {xg.MZR    n  1     1    1  1  zref   zref   tr}
     {xg.MTR    n  10    1    1  1  tr     tr     vss}
     {xg.MVC    n  3.33  1    1  1  vc     vc     vm}
@@ -110,8 +111,8 @@ set devices {
     {xg.MZK    n  1     1    16 4  zkd    zref   trk}
     {xg.MTK    n  10    1    32 2  trk    trk    vss}
     {xg.MPBP   p  1     0.5  2  1  vbp    vbp    vdd}
-    {xg.MPA1   p  1.03  0.5  2  1  a1     vbp    vdd}
-    {xg.MPA2   p  1.03  0.5  2  1  a2     vbp    vdd}
+    {xg.MPA1   p  1.03  0.5  1  2  a1     vbp    vdd}
+    {xg.MPA2   p  1.03  0.5  1  2  a2     vbp    vdd}
     {xg.MPB1   p  1     0.5  7  1  db1    vbp    vdd}
     {xg.MPB2   p  1     0.5  7  1  db2    vbp    vdd}
     {xg.MPX1   p  0.94  0.5  3  3  x1     vbp    vdd}
@@ -121,8 +122,8 @@ set devices {
     {xg.MPVC   p  1     0.5  1  1  vc     vbp    vdd}
     {xg.MDP1   p  0.5   0.13 1  1  vbp    en     vdd}
     {xg.MPBR   p  2     1    1  1  vbpr   vbpr   vdd}
-    {xg.MPR1   p  1.2   1    1  2  a1     vbpr   vdd}
-    {xg.MPR2   p  1.2   1    1  2  a2     vbpr   vdd}
+    {xg.MPR1   p  2.4   1    1  1  a1     vbpr   vdd}
+    {xg.MPR2   p  2.4   1    1  1  a2     vbpr   vdd}
     {xg.MDP2   p  0.5   0.13 1  1  vbpr   en     vdd}
     {xg.MKP    p  1     0.13 1  1  kickb  kick   vdd}
     {xg.MSP1   p  2     0.13 1  1  zref   kickb  z}
@@ -131,32 +132,31 @@ set devices {
 }
 
 # ---- Rows, bottom to top: each a list of units by device name, left to right (a device's name once for each
-# of its units); "d" is a dummy, a copy of its neighbouring unit with every terminal on the rail. Matched
-# groups are written in common-centroid order (ABBA, or mirror-symmetric halves).
+# of its units), "^" after a name flips that unit (gate contacts on top: its gate drops up, its sources and drains
+# down), "d" is a dummy, a copy of the nearest MOS unit with every terminal on the rail. A row that begins with
+# "top" has its units' tops level (their upward terminals), else their bottoms; "@x" starts the next unit at x um
+# or later, so that a column lines up over rows. Matched groups are in common-
+# centroid order (ABBA, mirror-symmetric, or the least centroid error a row allows).
 set rows {
     {xd.RVG xd.RVG}
-    {xd.RCP xd.CCP xd.RCN xd.CCN xd.CDG xd.CSA}
     {d xg.MTK xg.MTK d}
     {d xg.MZK^ xg.MZK^ xg.MZK^ xg.MZK^ d}
-    {d xg.MSK xg.MKN xg.MDN1 xg.MDN2 xg.MDN3 xg.MDN4 xg.MDN5 xg.MDN6 xg.MDN7 d xg.MTR xg.MZR xg.MVC xg.MVB d
-     xg.MNBR xg.MNR xg.MNBR d xg.MC d xg.MNPC d}
-    {d xg.MTB xg.MTA xg.MTB xg.MNBB xg.MTB xg.MNP xg.MTA xg.MTB xg.MNBB xg.MNBB xg.MTB xg.MTA xg.MNP xg.MTB
-     xg.MNBB xg.MTB xg.MTA xg.MTB d xg.MB1 xg.MB2 xg.MB2 xg.MB1 d xg.MR1 xg.MR2 xg.MR2 xg.MR1 d}
-    {d xg.MO2 xg.MX1 xg.MX2 xg.MX3 xg.MX1 xg.MX2 xg.MX3 xg.MX1 xg.MX2 xg.MX3 xg.MO xg.MO xg.MX3 xg.MX2 xg.MX1
-     xg.MX3 xg.MX2 xg.MX1 xg.MX3 xg.MX2 xg.MX1 xg.MO2 d xg.MOC xg.MOC2 xg.MOC2 xg.MOC d}
-    {d xg.MOK^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK3^ xg.MXK2^
-     xg.MXK1^ xg.MXK3^ xg.MXK2^ xg.MXK1^ xg.MXK3^ xg.MXK2^ xg.MXK1^ xg.MOK^ d}
-    {d xd.MSS xd.MB1K xd.MB1 xd.MB1K xd.MB0 xd.MB1K xd.MB2 xd.MB1K d xd.MSK1 xd.MSK2 d xd.MNRD xd.MNRO xd.MNRO
-     xd.MNRD d xd.MSW3 xd.MSW4 xd.MSW5 xd.MSW6 xd.MSW7 xd.MSW8 xd.MSW9 xd.MSK3 d}
-    {d xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 d xd.MSP xd.MCP1 xd.MCP1 xd.MSP d xd.MSN xd.MZN
-     xd.MZN xd.MSN d xd.MZA xd.MA xd.MZA xd.MZA xd.MA xd.MZA d xd.MFA d}
-    {d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MSN1 xd.MK d}
-    {d xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d xg.CFF^ xg.MSP1^ d xd.MPRY xd.MPRV
-     xd.MPRV xd.MPRY d}
-    {d xd.MPCP xd.MPCN xd.MPCN xd.MPCP d xd.MPA xd.MPA d xd.MPY d xd.MPR xd.MPD xd.MPT xd.MPRK d}
-    {d xg.MPBP xg.MPA1 xg.MPA2 xg.MPB1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3
-     xg.MPB2 xg.MPZ xg.MPVC d xg.MPR1 xg.MPR2 xg.MPBR xg.MPR2 xg.MPR1 d xg.MKP xg.MPK xd.MSW1 xd.MSW2 xd.MSW10
-     xg.MDP1 xg.MDP2 d}
+    {xd.CCP^ xd.CCN^ xd.CDG^ d xg.MC d xg.MTR xg.MZR xg.MVC xg.MVB d xg.MSK xg.MKN xg.MDN1 xg.MDN2 xg.MDN3 xg.MDN7 d}
+    {d xd.MSS xd.MB1K xd.MB1 xd.MB1K xd.MB0 xd.MB1K xd.MB2 xd.MB1K d xd.MSK1 xd.MSK2 xd.MSK3 xd.MSW3 d
+     d xg.MTB xg.MTA xg.MTB xg.MNBB xg.MTB xg.MNP xg.MTA xg.MTB xg.MNBB xg.MNBB xg.MTB xg.MTA xg.MNP xg.MTB xg.MNBB
+     xg.MTB xg.MTA xg.MTB d xg.MNBR xg.MNR xg.MNBR d xg.MNPC d}
+    {xd.RCP xd.RCN xd.CSA^ d xd.MNRD xd.MNRO d @70 d xg.MO2 xg.MX1 xg.MX2 xg.MX3 xg.MX2 xg.MX3 xg.MO xg.MX1 xg.MX3
+     xg.MX1 xg.MX2 d xg.MDN6 d}
+    {top d xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 d xd.MSW4 d xd.MSP xd.MCP1 xd.MSP d xd.MSW5 d
+     xd.MSN xd.MZN xd.MZN xd.MSN d xd.MSW6 d xd.MZA xd.MA xd.MZA d xd.MFA d xd.MSW7 xd.MSW9 xd.MK xd.MSW8 @70
+     d xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ d xg.MOC xg.MOC2 d}
+    {@70 d xg.MA1^ xg.MA2^ d xg.MR1 xg.MR2 d xg.MB1 xg.MB2 d xg.MDN4 xg.MDN5 d xg.MSN1 d}
+    {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d xg.MSP1^ d xg.MPA1^ xg.MPA2^
+     xg.MPA2^ xg.MPA1^ d xg.CFF d xg.MPR1^ xg.MPBR^ xg.MPR2^ d xg.MPB1^ xg.MPB2^ d}
+    {d xd.MPCP^ xd.MPCN^ xd.MPCP^ xd.MPCN^ xd.MPCP^ xd.MPCN^ d xd.MPR^ xd.MPD^ xd.MPT^ xd.MPRK^ d xd.MSW1^ xd.MSW2^
+     xd.MSW10^ d}
+    {@45 d xg.MPBP xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPZ xg.MPVC d xg.MKP
+     xg.MPK xg.MDP1 xg.MDP2 d}
 }
 
 # The cell's ports, in the order of cdta.sch.
@@ -234,6 +234,8 @@ proc unit {kind w l nf flip} {
     if {[info exists made($key)]} {return $made($key)}
     set up [expr {$flip ? "down" : "up"}]; set dn [expr {$flip ? "up" : "down"}]
     set sg [expr {$flip ? -1 : 1}]
+    # a cap's terminals are on one side: below it, or above if flipped
+    if {$kind eq "c"} {set up [expr {$flip ? "up" : "down"}]; set sg [expr {$flip ? 1 : -1}]}
     switch $kind {
         n - p {
             set dev [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
@@ -283,16 +285,13 @@ proc unit {kind w l nf flip} {
             set orient 90
         }
         c {
-            # the bottom plate (Metal5) reaches its via stack through a tab; the top plate through a TopMetal1
-            # strap, a TopVia1 onto a Metal5 pad 0.6 clear of the plate, and Via4 to Via2 (unit_extras)
+            # both plates reach their via stacks on one side (below, or above if flipped): the bottom plate
+            # (Metal5) through a tab, the top plate through a TopMetal1 strap and a TopVia1 onto a Metal5 pad
+            # 0.6 clear of the plate (unit_extras)
             lassign [bbox $rects] x0 y0 x1 y1
-            if {$flip} {
-                lappend terms [list T 0 [expr {$y0 - [i 1.10]}] down] [list B 0 [expr {$y1 + [i 0.70]}] up]
-                set bb [list $x0 [expr {$y0 - [i 1.90]}] $x1 [expr {$y1 + [i 1.0]}]]
-            } else {
-                lappend terms [list T 0 [expr {$y1 + [i 1.10]}] up] [list B 0 [expr {$y0 - [i 0.70]}] down]
-                set bb [list $x0 [expr {$y0 - [i 1.0]}] $x1 [expr {$y1 + [i 1.90]}]]
-            }
+            set e [expr {$flip ? $y1 : $y0}]
+            lappend terms [list T [i 1.2] [expr {$e + $sg * [i 1.10]}] $up] [list B [i -1.2] [expr {$e + $sg * [i 0.70]}] $up]
+            set bb [expr {$flip ? [list $x0 $y0 $x1 [expr {$y1 + [i 1.9]}]] : [list $x0 [expr {$y0 - [i 1.9]}] $x1 $y1]}]
             set orient 0
         }
     }
@@ -335,7 +334,7 @@ proc unit_extras {kind x y terms} {
 array set dev {}
 foreach d $devices {set dev([lindex $d 0]) [lrange $d 1 end]}
 array set count {}
-foreach row $rows {foreach u $row {set u [string trimright $u "^"]; if {$u ne "d"} {incr count($u)}}}
+foreach row $rows {foreach u $row {set u [string trimright $u "^"]; if {$u ni {d top} && [string index $u 0] ne "@"} {incr count($u)}}}
 foreach name [array names dev] {
     set want [lindex $dev($name) 4]
     if {![info exists count($name)] || $count($name) != $want} {
@@ -346,18 +345,23 @@ foreach name [array names count] {if {![info exists dev($name)]} {error "$name i
 
 # Resolve each row into units {name kind cell bb terms orient nets}; dummies copy a neighbouring MOS unit.
 set rowunits {}
+set ri 0
 foreach row $rows {
+    set align($ri) [expr {[lindex $row 0] eq "top" ? "top" : "bottom"}]
+    if {$align($ri) eq "top"} {set row [lrange $row 1 end]}
+    incr ri
     set list {}
     set n [llength $row]
     for {set k 0} {$k < $n} {incr k} {
         set name [lindex $row $k]
+        if {[string index $name 0] eq "@"} {lappend list [list @ [string range $name 1 end]]; continue}
         set flip [string match "*^" $name]; set name [string trimright $name "^"]
         if {$name eq "d"} {
             # the nearest MOS unit, before it or else after it
             set nb ""
             foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
                 set c [string trimright [lindex $row $j] "^"]
-                if {$nb eq "" && $c ne "" && $c ne "d" && [lindex $dev($c) 0] in {n p}} {set nb $c}
+                if {$nb eq "" && $c ne "" && $c ne "d" && [string index $c 0] ne "@" && [lindex $dev($c) 0] in {n p}} {set nb $c}
             }
             lassign $dev($nb) kind w l
             set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
@@ -397,6 +401,8 @@ foreach list $rowunits {
     array unset segs
     foreach u $list {
         lassign $u name kind cell bb terms orient nets
+        # "@x": the next unit starts at x um or later (a column edge)
+        if {$name eq "@"} {set x [expr {max($x, [i $kind])}]; continue}
         lassign $bb bx0 by0 bx1 by1
         if {$kind eq "r" && $x > 0} {set x [expr {$x - $GAP + [i 1.0]}]}
         set ox [expr {$x - $bx0}]
@@ -419,64 +425,25 @@ foreach list $rowunits {
     incr r
 }
 
-# ---- Channels: channel k lies below row k (k = 0..nrows); its lower half holds the source/drain tracks of row
-# k-1, its upper half the gate tracks of row k. Each net gets one track in a half, in order of its first drop.
+# ---- Channels: channel k lies below row k (k = 0..nrows). Its lower half (index 3k) takes the drops that go up
+# from row k-1, its upper half (3k+1) those that go down from row k; row k itself is index 3k+2. In a half, a net
+# has one track segment over the span of its drops (and of its spine); segments that do not overlap share a track
+# line, and the nets in `quiet` take the lines next to the row first, so that their drops are short.
+set quiet {a1 a2 db1 db2 dm z y a ag rg ad fbp fbn p n}
 set nrows [llength $rowx]
 proc rowkind {placed} {
     set k ""
     foreach u $placed {set t [lindex $u 1]; if {$t eq "p"} {return p}; if {$t eq "n"} {set k n}}
     return [expr {$k eq "" ? "x" : $k}]
 }
-for {set k 0} {$k <= $nrows} {incr k} {set lo($k) {}; set hi($k) {}}
-for {set r 0} {$r < $nrows} {incr r} {
-    foreach u [lindex $rowx $r] {
-        foreach t [lindex $u 7] {lassign $t net x y dir
-            if {$dir eq "up"} {set k [expr {$r + 1}]; if {[lsearch $lo($k) $net] < 0} {lappend lo($k) $net}
-            } else {set k $r; if {[lsearch $hi($k) $net] < 0} {lappend hi($k) $net}}
-        }
-    }
-}
-# Vertical extents of each row relative to its base (the units' bounding-box bottoms sit on the base).
-for {set r 0} {$r < $nrows} {incr r} {
-    set bot 0; set top 0
-    foreach u [lindex $rowx $r] {
-        lassign [lindex $u 3] bx0 by0 bx1 by1
-        set top [expr {max($top, $by1 - $by0)}]
-    }
-    set rtop($r) $top
-}
-# y of everything, bottom up
-set y [expr {$RM}]
-for {set k 0} {$k <= $nrows} {incr k} {
-    set chbot($k) $y
-    set y [expr {$y + $CGAP}]
-    set i 0
-    foreach net $lo($k) {set trk(lo,$k,$net) [expr {$y + $i * $TP + $TW / 2}]; incr i}
-    set y [expr {$y + [llength $lo($k)] * $TP}]
-    set chmid($k) [expr {$y + $MID / 2}]
-    set y [expr {$y + $MID}]
-    set i 0
-    foreach net $hi($k) {set trk(hi,$k,$net) [expr {$y + $i * $TP + $TW / 2}]; incr i}
-    set y [expr {$y + [llength $hi($k)] * $TP + $CGAP}]
-    set chtop($k) $y
-    if {$k < $nrows} {set rbase($k) $y; set y [expr {$y + $rtop($k)}]}
-}
-set height [expr {$y + $RM}]
+set pr {}
+for {set r 0} {$r < $nrows} {incr r} {if {[rowkind [lindex $rowx $r]] eq "p"} {lappend pr $r}}
+set x0 [expr {-$RM}]; set x1 [expr {$width + $RM}]
+set pring [expr {$x0 - [i 0.3]}]; set nx0 [expr {$x0 + [i 1.2]}]; set nx1 [expr {$x1 - [i 1.2]}]
+# halves inside the n-well: from the upper half of the channel below the first PMOS row to the lower half of the
+# channel above the last
+set nwh0 [expr {3 * [lindex $pr 0] + 1}]; set nwh1 [expr {3 * ([lindex $pr end] + 1)}]
 
-# ---- Place the units and their pads ----
-for {set r 0} {$r < $nrows} {incr r} {
-    set n 0
-    foreach u [lindex $rowx $r] {
-        lassign $u name kind cell bb terms orient ox tl
-        set oy [expr {$rbase($r) - [lindex $bb 1]}]
-        getcell $cell $orient child 0 0 parent $ox $oy
-        identify [string map {. _} "${name}_r${r}_$n"]
-        unit_extras $kind $ox $oy $terms
-        incr n
-    }
-}
-
-# ---- Drops and tracks ----
 array set span {}
 proc grow {key x} {
     global span
@@ -484,115 +451,193 @@ proc grow {key x} {
     lassign $span($key) a b
     set span($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
 }
-set h [expr {$TW / 2}]
 for {set r 0} {$r < $nrows} {incr r} {
     foreach u [lindex $rowx $r] {
-        set oy [expr {$rbase($r) - [lindex [lindex $u 3] 1]}]
         foreach t [lindex $u 7] {lassign $t net x ty dir
-            set y0 [expr {$oy + $ty}]
-            if {$dir eq "up"} {set key "lo,[expr {$r+1}],$net"} else {set key "hi,$r,$net"}
-            set yt $trk($key)
-            rect m2 [expr {$x-$h}] $y0 [expr {$x+$h}] [expr {$yt + ($dir eq "up" ? $E : -$E)}]
-            cut via2 $x $yt
-            grow $key $x
-            lappend nettracks($net) $key
+            set hf [expr {$dir eq "up" ? 3 * ($r + 1) : 3 * $r + 1}]
+            grow $hf,$net $x
+            dict lappend halves $net $hf
         }
     }
 }
+# supply tracks reach their ring's left side (vss every one, vdd those inside the n-well)
+foreach key [array names span] {
+    lassign [split $key ,] hf net
+    if {$net eq "vss"} {grow $key $pring}
+    if {$net eq "vdd" && $hf >= $nwh0 && $hf <= $nwh1} {grow $key $nx0}
+}
 
-# ---- Spines: a net on more than one track gets one Metal4 spine at a free x near its drops ----
+# Spines: a net in more than one half gets one Metal4 spine, at a free x near the middle of its drops.
 set spines {}
-# the caps' via stacks block Metal4 where they stand
+# the caps' via stacks block Metal4 in their rows
 for {set r 0} {$r < $nrows} {incr r} {
     foreach u [lindex $rowx $r] {
         if {[lindex $u 1] ne "c"} continue
-        set oy [expr {$rbase($r) - [lindex [lindex $u 3] 1]}]
-        foreach t [lindex $u 7] {lassign $t net x ty dir
-            lappend spines [list $x [expr {$oy+$ty-[i 0.25]}] [expr {$oy+$ty+[i 0.25]}] stack [i 0.48]]}
+        foreach t [lindex $u 7] {lappend spines [list [lindex $t 1] [expr {3*$r+2}] [expr {3*$r+2}] stack [i 0.48]]}
     }
 }
-proc free {x ylo yhi} {
-    global spines TP
+proc free {x hlo hhi} {
+    global spines
     foreach s $spines {lassign $s sx sa sb net clr
-        if {abs($sx - $x) < $clr && $ylo < $sb + $TP && $sa < $yhi + $TP} {return 0}}
+        if {abs($sx - $x) < $clr && $hlo <= $sb && $sa <= $hhi} {return 0}}
     return 1
 }
-foreach net [lsort [array names nettracks]] {
-    set keys [lsort -unique $nettracks($net)]
-    if {[llength $keys] < 2} continue
-    set ys {}; set xs {}
-    foreach key $keys {lappend ys $trk($key); lappend xs {*}$span($key)}
-    set ylo [tcl::mathfunc::min {*}$ys]; set yhi [tcl::mathfunc::max {*}$ys]
-    set xs [lsort -real $xs]
+array set spine {}
+foreach net [lsort [dict keys $halves]] {
+    set hs [lsort -integer -unique [dict get $halves $net]]
+    if {[llength $hs] < 2} continue
+    set xs {}
+    foreach hf $hs {lappend xs {*}$span($hf,$net)}
+    set xs [lsort -integer $xs]
     set xc [lindex $xs [expr {[llength $xs] / 2}]]
     set best ""
-    for {set d 0} {$d < 4000} {incr d} {
+    for {set d 0} {$d < 4000 && $best eq ""} {incr d} {
         foreach x [list [expr {$xc + $d * [i 0.05]}] [expr {$xc - $d * [i 0.05]}]] {
-            if {$x > $TP && $x < $width && [free $x $ylo $yhi]} {set best $x; break}
+            if {$x > $TP && $x < $width && [free $x [lindex $hs 0] [lindex $hs end]]} {set best $x; break}
         }
-        if {$best ne ""} break
     }
     if {$best eq ""} {error "no room for the spine of $net"}
-    lappend spines [list $best $ylo $yhi $net $TP]
-    rect m4 [expr {$best-$h}] [expr {$ylo-$E}] [expr {$best+$h}] [expr {$yhi+$E}]
-    foreach key $keys {cut via3 $best $trk($key); grow $key $best}
+    lappend spines [list $best [lindex $hs 0] [lindex $hs end] $net $TP]
+    set spine($net) $best
+    foreach hf $hs {grow $hf,$net $best}
+}
+
+proc fits {segs a b} {
+    foreach e $segs {if {$a - [lindex $e 1] < [i 0.52] && [lindex $e 0] - $b < [i 0.52]} {return 0}}
+    return 1
+}
+# Pack each half's segments onto lines (at least 0.4 between a segment's end vias, 0.52 between segments).
+array set line {}
+array set nlines {}
+foreach key [array names span] {
+    lassign $span($key) a b
+    if {$b - $a < [i 0.4]} {set a [expr {($a + $b) / 2 - [i 0.2]}]; set span($key) [list $a [expr {$a + [i 0.4]}]]}
+}
+for {set hf 0} {$hf <= 3 * $nrows + 1} {incr hf} {
+    set segs {}
+    foreach key [array names span "$hf,*"] {
+        set net [lindex [split $key ,] 1]
+        set q [lsearch $quiet $net]
+        lappend segs [list [expr {$q < 0 ? 999 : $q}] [lindex $span($key) 0] $net]
+    }
+    set ends {}
+    foreach sg [lsort -index 0 -integer [lsort -index 1 -integer $segs]] {lassign $sg q a net
+        set b [lindex $span($hf,$net) 1]
+        set j 0
+        while {$j < [llength $ends] && ![fits [lindex $ends $j] $a $b]} {incr j}
+        set line($hf,$net) $j
+        if {$j == [llength $ends]} {lappend ends {}}
+        lset ends $j [concat [lindex $ends $j] [list [list $a $b]]]
+    }
+    set nlines($hf) [llength $ends]
+}
+# Vertical extents of each row (the units' bounding boxes, bottoms or tops level).
+for {set r 0} {$r < $nrows} {incr r} {
+    set top 0
+    foreach u [lindex $rowx $r] {lassign [lindex $u 3] bx0 by0 bx1 by1; set top [expr {max($top, $by1 - $by0)}]}
+    set rtop($r) $top
+}
+# y of a unit's origin in row r: bounding-box bottoms on the row's base, or tops level with the row's top
+proc unit_y {r bb} {
+    global rbase rtop align
+    if {$align($r) eq "top"} {return [expr {$rbase($r) + $rtop($r) - [lindex $bb 3]}]}
+    return [expr {$rbase($r) - [lindex $bb 1]}]
+}
+# y of every line and row, bottom up; line 0 of a half is the one next to its row. A line that holds a quiet net
+# keeps half a pitch more from its neighbours (less coupling).
+proc quietline {hf j} {
+    global line quiet
+    foreach key [array names line "$hf,*"] {if {$line($key) == $j && [lindex [split $key ,] 1] in $quiet} {return 1}}
+    return 0
+}
+set y $RM
+for {set k 0} {$k <= $nrows} {incr k} {
+    set y [expr {$y + $CGAP}]
+    set lo [expr {3 * $k}]; set hi [expr {$lo + 1}]
+    for {set j 0} {$j < $nlines($lo)} {incr j} {
+        set ly($lo,$j) [expr {$y + $TW / 2}]
+        set y [expr {$y + $TP + ([quietline $lo $j] || [quietline $lo [expr {$j+1}]] ? $TP / 2 : 0)}]
+    }
+    set chmid($k) [expr {$y + $MID / 2}]
+    set y [expr {$y + $MID}]
+    for {set j [expr {$nlines($hi) - 1}]} {$j >= 0} {incr j -1} {
+        set ly($hi,$j) [expr {$y + $TW / 2}]
+        set y [expr {$y + $TP + ([quietline $hi $j] || [quietline $hi [expr {$j-1}]] ? $TP / 2 : 0)}]
+    }
+    set y [expr {$y + $CGAP}]
+    if {$k < $nrows} {set rbase($k) $y; set y [expr {$y + $rtop($k)}]}
+}
+set height [expr {$y + $RM}]
+foreach key [array names line] {lassign [split $key ,] hf net; set trk($key) $ly($hf,$line($key))}
+
+# ---- Place the units, their pads and their drops ----
+set h [expr {$TW / 2}]
+for {set r 0} {$r < $nrows} {incr r} {
+    set n 0
+    foreach u [lindex $rowx $r] {
+        lassign $u name kind cell bb terms orient ox tl
+        set oy [unit_y $r $bb]
+        getcell $cell $orient child 0 0 parent $ox $oy
+        identify [string map {. _} "${name}_r${r}_$n"]
+        unit_extras $kind $ox $oy $terms
+        foreach t $tl {lassign $t net x ty dir
+            set y0 [expr {$oy + $ty}]
+            set yt $trk([expr {$dir eq "up" ? 3 * ($r + 1) : 3 * $r + 1}],$net)
+            rect m2 [expr {$x-$h}] $y0 [expr {$x+$h}] [expr {$yt + ($dir eq "up" ? $E : -$E)}]
+            cut via2 $x $yt
+        }
+        incr n
+    }
+}
+
+# ---- Spines and tracks ----
+foreach net [array names spine] {
+    set x $spine($net); set ys {}
+    foreach key [array names trk "*,$net"] {lappend ys $trk($key); cut via3 $x $trk($key)}
+    rect m4 [expr {$x-$h}] [expr {[tcl::mathfunc::min {*}$ys]-$E}] [expr {$x+$h}] [expr {[tcl::mathfunc::max {*}$ys]+$E}]
+}
+foreach key [array names span] {
+    lassign $span($key) a b
+    rect m3 [expr {$a-$E}] [expr {$trk($key)-$h}] [expr {$b+$E}] [expr {$trk($key)+$h}]
 }
 
 # ---- Rings and tap bars: the p-tap ring round the cell, the n-well with its n-tap ring round the PMOS rows ----
-set x0 [expr {-$RM}]; set x1 [expr {$width + $RM}]
-set pr {}
-for {set r 0} {$r < $nrows} {incr r} {if {[rowkind [lindex $rowx $r]] eq "p"} {lappend pr $r}}
-set nw0 [expr {$chmid([lindex $pr 0])}]
-set nw1 [expr {$chmid([expr {[lindex $pr end] + 1}])}]
-set nx0 [expr {$x0 + [i 1.2]}]; set nx1 [expr {$x1 - [i 1.2]}]
+set nw0 $chmid([lindex $pr 0]); set nw1 $chmid([expr {[lindex $pr end] + 1}])
 box4 $nx0 $nw0 $nx1 $nw1
 sg13g2::nwell_draw
-box4 [expr {$x0 - [i 0.3]}] 0 [expr {$x1 + [i 0.3]}] $height
+box4 $pring 0 [expr {$x1 + [i 0.3]}] $height
 sg13g2::subconn_guard_draw
 for {set k 1} {$k < $nrows} {incr k} {
-    set below [rowkind [lindex $rowx [expr {$k-1}]]]; set above [rowkind [lindex $rowx $k]]
-    if {$below eq "p" && $above eq "p"} {
+    set yy $chmid($k)
+    if {$k > [lindex $pr 0] && $k <= [lindex $pr end]} {
         # n-tap bar across the n-well
-        set yy $chmid($k)
-        rect nsd [expr {$nx0}] [expr {$yy-[i 0.15]}] [expr {$nx1}] [expr {$yy+[i 0.15]}]
-        rect m1 [expr {$nx0}] [expr {$yy-[i 0.08]}] [expr {$nx1}] [expr {$yy+[i 0.08]}]
-        rect nsc [expr {$nx0}] [expr {$yy-[i 0.08]}] [expr {$nx1}] [expr {$yy+[i 0.08]}]
+        rect nsd $nx0 [expr {$yy-[i 0.15]}] $nx1 [expr {$yy+[i 0.15]}]
+        rect m1 $nx0 [expr {$yy-[i 0.08]}] $nx1 [expr {$yy+[i 0.08]}]
+        rect nsc $nx0 [expr {$yy-[i 0.08]}] $nx1 [expr {$yy+[i 0.08]}]
     } elseif {$k < [lindex $pr 0]} {
         # p-tap bar across the substrate
-        box4 [expr {$x0 - [i 0.3]}] [expr {$chmid($k)-[i 0.08]}] [expr {$x1 + [i 0.3]}] [expr {$chmid($k)+[i 0.08]}]
+        box4 $pring [expr {$yy-[i 0.08]}] [expr {$x1 + [i 0.3]}] [expr {$yy+[i 0.08]}]
         sg13g2::subconn_draw
     }
 }
-
-# Supply tracks also land on their ring's left side (a Via2 and Via1 stack on a Metal1 pad).
-foreach key [array names trk] {
-    lassign [split $key ,] half k net
-    if {$net ne "vss" && $net ne "vdd"} continue
-    set yt $trk($key)
-    if {$net eq "vdd" && $yt > $nw0 && $yt < $nw1} {set xr $nx0} elseif {$net eq "vss"} {set xr [expr {$x0 - [i 0.3]}]} else continue
-    via via2 m2 m3 $xr $yt [i 0.5]
-    via via1 m1 m2 $xr $yt [i 0.5]
-    grow $key $xr
-}
-
-# Draw every track over its span.
+# supply tracks land on their ring (a Via2 and Via1 stack on a Metal1 pad)
 foreach key [array names span] {
-    lassign $span($key) a b
-    # at least 0.7 long (least area)
-    if {$b - $a < [i 0.4]} {set a [expr {($a + $b) / 2 - [i 0.2]}]; set b [expr {$a + [i 0.4]}]}
-    set span($key) [list $a $b]
-    set yt $trk($key)
-    rect m3 [expr {$a-$E}] [expr {$yt-$h}] [expr {$b+$E}] [expr {$yt+$h}]
+    lassign [split $key ,] hf net
+    set xr [lindex $span($key) 0]
+    if {($net eq "vss" && $xr == $pring) || ($net eq "vdd" && $xr == $nx0)} {
+        via via2 m2 m3 $xr $trk($key) [i 0.5]
+        via via1 m1 m2 $xr $trk($key) [i 0.5]
+    }
 }
 
-# ---- Ports: a label on each port net's first track ----
+# ---- Ports: a label on each port net's lowest track ----
 set pn 1
 foreach p $ports {
-    set key [lindex [lsort [lsearch -all -inline [array names span] "*,$p"]] 0]
-    if {$key eq ""} {error "port $p has no track"}
-    lassign $span($key) a b
-    set yt $trk($key)
-    box4 $a [expr {$yt-[i 0.1]}] [expr {$a+[i 0.1]}] [expr {$yt+[i 0.1]}]
+    set keys [lsort -dictionary [array names span "*,$p"]]
+    if {$keys eq ""} {error "port $p has no track"}
+    set key [lindex $keys 0]
+    set a [lindex $span($key) 0]
+    box4 $a [expr {$trk($key)-[i 0.1]}] [expr {$a+[i 0.1]}] [expr {$trk($key)+[i 0.1]}]
     label $p c metal3
     port make $pn
     incr pn

@@ -15,7 +15,7 @@
 *   en     enable, CMOS level; d3..d0 tuning code, CMOS levels (mid code 8 = 1000)
 *
 * Needs the cells tdac, enable (xschem/tdac.sch, xschem/enable.sch) and cdta (xschem/cdta.sch, which holds cds
-* and lgm): the benches .include build/xschem/cdta.spice and this file.
+* and lgm), which the sign-off configuration supplies (cdta as drawn and extracted); the benches .include this file.
 
 .subckt mekora in lp bp iref en d0 d1 d2 d3 vdd vss
 

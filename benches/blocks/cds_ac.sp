@@ -8,6 +8,7 @@
 * vret is set to p's enabled rest from an operating point first, so no DC flows in the 2 kohm.
 * phase_p_deg, phase_n_deg: excess phase LAG in degrees of iz/ip and -iz/in at 12 MHz (positive = iz lags).
 * phase_src_p_deg: the same lag against the source current, i.e. with the 2 kohm || 1 pF divider included.
+.include build/xschem/cds.spice
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 1k

@@ -1,6 +1,7 @@
 * cds_dc: DC figures of the current-differencing stage (cds)
 * z is held at 0.7 V through a 0 V ammeter (vzm: i(vzm) is iz, out of z). ib is the DAC's 10 uA pushed into the
 * pin. ip and in are DC currents forced into p and n. en and enb come from bench sources through 1 kohm.
+.include build/xschem/cds.spice
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 1k

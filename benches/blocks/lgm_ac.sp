@@ -1,3 +1,4 @@
+.include build/xschem/lgm.spice
 lgm_ac: small-signal z to x of lgm at code 8: excess phase and Gm at 12 MHz, input C of z, output R of x1
 * z from a bench source about zref (read from the block's internal net after an operating point); x1..x3 held
 * at 0.5 V through 0 V ammeters. ix = i(vx1), out of x1. Ideal ix/vz is +Gm at 0 deg: phase_deg is the lag

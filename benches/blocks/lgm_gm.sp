@@ -1,3 +1,4 @@
+.include build/xschem/lgm.spice
 lgm_gm: transconductance of lgm against IBB at every code, large-signal Gm, offset, supply, device regions
 * ibb from a bench current source at Iu x (4 + code), ibr = 7 uA (the DAC's ibr line); x1..x3 held at 0.5 V through 0 V ammeters;
 * z from a bench source set about zref, read from the block's internal net after an operating point.

@@ -1,3 +1,4 @@
+.include build/xschem/lgm.spice
 lgm_hd3: harmonic distortion of ix for a 2 MHz sine on z about zref, code 8
 * z from a bench source: zref (read from the block's internal net after an operating point) plus a 2 MHz sine,
 * 67 mV peak (the filter's z swing at 10 uA, code 8), then 150 mV peak. x1 into a 0.5 V source through a 0 V
