@@ -141,18 +141,18 @@ set rows {
     {xd.RVG xd.RVG}
     {d xg.MTK xg.MTK d}
     {d xg.MZK^ xg.MZK^ xg.MZK^ xg.MZK^ d}
-    {xd.CCP^ xd.CCN^ xd.CDG^ d xg.MC d xg.MTR xg.MZR xg.MVC xg.MVB d xg.MSK xg.MKN xg.MDN1 xg.MDN2 xg.MDN3 xg.MDN7 d}
+    {xd.CCP^ xd.CCN^ xd.CDG^ d xg.MC d xg.MTR d xg.MSK xg.MKN xg.MDN1 xg.MDN2 d}
     {d xd.MSS xd.MB1K xd.MB1 xd.MB1K xd.MB0 xd.MB1K xd.MB2 xd.MB1K d xd.MSK1 xd.MSK2 xd.MSK3 xd.MSW3 d
      d xg.MTB xg.MTA xg.MTB xg.MNBB xg.MTB xg.MNP xg.MTA xg.MTB xg.MNBB xg.MNBB xg.MTB xg.MTA xg.MNP xg.MTB xg.MNBB
      xg.MTB xg.MTA xg.MTB d xg.MNBR xg.MNR xg.MNBR d xg.MNPC d}
     {xd.RCP xd.RCN xd.CSA^ d xd.MNRD xd.MNRO d @70 d xg.MO2 xg.MX1 xg.MX2 xg.MX3 xg.MX2 xg.MX3 xg.MO xg.MX1 xg.MX3
-     xg.MX1 xg.MX2 d xg.MDN6 d}
+     xg.MX1 xg.MX2 d xg.MDN6 xg.MDN3 xg.MDN7 d xg.MZR xg.MVC xg.MVB d}
     {top d xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 d xd.MSW4 d xd.MSP xd.MCP1 xd.MSP d xd.MSW5 d
      xd.MSN xd.MZN xd.MZN xd.MSN d xd.MSW6 d xd.MZA xd.MA xd.MZA d xd.MFA d xd.MSW7 xd.MSW9 xd.MK xd.MSW8 @70
      d xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ d xg.MOC xg.MOC2 d}
     {@70 d xg.MA1^ xg.MA2^ d xg.MR1 xg.MR2 d xg.MB1 xg.MB2 d xg.MDN4 xg.MDN5 d xg.MSN1 d}
     {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d xg.MSP1^ d xg.MPA1^ xg.MPA2^
-     xg.MPA2^ xg.MPA1^ d xg.CFF d xg.MPR1^ xg.MPBR^ xg.MPR2^ d xg.MPB1^ xg.MPB2^ d}
+     xg.MPA2^ xg.MPA1^ xg.MPR1^ xg.MPBR^ xg.MPR2^ d xg.CFF d xg.MPB1^ xg.MPB2^ d}
     {d xd.MPCP^ xd.MPCN^ xd.MPCP^ xd.MPCN^ xd.MPCP^ xd.MPCN^ d xd.MPR^ xd.MPD^ xd.MPT^ xd.MPRK^ d xd.MSW1^ xd.MSW2^
      xd.MSW10^ d}
     {@45 d xg.MPBP xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPZ xg.MPVC d xg.MKP
@@ -429,7 +429,7 @@ foreach list $rowunits {
 # from row k-1, its upper half (3k+1) those that go down from row k; row k itself is index 3k+2. In a half, a net
 # has one track segment over the span of its drops (and of its spine); segments that do not overlap share a track
 # line, and the nets in `quiet` take the lines next to the row first, so that their drops are short.
-set quiet {a1 a2 db1 db2 dm z y a ag rg ad fbp fbn p n}
+set quiet {a1 a2 db1 db2 dm z y a ag rg ad fbp fbn p n zref vc ta tb}
 set nrows [llength $rowx]
 proc rowkind {placed} {
     set k ""
@@ -467,7 +467,8 @@ foreach key [array names span] {
     if {$net eq "vdd" && $hf >= $nwh0 && $hf <= $nwh1} {grow $key $nx0}
 }
 
-# Spines: a net in more than one half gets one Metal4 spine, at a free x near the middle of its drops.
+# Spines: a net in more than one half gets one Metal4 spine, at a free x near the middle of its drops (a quiet
+# net's spine keeps two pitches from the others).
 set spines {}
 # the caps' via stacks block Metal4 in their rows
 for {set r 0} {$r < $nrows} {incr r} {
@@ -483,7 +484,10 @@ proc free {x hlo hhi} {
     return 1
 }
 array set spine {}
-foreach net [lsort [dict keys $halves]] {
+# quiet nets first; other spines keep two pitches from theirs
+set order [concat [lmap q $quiet {expr {[dict exists $halves $q] ? $q : [continue]}}] \
+               [lsort [lmap n [dict keys $halves] {expr {$n in $quiet ? [continue] : $n}}]]]
+foreach net $order {
     set hs [lsort -integer -unique [dict get $halves $net]]
     if {[llength $hs] < 2} continue
     set xs {}
@@ -497,7 +501,7 @@ foreach net [lsort [dict keys $halves]] {
         }
     }
     if {$best eq ""} {error "no room for the spine of $net"}
-    lappend spines [list $best [lindex $hs 0] [lindex $hs end] $net $TP]
+    lappend spines [list $best [lindex $hs 0] [lindex $hs end] $net [expr {$net in $quiet ? 2 * $TP : $TP}]]
     set spine($net) $best
     foreach hf $hs {grow $hf,$net $best}
 }
@@ -558,8 +562,10 @@ for {set k 0} {$k <= $nrows} {incr k} {
         set ly($lo,$j) [expr {$y + $TW / 2}]
         set y [expr {$y + $TP + ([quietline $lo $j] || [quietline $lo [expr {$j+1}]] ? $TP / 2 : 0)}]
     }
-    set chmid($k) [expr {$y + $MID / 2}]
-    set y [expr {$y + $MID}]
+    # the gap holds a tap bar, or else only the n-well's ring or nothing
+    set mid [expr {($k > 0 && $k < [lindex $pr 0]) || ($k > [lindex $pr 0] && $k <= [lindex $pr end]) ? $MID : [i 0.8]}]
+    set chmid($k) [expr {$y + $mid / 2}]
+    set y [expr {$y + $mid}]
     for {set j [expr {$nlines($hi) - 1}]} {$j >= 0} {incr j -1} {
         set ly($hi,$j) [expr {$y + $TW / 2}]
         set y [expr {$y + $TP + ([quietline $hi $j] || [quietline $hi [expr {$j-1}]] ? $TP / 2 : 0)}]

@@ -19,5 +19,7 @@ while not it.at_end():
     lp.visible = (lp.source_layer, lp.source_datatype) in SHOWN
     it.next()
 view.zoom_fit()
-view.save_image(out, 560, 1200)  # noqa: F821
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 720
+view.save_image(out, width, int(width * box.height() / box.width()))  # noqa: F821
 print("wrote", out)  # noqa: F821

@@ -1,6 +1,7 @@
 """`make sim`: the filter at typical, mid code; a plot of its lp and bp responses.
 
-Runs the `mid` bench through `signoff sim` (typical corner, schematic), then plots |bp / iin| and |lp / iin|
+Runs the `mid` bench through `signoff sim` (typical corner, schematic: `--schematic`, as the drawn CDTA would
+otherwise be simulated from its extraction), then plots |bp / iin| and |lp / iin|
 from the run's mid.dat into OUT/mekora_mid_tt.png and prints the bench's figures.
 """
 import argparse
@@ -42,7 +43,8 @@ def main(argv=None):
     # signoff sim exits non-zero when a row is missed; the plot is wanted all the same, so only a run that
     # left no fresh mid.dat is an error.
     (RUN / "mid.dat").unlink(missing_ok=True)
-    subprocess.run(["signoff", "sim", "signoff/mekora.toml", "mid", "--corner", "tt", "--samples", "0"], check=False)
+    subprocess.run(["signoff", "sim", "signoff/mekora.toml", "mid", "--corner", "tt", "--samples", "0", "--schematic"],
+                   check=False)
     freq, (bp, lp) = read_wrdata(RUN / "mid.dat", 2)
     f0, pk, q = bandpass(freq, bp)
     out = Path(args.out)

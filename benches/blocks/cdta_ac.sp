@@ -1,6 +1,6 @@
 * cdta_ac: the CDTA's p-to-z current gain and its Gm at 12 MHz, code 8, driven as in the filter
-* p is fed as the filter's input is: an AC current source in parallel with 2 kohm || 1 pF, returned to vret (p's own
-* enabled rest from a first operating point, so no DC flows in the 2 kohm), with 100 fF of an x output's drain;
+* p is fed as the filter's input is: an AC current source in parallel with 2 kohm || 1 pF, returned to p's own rest
+* through a 1 nF DC block (13 ohm at 12 MHz), so no DC flows in the 2 kohm, with 100 fF of an x output's drain;
 * ip is the current into p (vap). z carries one integrating unit as in the filter (a 1.2 kohm rppd in series with a
 * 1 pF cap_cmim to vss), iz through the ammeter vaz. x1 goes to a virtual ground at 0.25 V, x2 to an output load
 * (500 ohm || 0.5 pF to 0.6 V); ix2 is that resistor's current. z's DC level is held as the filter's loop holds it:
@@ -20,7 +20,7 @@ iib 0 ib 10u
 iibb 0 ibb 12u
 iibr 0 ibr 7u
 xdut p n z x1 x2 x3 ib ibb ibr en enb kick vdd 0 cdta
-vret ret 0 0.25
+cret ret 0 1n
 isp ret pin dc 0 ac 1
 rsp pin ret 2k
 csp pin ret 1p
@@ -38,13 +38,9 @@ cx2 x2 vload 0.5p
 vload vload 0 0.6
 .control
 op
-let vr = v(p)
-set vrv = "$&vr"
-alter vret dc = $vrv
-op
+let vp = v(p)
 let vz = v(z)
-echo "vret_v = $vrv"
-print vz
+print vp vz
 ac lin 1 12meg 12meg
 let hz = i(vaz) / i(vap)
 let gain_pz_db = db(hz)

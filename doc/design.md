@@ -92,11 +92,34 @@ unit keeps C1's and C2's leads equal.
 - Junction areas: the kit's `sg13_lv_*` subcircuits compute as, ad, ps, pd when the schematic leaves them 0. In
   the filter's `mid` deck at tt, `show` on `xa1.xd.xmsp` (5 um / 0.5 um, ng = 2) gave as = 1.7 pm2, ad = 0.95 pm2,
   ps = 11.4 um, pd = 5.8 um: the simulated netlist carries them.
-- Estimated wire loads: `cap_cpara` on the top level's long nets (z1, z2, n1, n2, in, lp, bp; spice/mekora.spice)
-  and on z inside `cdta.sch`.
+- Estimated wire loads: `cap_cpara` on the top level's long nets (z1, z2, n1, n2, in, lp, bp; spice/mekora.spice).
+  z inside `cdta.sch` carried 3 fF until the CDTA was drawn; the filter now simulates the CDTA's extraction, which
+  carries its real wiring (see "Layout").
 - Poly resistor noise: an `rppd` of 1.2 kohm gives 4.46 nV/sqrt(Hz) in `.noise`, as a 1.2 kohm resistor does
   (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` resistor are counted in the noise figure.
 - Start-up: no block is self-biased. Every bias comes from `iref` through `tdac`, and `en` gates it, so there is
   no start-up circuit to show. One cross-check was run: at ff, -20 C, code 3 (before the lead resistors and the
   ibr change), a 3 us transient from all nodes at 0 V settled to z1 = 0.5894 V, z2 = 0.5325 V, the values of the
   operating point found with rshunt; the `wake` runs from power-down end within 1 dB of the steady runs.
+
+## Layout
+
+The CDTA (cds and lgm joined at z) is drawn as one cell by a Magic Tcl script with the kit's device generators
+(`make layout`), signed off on its own (DRC, LVS and its p-to-z current gain on the extraction), and simulated from
+its extraction in both of the filter's instances.
+
+- Scheme: devices in rows (NMOS below, PMOS above in one n-well with its n-tap ring, a p-tap ring round the cell and
+  a tap bar across each channel, for the 20 um latch-up distance). Each source or drain drops in Metal2 to a Metal3
+  track segment in the channel above its row, each gate to the channel below (a flipped unit the other way round);
+  a net in more than one channel half is joined by one Metal4 spine. Segments that do not overlap share a track
+  line. Caps (MIM, Metal5 and TopMetal1) and rppd resistors are units of their rows.
+- The device table holds one line a device, as in the schematic: finger width (the schematic's w / ng), l,
+  fingers per unit, units, nets. A drawn finger narrower than the schematic's is another device (narrow-width
+  effects) although LVS, which adds widths, passes it: MA1 split into two 1 um fingers moved z's rest by 50 mV and
+  Gm by 9%. So a pair is common-centroid (ABBA, or mirror-symmetric) only where the schematic gives it two or more
+  fingers or copies; single-finger pairs (MA1/MA2, MR1/MR2, MB1/MB2, MA, MPZR, MPRY/MPRV, MNRD/MNRO, MOC/MOC2, MO)
+  are drawn side by side between dummies.
+- Wiring that the filter feels: the lgm nodes a1, a2, db1, db2, dm and the cds nodes a, ag, y, rg, fbp, fbn add lag
+  to the integrators. These nets take the track lines next to their rows with extra spacing, the lgm core's NMOS and
+  PMOS are aligned in one column next to z's channel, and z's terminals all drop into that channel.
+
