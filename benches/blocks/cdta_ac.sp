@@ -36,6 +36,8 @@ csv x3 0 1n
 rx2 x2 vload 500
 cx2 x2 vload 0.5p
 vload vload 0 0.6
+* a start for Newton near the rest levels (z near zref, 0.48 to 0.76 V over the corners; p and n near vg)
+.nodeset v(z)=0.7 v(p)=0.25 v(n)=0.25
 .control
 op
 let vp = v(p)

@@ -1,10 +1,10 @@
-.include build/xschem/lgm.spice
 lgm_ac: small-signal z to x of lgm at code 8: excess phase and Gm at 12 MHz, input C of z, output R of x1
 * z from a bench source about zref (read from the block's internal net after an operating point); x1..x3 held
 * at 0.5 V through 0 V ammeters. ix = i(vx1), out of x1. Ideal ix/vz is +Gm at 0 deg: phase_deg is the lag
 * of ix behind vz at 12 MHz in degrees (positive = lag). cz_ff = Im(iz)/(w vz) at 12 MHz, iz into z.
 * rx_kohm: x1 driven by 1 V AC with vz held, 1 / Re(ix1) at 10 kHz, with x1 at 0.25 V (a virtual ground's level,
 * where the output mirror has the least headroom); rx_06_kohm the same with x1 at 0.6 V (lp, bp).
+.include build/xschem/lgm.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 ibb 0 ibb dc 12u

@@ -1,4 +1,3 @@
-.include build/xschem/lgm.spice
 lgm_gm: transconductance of lgm against IBB at every code, large-signal Gm, offset, supply, device regions
 * ibb from a bench current source at Iu x (4 + code), ibr = 7 uA (the DAC's ibr line); x1..x3 held at 0.5 V through 0 V ammeters;
 * z from a bench source set about zref, read from the block's internal net after an operating point.
@@ -11,6 +10,7 @@ lgm_gm: transconductance of lgm against IBB at every code, large-signal Gm, offs
 * range: a virtual ground to a loaded output). Offset: ix_off_cN_ua is ix at vz = zref with the x pins at 0.25 V
 * (a virtual ground, as in the filter), codes 0, 8, 15. Input range: gm_c0_p50_us, gm_c0_m50_us are the code-0
 * slopes (+-2 mV) about zref + 50 mV and zref - 50 mV.
+.include build/xschem/lgm.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 ibb 0 ibb dc 12u

@@ -1,10 +1,10 @@
-.include build/xschem/lgm.spice
 lgm_hd3: harmonic distortion of ix for a 2 MHz sine on z about zref, code 8
 * z from a bench source: zref (read from the block's internal net after an operating point) plus a 2 MHz sine,
 * 67 mV peak (the filter's z swing at 10 uA, code 8), then 150 mV peak. x1 into a 0.5 V source through a 0 V
 * ammeter. Transient with 1 ns steps at most; the first 1 us (two periods) settles, then four whole periods
 * (1 us to 3 us) are analysed by a DFT written as measures: integrals of ix * sin and ix * cos at f, 2f and 3f
 * over those periods; each amplitude is (2 / T) * sqrt(S^2 + C^2). hd3_dbc = 20 log10(A3 / A1).
+.include build/xschem/lgm.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 ibb 0 ibb dc 12u

@@ -123,3 +123,11 @@ its extraction in both of the filter's instances.
   to the integrators. These nets take the track lines next to their rows with extra spacing, the lgm core's NMOS and
   PMOS are aligned in one column next to z's channel, and z's terminals all drop into that channel.
 
+- Results (tt unless said; the CDTA's own configuration, and `signoff sim` of the filter's mid bench): cell
+  121 x 169 um (20,446 um2), DRC clean, LVS match. z carries 28.7 fF of wiring capacitance (the sum of its
+  coupling elements in the extraction). cdta_ac: p-to-z current gain -1.26 dB (schematic -0.99), its lag at 12 MHz
+  4.2 deg (2.7); at ss_cold -1.20 dB, 3.4 deg (-0.96, 1.9); at ff_hot -1.52 dB, 5.1 deg (-1.21, 3.3). The filter's mid
+  Q on the extraction is 2.36 (schematic 1.96), f0 12.29 MHz (12.63); ss_cold 2.19 (1.81), 12.99 MHz (13.32); ff_hot
+  2.34 (1.98), 10.67 MHz (10.99). Under mismatch (30 samples, tt) Q spans 1.84 to 3.17 and 15 samples pass 2.5: the
+  added lag is not yet compensated (a lead resistor of about 1.6 kohm in place of 1.2 gave Q 2.07 at tt in one
+  trial run; not adopted).

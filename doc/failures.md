@@ -71,3 +71,38 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
 - At ff, -20 C the filter's operating point failed at several codes (gmin and source stepping, then the transient
   op) although a power-up transient settles cleanly: nodes held only by switched-off devices leave the Jacobian
   near singular. Fix: `rshunt=1e10` in the configuration's options (1e11 still failed 5 of 16 codes).
+
+## Layout
+
+- LVS: 85 NMOS in the layout against 70, and 75 nets against 55: the kit's MOS generator labels only some source
+  and drain stripes of a multi-finger device, and only the labelled ones were wired. Fix: the stripes are read from
+  the contact rectangles of the generated cell, drain and source alternating from the left.
+- DRC, least metal area (M2.d, M3.d, M4.d, 0.144 um2): 0.3 um square pads on lone vias and one-via tracks. Fix:
+  stack pads 0.3 x 0.5 um, tracks at least 0.7 um long.
+- DRC, via endcaps (V2.c1, M3.c1, V3.c1, M4.c1, about 1,400 places) once the wires went to 0.22 um: each wire ended
+  0.11 um past its last via's centre, 0.015 um past the cut. Fix: every wire runs on 0.15 um past its end vias.
+- DRC, EXTB.b (EXTBlock space 0.31 um): two rppd segments end to end 0.5 um apart, each marker grown 0.18 um. Fix:
+  1 um between a resistor and its neighbours.
+- DRC, M4.b: a Metal4 spine 0.18 um from a cap's via-stack pad. Fix: spines keep 0.48 um from stack pads.
+- Extraction ran for more than 10 minutes and found 37 nets of about 140: the drops that go down from a row were
+  sent to the lower half of the channel below, with the drops that come up from the row under it, and shorted
+  them. Fix: the upper half's index.
+- LVS passed, but the extracted CDTA rested z 50 mV low (0.573 against 0.623 V) with Gm 162 against 177 uS at tt
+  (cdta_ac): devices had been split into fingers narrower than the schematic's (MA1 2 um into two of 1 um, MR1,
+  MB1, MOC, MO, MPZ and others), which LVS adds up but the models treat as other devices (narrow-width effects).
+  Fix: a drawn finger is always the schematic's w / ng; a pair is split for common centroid only along its
+  fingers and copies.
+- The first floorplan's wiring raised the filter's mid Q at tt from 1.96 (schematic) to 3.33, the band-pass peak
+  to +5.2 dB: 25 to 45 fF on lgm's a1, a2, db1, db2 and dm and on cds's a, ag, y, rg, fbp and fbn added lag at 12 MHz
+  (p to z 5.0 against 2.7 deg, z to x 7.9 against 2.7, from cdta_ac with the wiring capacitance struck out one net
+  at a time). Causes: long shared tracks and spines, a1 beside a2, lgm's core NMOS and PMOS far apart in x, z's
+  drops crossing whole channels. Fix: z's terminals all drop into one channel; the sensitive nets take the track
+  lines next to their rows with half a pitch more space and their spines two pitches from others; lgm's core NMOS
+  and PMOS in one column; segments that do not overlap share a line. Mid Q at tt is 2.36 (ss_cold 2.19, ff_hot
+  2.34); the lag left over stands in the pending list.
+- The cdta_ac bench: with nothing to hold z's DC level, z ran to 0.19 V and Gm read 27 uS. Fix: x3 returns into n
+  through a 16 kHz low-pass, as the filter's loop holds z. At ss_cold its second operating point (after vret was
+  set to p's rest) needed ngspice's transient fallback. Fix: the source returns to p's rest through a 1 nF DC block,
+  so one operating point serves. Later, with the final wiring, that one operating point fell back too (gmin and
+  source stepping failed; the transient result left z 9 mV off): a nodeset near the rest levels and rshunt 1e9 in
+  the CDTA's own configuration (1e10 in the project's) converge directly at every corner.
