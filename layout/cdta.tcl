@@ -1,14 +1,15 @@
 # CDTA layout: cds and lgm joined at z, one cell
 #
-# Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/cdta.tcl
-# Writes cdta.mag and cdta_raw.gds (layout/extblock.py then adds the rppd markers).
+# Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/cdta.tcl (make layout).
+# Writes cdta.mag and cdta_raw.gds; layout/extblock.py then adds the rppd markers (EXTBlock) to make cdta.gds.
 #
-# Scheme (the architecture's "Layout"): devices in rows, bottom to top. Every source/drain stripe drops up in
-# Metal2 to its net's Metal3 track in the channel above its row; every gate drops down to a track in the channel
-# below. A net on more than one track is joined by a vertical Metal4 spine. Tracks and spines are only as long
-# as their terminals need. A p-tap ring encloses the cell, with a p-tap bar across each NMOS channel, and the
-# PMOS rows sit in one n-well inside its n-tap ring (bars across its channels), so every device is within the
-# latch-up distance of a tap.
+# Scheme (the architecture's "Layout"): kit devices in rows, bottom to top, NMOS below and PMOS above. Each source
+# or drain stripe drops in Metal2 to a Metal3 track segment of its net in the channel above its row, each gate to
+# the channel below (a flipped unit the other way round). A net in more than one channel half is joined by one
+# Metal4 spine. Segments and spines are only as long as their terminals need; segments that do not overlap share
+# a track line, and the nets that the filter feels (`quiet`) take the lines next to their rows. A p-tap ring
+# encloses the cell with a p-tap bar across each NMOS channel, and the PMOS rows sit in one n-well inside its
+# n-tap ring with n-tap bars across its channels, so every device is within the latch-up distance of a tap.
 
 # ---- Device table: one line a device, names as in the schematic (xd = cds, xg = lgm, as in cdta.sch) ----
 # kind n/p: w = one finger's width, which must be the schematic's finger width (w / ng: a narrower drawn finger is
@@ -135,8 +136,8 @@ set devices {
 # of its units), "^" after a name flips that unit (gate contacts on top: its gate drops up, its sources and drains
 # down), "d" is a dummy, a copy of the nearest MOS unit with every terminal on the rail. A row that begins with
 # "top" has its units' tops level (their upward terminals), else their bottoms; "@x" starts the next unit at x um
-# or later, so that a column lines up over rows. Matched groups are in common-
-# centroid order (ABBA, mirror-symmetric, or the least centroid error a row allows).
+# or later, so that a column lines up over rows. Matched groups with two or more units each are in common-centroid
+# order (ABBA, mirror-symmetric, or the least centroid error a row allows); single-finger pairs sit side by side.
 set rows {
     {xd.RVG xd.RVG}
     {d xg.MTK xg.MTK d}
@@ -162,7 +163,7 @@ set rows {
 # The cell's ports, in the order of cdta.sch.
 set ports {p n z x1 x2 x3 ib ibb ibr en enb kick vdd vss}
 
-# ---- Rules used (um): tracks, drops and spines 0.22 wide over 0.2 via areas; Metal2-4 space 0.21; vias 0.055 from wire ends ----
+# ---- Rules used (um): wires 0.22 wide over 0.2 via areas, Metal2-4 space 0.21, vias 0.055 from wire ends ----
 set G 200.0                     ;# internal units per um (5 nm grid)
 proc i {um} {global G; return [expr {int(round($um * $G))}]}
 set TW   [i 0.22]               ;# track, drop and spine width
@@ -394,7 +395,6 @@ proc termnet {kind role nets seg nseg name} {
 # ---- Place rows in x, and gather each row's terminals ----
 set rowx {}
 set width 0
-set seen {}
 set r 0
 foreach list $rowunits {
     set x 0; set placed {}
