@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # A target whose recipe fails is deleted, so no half-written netlist or plot is taken for a good one.
 .DELETE_ON_ERROR:
-.PHONY: all netlist kit sim test pytest signoff crossings clean
+.PHONY: all netlist kit layout layout-png sim test pytest signoff crossings clean
 all: netlist
 netlist: $(NETLISTS)
 
@@ -31,6 +31,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | kit
 
 build/xschem/cdta.spice: xschem/cds.sch xschem/cds.sym xschem/lgm.sch xschem/lgm.sym
 
+# The drawn CDTA into build/layout (Magic, then the rppd markers Magic does not write).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/cdta.gds
+build/layout/cdta.gds: layout/cdta.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdta.tcl >magic.log 2>&1
+	@grep -q "^cdta:" $(@D)/magic.log && test -s $(@D)/cdta_raw.gds || { grep -i "error" $(@D)/magic.log; exit 1; }
+	@grep "^cdta:" $(@D)/magic.log
+	klayout -zz -r layout/extblock.py -rd inp=$(@D)/cdta_raw.gds -rd out=$@
+
+# Its picture for doc/.
+layout-png: doc/cdta_layout.png
+doc/cdta_layout.png: build/layout/cdta.gds layout/png.py
+	klayout -zz -r layout/png.py -rd inp=$< -rd out=$@
+
 # The filter at typical, mid code: AC of lp and bp, plot in build/sim/.
 sim: netlist
 	$(PYTHON) -m meas.showcase --out build/sim
@@ -39,7 +55,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration in signoff/, whole; a line as it starts, its verdict as it ends.
-signoff: netlist
+signoff: netlist layout
 	@set -eo pipefail; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c: started $$(date -u +%H:%M:%S)"; \
 	  status=0; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log || status=$$?; \

@@ -38,7 +38,8 @@ def main(argv=None):
     # signoff sim exits non-zero when a row is missed; the plot is wanted all the same, so only a run that
     # left no fresh mid.dat is an error.
     (RUN / "mid.dat").unlink(missing_ok=True)
-    subprocess.run(["signoff", "sim", "signoff/mekora.toml", "mid", "--corner", "tt", "--samples", "0"], check=False)
+    subprocess.run(["signoff", "sim", "signoff/mekora.toml", "mid", "--corner", "tt", "--samples", "0", "--schematic"],
+                   check=False)
     freq, (bp, lp) = read_wrdata(RUN / "mid.dat", 2)
     f0, pk, q = bandpass(freq, bp)
     out = Path(args.out)

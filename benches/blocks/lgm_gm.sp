@@ -10,6 +10,7 @@ lgm_gm: transconductance of lgm against IBB at every code, large-signal Gm, offs
 * range: a virtual ground to a loaded output). Offset: ix_off_cN_ua is ix at vz = zref with the x pins at 0.25 V
 * (a virtual ground, as in the filter), codes 0, 8, 15. Input range: gm_c0_p50_us, gm_c0_m50_us are the code-0
 * slopes (+-2 mV) about zref + 50 mV and zref - 50 mV.
+.include build/xschem/lgm.spice
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 ibb 0 ibb dc 12u

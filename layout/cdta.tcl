@@ -1,0 +1,655 @@
+# CDTA layout: cds and lgm joined at z, one cell
+#
+# Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/cdta.tcl (make layout).
+# Writes cdta.mag and cdta_raw.gds; layout/extblock.py then adds the rppd markers (EXTBlock) to make cdta.gds.
+#
+# Scheme (the architecture's "Layout"): kit devices in rows, bottom to top, NMOS below and PMOS above. Each source
+# or drain stripe drops in Metal2 to a Metal3 track segment of its net in the channel above its row, each gate to
+# the channel below (a flipped unit the other way round). A net in more than one channel half is joined by one
+# Metal4 spine. Segments and spines are only as long as their terminals need; segments that do not overlap share
+# a track line, and the nets that the filter feels (`quiet`) take the lines next to their rows. A p-tap ring
+# encloses the cell with a p-tap bar across each NMOS channel, and the PMOS rows sit in one n-well inside its
+# n-tap ring with n-tap bars across its channels, so every device is within the latch-up distance of a tap.
+
+# ---- Device table: one line a device, names as in the schematic (xd = cds, xg = lgm, as in cdta.sch) ----
+# kind n/p: w = one finger's width, which must be the schematic's finger width (w / ng: a narrower drawn finger is
+#   another device, though LVS, which adds widths, would pass it), l, nf fingers per unit, units = drawn copies
+#   (nf units = the schematic's ng m), nets drain gate source (bodies: vss for n, vdd for p).
+# kind r (rppd): w, l of one segment, units = segments in series (total l = l units), nets end_a end_b.
+# kind c (cap_cmim): w, l, units 1, nets top bottom (the top plate first, as in the schematic).
+# When a device changes, edit its line; when one is added, add a line and place its units in a row below.
+set devices {
+    {xd.MB0    n  2     1    1  1  ib     ib     vss}
+    {xd.MB1    n  1.9   1    1  1  pg     ib     vss}
+    {xd.MB2    n  1.9   1    1  1  pz     ib     vss}
+    {xd.MB1K   n  2     1    1  4  kq     ib     vss}
+    {xd.MSS    n  1     1    1  1  ag     ib     vss}
+    {xd.MSW3   n  1     0.13 1  1  ib     enb    vss}
+    {xd.MSK1   n  2     0.13 1  1  pg     kick   kq}
+    {xd.MSK2   n  2     0.13 1  1  pg     kick   kr}
+    {xd.MSK3   n  1     0.13 1  1  vdd    kick   dg}
+    {xd.MD     n  4     0.5  1  1  dg     dg     vg}
+    {xd.MCGP   n  4.5   0.5  2  2  fbp    dg     p}
+    {xd.MCGN   n  4.5   0.5  2  2  fbn    dg     n}
+    {xd.MKA2   n  4     0.5  2  2  a      dg     ad}
+    {xd.MSW4   n  1     0.13 1  1  dg     enb    vss}
+    {xd.MSP    n  2.5   0.5  1  2  p      fbp    vss}
+    {xd.MCP1   n  2.56  0.5  1  1  ad     fbp    vss}
+    {xd.MSW5   n  1     0.13 1  1  fbp    enb    vss}
+    {xd.MSN    n  2.5   0.5  1  2  n      fbn    vss}
+    {xd.MZN    n  2.5   0.5  1  2  y      fbn    vss}
+    {xd.MSW6   n  1     0.13 1  1  fbn    enb    vss}
+    {xd.MA     n  6     0.5  1  1  ad     ag     vss}
+    {xd.MZA    n  6     0.5  1  2  y      ag     vss}
+    {xd.MSW9   n  1     0.13 1  1  ag     enb    vss}
+    {xd.MK     n  6     0.5  2  1  z      rg     y}
+    {xd.MSW8   n  1     0.13 1  1  rg     enb    vss}
+    {xd.MNRD   n  1     6    1  1  rd     rd     vss}
+    {xd.MNRO   n  1     6    1  1  rg     rd     vss}
+    {xd.MFA    n  5     0.5  4  1  fd     a      ag}
+    {xd.MSW7   n  1     0.13 1  1  a      enb    vss}
+    {xd.MPR    p  3     1    1  1  pg     pg     vdd}
+    {xd.MPD    p  3.15  1    1  1  dg     pg     vdd}
+    {xd.MPCP   p  9     2    1  3  fbp    pg     vdd}
+    {xd.MPCN   p  9     2    1  3  fbn    pg     vdd}
+    {xd.MPA    p  10    2    3  1  a      pg     vdd}
+    {xd.MPY    p  5.125 1    4  1  y      pg     vdd}
+    {xd.MPT    p  2.25  1    1  1  tl     pg     vdd}
+    {xd.MPRK   p  3     1    4  1  kr     pg     vdd}
+    {xd.MSW1   p  1     0.13 1  1  pg     en     vdd}
+    {xd.MPZR   p  8     3    1  1  pz     pz     vdd}
+    {xd.MPZ    p  6     3    1  4  z      pz     vdd}
+    {xd.MSW2   p  1     0.13 1  1  pz     en     vdd}
+    {xd.MPRY   p  4     1    1  1  rg     y      tl}
+    {xd.MPRV   p  4     1    1  1  rd     n      tl}
+    {xd.MSW10  p  1     0.13 1  1  fd     enb    vdd}
+    {xd.RVG    r  1     48   1  2  vg     vss}
+    {xd.RCP    r  1     20   1  1  fbp    cpp}
+    {xd.RCN    r  1     20   1  1  fbn    cpn}
+    {xd.CCP    c  10    10   1  1  cpp    vss}
+    {xd.CCN    c  10    10   1  1  cpn    vss}
+    {xd.CDG    c  10    10   1  1  dg     vss}
+    {xd.CSA    c  5     5    1  1  a      ag}
+    {xg.MNBB   n  4     1    1  4  ibb    ibb    vss}
+    {xg.MTA    n  4     1    1  4  ta     ibb    vss}
+    {xg.MTB    n  4     1    1  8  tb     ibb    vss}
+    {xg.MNP    n  4     1    1  2  np     ibb    vss}
+    {xg.MDN1   n  0.5   0.13 1  1  ibb    enb    vss}
+    {xg.MNPC   n  2     1    1  1  vbp    zref   np}
+    {xg.MNBR   n  2     1    1  2  ibr    ibr    vss}
+    {xg.MNR    n  2     1    1  1  vbpr   ibr    vss}
+    {xg.MDN2   n  0.5   0.13 1  1  ibr    enb    vss}
+    {xg.MA1    n  2     1    1  1  a1     z      ta}
+    {xg.MA2    n  2     1    1  1  a2     zref   ta}
+    {xg.MR1    n  0.76  0.5  1  1  a1     a1     sr}
+    {xg.MR2    n  0.76  0.5  1  1  a2     a2     sr}
+    {xg.MC     n  20    1    1  1  sr     sr     vss}
+    {xg.MB1    n  1.2   0.5  1  1  db1    a2     tb}
+    {xg.MB2    n  1.2   0.5  1  1  db2    a1     tb}
+    {xg.MOC    n  10    1    1  1  db1    db1    dm}
+    {xg.MOC2   n  10    1    1  1  db2    db2    dm2}
+    {xg.MO     n  4     0.2  1  1  so     dm     vss}
+    {xg.MX1    n  4     0.2  1  3  s1     dm     vss}
+    {xg.MX2    n  4     0.2  1  3  s2     dm     vss}
+    {xg.MX3    n  4     0.2  1  3  s3     dm     vss}
+    {xg.MO2    n  4     0.2  1  1  dm2    dm2    vss}
+    {xg.MOK    n  10    1    1  1  dm     vc     so}
+    {xg.MXK1   n  10    1    1  3  x1     vc     s1}
+    {xg.MXK2   n  10    1    1  3  x2     vc     s2}
+    {xg.MXK3   n  10    1    1  3  x3     vc     s3}
+    {xg.MZR    n  1     1    1  1  zref   zref   tr}
+    {xg.MTR    n  10    1    1  1  tr     tr     vss}
+    {xg.MVC    n  3.33  1    1  1  vc     vc     vm}
+    {xg.MVB    n  1     1    1  1  vm     vc     vss}
+    {xg.MDN3   n  0.3   0.13 1  1  zref   enb    vss}
+    {xg.MDN4   n  0.3   0.13 1  1  a1     enb    vss}
+    {xg.MDN5   n  0.3   0.13 1  1  a2     enb    vss}
+    {xg.MDN6   n  0.3   0.13 1  1  dm     enb    vss}
+    {xg.MDN7   n  0.3   0.13 1  1  vc     enb    vss}
+    {xg.MKN    n  0.5   0.13 1  1  kickb  kick   vss}
+    {xg.MSN1   n  2     0.13 1  1  z      kick   zref}
+    {xg.MSK    n  10    0.13 1  1  zref   kick   zkd}
+    {xg.MZK    n  1     1    16 4  zkd    zref   trk}
+    {xg.MTK    n  10    1    32 2  trk    trk    vss}
+    {xg.MPBP   p  1     0.5  2  1  vbp    vbp    vdd}
+    {xg.MPA1   p  1.03  0.5  1  2  a1     vbp    vdd}
+    {xg.MPA2   p  1.03  0.5  1  2  a2     vbp    vdd}
+    {xg.MPB1   p  1     0.5  7  1  db1    vbp    vdd}
+    {xg.MPB2   p  1     0.5  7  1  db2    vbp    vdd}
+    {xg.MPX1   p  0.94  0.5  3  3  x1     vbp    vdd}
+    {xg.MPX2   p  0.94  0.5  3  3  x2     vbp    vdd}
+    {xg.MPX3   p  0.94  0.5  3  3  x3     vbp    vdd}
+    {xg.MPZ    p  1     0.5  1  1  zref   vbp    vdd}
+    {xg.MPVC   p  1     0.5  1  1  vc     vbp    vdd}
+    {xg.MDP1   p  0.5   0.13 1  1  vbp    en     vdd}
+    {xg.MPBR   p  2     1    1  1  vbpr   vbpr   vdd}
+    {xg.MPR1   p  2.4   1    1  1  a1     vbpr   vdd}
+    {xg.MPR2   p  2.4   1    1  1  a2     vbpr   vdd}
+    {xg.MDP2   p  0.5   0.13 1  1  vbpr   en     vdd}
+    {xg.MKP    p  1     0.13 1  1  kickb  kick   vdd}
+    {xg.MSP1   p  2     0.13 1  1  zref   kickb  z}
+    {xg.MPK    p  5     0.5  1  1  zref   kickb  vdd}
+    {xg.CFF    c  8.5   8.5  1  1  z      a2}
+}
+
+# ---- Rows, bottom to top: each a list of units by device name, left to right (a device's name once for each
+# of its units), "^" after a name flips that unit (gate contacts on top: its gate drops up, its sources and drains
+# down), "d" is a dummy, a copy of the nearest MOS unit with every terminal on the rail. A row that begins with
+# "top" has its units' tops level (their upward terminals), else their bottoms; "@x" starts the next unit at x um
+# or later, so that a column lines up over rows. Matched groups with two or more units each are in common-centroid
+# order (ABBA, mirror-symmetric, or the least centroid error a row allows); single-finger pairs sit side by side.
+set rows {
+    {xd.RVG xd.RVG}
+    {d xg.MTK xg.MTK d}
+    {d xg.MZK^ xg.MZK^ xg.MZK^ xg.MZK^ d}
+    {xd.CCP^ xd.CCN^ xd.CDG^ d xg.MC d xg.MTR d xg.MSK xg.MKN xg.MDN1 xg.MDN2 d}
+    {d xd.MSS xd.MB1K xd.MB1 xd.MB1K xd.MB0 xd.MB1K xd.MB2 xd.MB1K d xd.MSK1 xd.MSK2 xd.MSK3 xd.MSW3 d
+     d xg.MTB xg.MTA xg.MTB xg.MNBB xg.MTB xg.MNP xg.MTA xg.MTB xg.MNBB xg.MNBB xg.MTB xg.MTA xg.MNP xg.MTB xg.MNBB
+     xg.MTB xg.MTA xg.MTB d xg.MNBR xg.MNR xg.MNBR d xg.MNPC d}
+    {xd.RCP xd.RCN xd.CSA^ d xd.MNRD xd.MNRO d @70 d xg.MO2 xg.MX1 xg.MX2 xg.MX3 xg.MX2 xg.MX3 xg.MO xg.MX1 xg.MX3
+     xg.MX1 xg.MX2 d xg.MDN6 xg.MDN3 xg.MDN7 d xg.MZR xg.MVC xg.MVB d}
+    {top d xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 d xd.MSW4 d xd.MSP xd.MCP1 xd.MSP d xd.MSW5 d
+     xd.MSN xd.MZN xd.MZN xd.MSN d xd.MSW6 d xd.MZA xd.MA xd.MZA d xd.MFA d xd.MSW7 xd.MSW9 xd.MK xd.MSW8 @70
+     d xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ d xg.MOC xg.MOC2 d}
+    {@70 d xg.MA1^ xg.MA2^ d xg.MR1 xg.MR2 d xg.MB1 xg.MB2 d xg.MDN4 xg.MDN5 d xg.MSN1 d}
+    {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d xg.MSP1^ d xg.MPA1^ xg.MPA2^
+     xg.MPA2^ xg.MPA1^ xg.MPR1^ xg.MPBR^ xg.MPR2^ d xg.CFF d xg.MPB1^ xg.MPB2^ d}
+    {d xd.MPCP^ xd.MPCN^ xd.MPCP^ xd.MPCN^ xd.MPCP^ xd.MPCN^ d xd.MPR^ xd.MPD^ xd.MPT^ xd.MPRK^ d xd.MSW1^ xd.MSW2^
+     xd.MSW10^ d}
+    {@45 d xg.MPBP xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPZ xg.MPVC d xg.MKP
+     xg.MPK xg.MDP1 xg.MDP2 d}
+}
+
+# The cell's ports, in the order of cdta.sch.
+set ports {p n z x1 x2 x3 ib ibb ibr en enb kick vdd vss}
+
+# ---- Rules used (um): wires 0.22 wide over 0.2 via areas, Metal2-4 space 0.21, vias 0.055 from wire ends ----
+set G 200.0                     ;# internal units per um (5 nm grid)
+proc i {um} {global G; return [expr {int(round($um * $G))}]}
+set TW   [i 0.22]               ;# track, drop and spine width
+set E    [i 0.15]               ;# a wire's end past its last via's centre (0.055 endcap)
+set TP   [i 0.44]               ;# track and spine pitch
+set VS   [i 0.20]               ;# via size (Via1 to Via4)
+set GAP  [i 0.50]               ;# space between units in a row
+set CGAP [i 0.40]               ;# row edge to its first track
+set MID  [i 1.20]               ;# between the two halves of a channel (holds the tap bar)
+set RM   [i 1.60]               ;# rows to the rings
+
+units internal
+load cdta
+
+# ---- Helpers ----
+proc box4 {x0 y0 x1 y1} {box values [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]}
+proc rect {layer x0 y0 x1 y1} {box4 $x0 $y0 $x1 $y1; paint $layer}
+# a via cut area (0.2 um square) alone, where both wires already pass 0.15 beyond its centre
+proc cut {v x y} {
+    global VS
+    set s [expr {$VS / 2}]
+    rect $v [expr {$x-$s}] [expr {$y-$s}] [expr {$x+$s}] [expr {$y+$s}]
+}
+# a via with both metals round it as pads 0.3 wide and len tall (0.3 x 0.5 meets the least metal area)
+proc via {v lo hi x y {len 0}} {
+    if {$len == 0} {set len [i 0.3]}
+    set h [i 0.15]; set hl [expr {$len / 2}]
+    rect $lo [expr {$x-$h}] [expr {$y-$hl}] [expr {$x+$h}] [expr {$y+$hl}]
+    rect $hi [expr {$x-$h}] [expr {$y-$hl}] [expr {$x+$h}] [expr {$y+$hl}]
+    cut $v $x $y
+}
+
+# Read a generated cell's .mag: rectangles by layer and labels, in internal units.
+proc readmag {name} {
+    set f [open $name.mag]; set txt [read $f]; close $f
+    set sc 2; set layer ""; set rects {}; set labels {}
+    foreach line [split $txt "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {set sc [expr {2 * $a / $b}]}
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1] && $layer ne "checkpaint"} {
+            lappend rects [list $layer [expr {$x0*$sc}] [expr {$y0*$sc}] [expr {$x1*$sc}] [expr {$y1*$sc}]]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> ly x0 y0 x1 y1 t]} {
+            lappend labels [list $t $ly [expr {$x0*$sc}] [expr {$y0*$sc}]]
+        }
+    }
+    return [list $rects $labels]
+}
+proc bbox {rects} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach r $rects {lassign $r l a b c d
+        set x0 [expr {min($x0,$a)}]; set y0 [expr {min($y0,$b)}]; set x1 [expr {max($x1,$c)}]; set y1 [expr {max($y1,$d)}]}
+    return [list $x0 $y0 $x1 $y1]
+}
+# the rectangle of layer ly that holds the point (x, y)
+proc under {rects ly x y} {
+    foreach r $rects {lassign $r l a b c d
+        if {$l eq $ly && $a <= $x && $x <= $c && $b <= $y && $y <= $d} {return [list $a $b $c $d]}}
+    error "no $ly under $x $y"
+}
+
+# Make (once) the kit cell of a unit and return {cell bbox terminals orient}, in the cell's own coordinates as
+# placed. A terminal is {role x y dir}: the point where its Metal2 drop starts, going up or down. A flipped unit
+# ("^" in a row) has its gate contacts on top, so that its gate drops up and its sources and drains down.
+array set made {}
+proc unit {kind w l nf flip} {
+    global made
+    set key "$kind $w $l $nf $flip"
+    if {[info exists made($key)]} {return $made($key)}
+    set up [expr {$flip ? "down" : "up"}]; set dn [expr {$flip ? "up" : "down"}]
+    set sg [expr {$flip ? -1 : 1}]
+    # a cap's terminals are on one side: below it, or above if flipped
+    if {$kind eq "c"} {set up [expr {$flip ? "up" : "down"}]; set sg [expr {$flip ? 1 : -1}]}
+    switch $kind {
+        n - p {
+            set dev [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+            # no generator vias (they would block the drops), gate contacts on one side, one gate bar
+            set c [magic::gencell_makecell sg13g2::$dev w $w l $l nf $nf m 1 viasrc 0 viadrn 0 viagate 0 \
+                       topc $flip botc [expr {!$flip}] conn_gates [expr {$nf > 1}] guard 0]
+        }
+        r {set c [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]}
+        c {set c [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]}
+    }
+    writeall force $c
+    lassign [readmag $c] rects labels
+    set terms {}
+    switch $kind {
+        n - p {
+            lassign [bbox $rects] x0 y0 x1 y1
+            set dc [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+            # source/drain stripes from the left: drain, source, drain, ... (the kit labels only some of them);
+            # each drops from 0.15 past its contact's end
+            set ends [dict create]
+            foreach r $rects {lassign $r ly a b cc d
+                if {$ly eq $dc} {set x [expr {($a + $cc) / 2}]; set e [expr {$flip ? $b : $d}]
+                    dict set ends $x [expr {[dict exists $ends $x] ? ($flip ? min($e, [dict get $ends $x]) : max($e, [dict get $ends $x])) : $e}]}}
+            set k 0
+            foreach x [lsort -integer [dict keys $ends]] {
+                lappend terms [list [expr {$k % 2 ? "S" : "D"}] $x [expr {[dict get $ends $x] + $sg * [i 0.15]}] $up]
+                incr k
+            }
+            # one gate drop, from the middle finger's contact (the gate bar joins the others)
+            set gates {}
+            foreach lab $labels {lassign $lab t ly x y
+                if {[string index $t 0] eq "G"} {lassign [under $rects polycont $x $y] a b cc d
+                    lappend gates [list $x [expr {$flip ? $d : $b}]]}
+            }
+            lassign [lindex [lsort -integer -index 0 $gates] [expr {[llength $gates] / 2}]] gx gy
+            lappend terms [list G $gx [expr {$gy - $sg * [i 0.20]}] $dn]
+            if {$flip} {set bb [list $x0 [expr {$y0 - [i 0.10]}] $x1 [expr {$gy + [i 0.35]}]]
+            } else {set bb [list $x0 [expr {$gy - [i 0.35]}] $x1 [expr {$y1 + [i 0.10]}]]}
+            set orient 0
+        }
+        r {
+            # laid on its side (90: x' = y, y' = -x): R1 ends on the right, R2 on the left; both drop the same way
+            lassign [bbox $rects] x0 y0 x1 y1
+            set bb [list $y0 [expr {-$x1}] $y1 [expr {-$x0}]]
+            foreach lab $labels {lassign $lab t ly x y
+                lappend terms [list [expr {$t eq "R1" ? "A" : "B"}] $y [expr {-$x}] $up]}
+            set orient 90
+        }
+        c {
+            # both plates reach their via stacks on one side (below, or above if flipped): the bottom plate
+            # (Metal5) through a tab, the top plate through a TopMetal1 strap and a TopVia1 onto a Metal5 pad
+            # 0.6 clear of the plate (unit_extras)
+            lassign [bbox $rects] x0 y0 x1 y1
+            set e [expr {$flip ? $y1 : $y0}]
+            lappend terms [list T [i 1.2] [expr {$e + $sg * [i 1.10]}] $up] [list B [i -1.2] [expr {$e + $sg * [i 0.70]}] $up]
+            set bb [expr {$flip ? [list $x0 $y0 $x1 [expr {$y1 + [i 1.9]}]] : [list $x0 [expr {$y0 - [i 1.9]}] $x1 $y1]}]
+            set orient 0
+        }
+    }
+    set made($key) [list $c $bb $terms $orient]
+    return $made($key)
+}
+
+# Draw what a placed unit needs beyond the kit cell: a Metal1 pad and Via1 on each MOS terminal, the stacks of a
+# cap. Metal pads on stacks are 0.3 x 0.5 (least area 0.144 um2).
+proc unit_extras {kind x y terms} {
+    global VS
+    set s [expr {$VS / 2}]
+    foreach t $terms {lassign $t role tx ty dir
+        set X [expr {$x + $tx}]; set Y [expr {$y + $ty}]
+        set sg [expr {$dir eq "up" ? 1 : -1}]
+        if {$kind eq "n" || $kind eq "p"} {
+            # the pad reaches back to its contact: 0.25 for a stripe, 0.36 for a gate contact
+            set back [expr {$role eq "G" ? [i 0.36] : [i 0.25]}]
+            rect m1 [expr {$X-[i 0.13]}] [expr {$Y - $sg*$back}] [expr {$X+[i 0.13]}] [expr {$Y + $sg*[i 0.15]}]
+            rect m2 [expr {$X-[i 0.15]}] [expr {$Y-[i 0.15]}] [expr {$X+[i 0.15]}] [expr {$Y+[i 0.15]}]
+            rect via1 [expr {$X-$s}] [expr {$Y-$s}] [expr {$X+$s}] [expr {$Y+$s}]
+        } elseif {$kind eq "c"} {
+            if {$role eq "T"} {
+                # TopMetal1 strap from the plate's centre past a TopVia1 on its own Metal5 pad
+                rect m6 [expr {$X-[i 0.82]}] $y [expr {$X+[i 0.82]}] [expr {$Y + $sg*[i 0.75]}]
+                rect m5 [expr {$X-[i 0.50]}] [expr {$Y-[i 0.50]}] [expr {$X+[i 0.50]}] [expr {$Y+[i 0.50]}]
+                rect via5 [expr {$X-[i 0.31]}] [expr {$Y-[i 0.31]}] [expr {$X+[i 0.31]}] [expr {$Y+[i 0.31]}]
+            } else {
+                # a Metal5 tab from the bottom plate
+                rect m5 [expr {$X-[i 0.50]}] [expr {$Y + $sg*[i 0.30]}] [expr {$X+[i 0.50]}] [expr {$Y - $sg*[i 1.0]}]
+            }
+            via via4 m4 m5 $X $Y [i 0.5]
+            via via3 m3 m4 $X $Y [i 0.5]
+            via via2 m2 m3 $X $Y [i 0.5]
+        }
+    }
+}
+
+# ---- Units: check the table against the rows, then make every kit cell ----
+array set dev {}
+foreach d $devices {set dev([lindex $d 0]) [lrange $d 1 end]}
+array set count {}
+foreach row $rows {foreach u $row {set u [string trimright $u "^"]; if {$u ni {d top} && [string index $u 0] ne "@"} {incr count($u)}}}
+foreach name [array names dev] {
+    set want [lindex $dev($name) 4]
+    if {![info exists count($name)] || $count($name) != $want} {
+        error "$name: [expr {[info exists count($name)] ? $count($name) : 0}] units placed, the table has $want"
+    }
+}
+foreach name [array names count] {if {![info exists dev($name)]} {error "$name is placed but not in the table"}}
+
+# Resolve each row into units {name kind cell bb terms orient nets}; dummies copy a neighbouring MOS unit.
+set rowunits {}
+set ri 0
+foreach row $rows {
+    set align($ri) [expr {[lindex $row 0] eq "top" ? "top" : "bottom"}]
+    if {$align($ri) eq "top"} {set row [lrange $row 1 end]}
+    incr ri
+    set list {}
+    set n [llength $row]
+    for {set k 0} {$k < $n} {incr k} {
+        set name [lindex $row $k]
+        if {[string index $name 0] eq "@"} {lappend list [list @ [string range $name 1 end]]; continue}
+        set flip [string match "*^" $name]; set name [string trimright $name "^"]
+        if {$name eq "d"} {
+            # the nearest MOS unit, before it or else after it
+            set nb ""
+            foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+                set c [string trimright [lindex $row $j] "^"]
+                if {$nb eq "" && $c ne "" && $c ne "d" && [string index $c 0] ne "@" && [lindex $dev($c) 0] in {n p}} {set nb $c}
+            }
+            lassign $dev($nb) kind w l
+            set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
+            set nets [list $rail $rail $rail]; set nf 1; set name "dummy"
+        } else {
+            lassign $dev($name) kind w l nf units
+            set nets [lrange $dev($name) 5 end]
+        }
+        lassign [unit $kind $w $l $nf $flip] cell bb terms orient
+        lappend list [list $name $kind $cell $bb $terms $orient $nets]
+    }
+    lappend rowunits $list
+}
+
+# Net of a terminal role for a unit kind; for resistor chains the segment's own ends.
+proc termnet {kind role nets seg nseg name} {
+    switch $kind {
+        n - p {return [lindex $nets [dict get {D 0 G 1 S 2} $role]]}
+        c     {return [lindex $nets [expr {$role eq "T" ? 0 : 1}]]}
+        r {
+            # segment k (0..nseg-1) runs from node k to node k+1, left to right; nodes 0 and nseg are the ends
+            set k [expr {$role eq "B" ? $seg : $seg + 1}]
+            if {$k == 0} {return [lindex $nets 0]}
+            if {$k == $nseg} {return [lindex $nets 1]}
+            return "$name.$k"
+        }
+    }
+}
+
+# ---- Place rows in x, and gather each row's terminals ----
+set rowx {}
+set width 0
+set r 0
+foreach list $rowunits {
+    set x 0; set placed {}
+    array unset segs
+    foreach u $list {
+        lassign $u name kind cell bb terms orient nets
+        # "@x": the next unit starts at x um or later (a column edge)
+        if {$name eq "@"} {set x [expr {max($x, [i $kind])}]; continue}
+        lassign $bb bx0 by0 bx1 by1
+        if {$kind eq "r" && $x > 0} {set x [expr {$x - $GAP + [i 1.0]}]}
+        set ox [expr {$x - $bx0}]
+        if {$kind eq "r"} {
+            if {![info exists segs($name)]} {set segs($name) 0}
+            set seg $segs($name); incr segs($name)
+            set nseg [lindex $dev($name) 4]
+        } else {set seg 0; set nseg 1}
+        set tl {}
+        foreach t $terms {lassign $t role tx ty dir
+            set net [termnet $kind $role $nets $seg $nseg $name]
+            lappend tl [list $net [expr {$ox + $tx}] $ty $dir]
+        }
+        lappend placed [list $name $kind $cell $bb $terms $orient $ox $tl]
+        set x [expr {$x + $bx1 - $bx0 + ($kind eq "r" ? [i 1.0] : $GAP)}]
+    }
+    set width [expr {max($width, $x - $GAP)}]
+    puts "row $r: [format %.1f [expr {($x - $GAP) / $G}]] um"
+    lappend rowx $placed
+    incr r
+}
+
+# ---- Channels: channel k lies below row k (k = 0..nrows). Its lower half (index 3k) takes the drops that go up
+# from row k-1, its upper half (3k+1) those that go down from row k; row k itself is index 3k+2. In a half, a net
+# has one track segment over the span of its drops (and of its spine); segments that do not overlap share a track
+# line, and the nets in `quiet` take the lines next to the row first, so that their drops are short.
+set quiet {a1 a2 db1 db2 dm z y a ag rg ad fbp fbn p n zref vc ta tb}
+set nrows [llength $rowx]
+proc rowkind {placed} {
+    set k ""
+    foreach u $placed {set t [lindex $u 1]; if {$t eq "p"} {return p}; if {$t eq "n"} {set k n}}
+    return [expr {$k eq "" ? "x" : $k}]
+}
+set pr {}
+for {set r 0} {$r < $nrows} {incr r} {if {[rowkind [lindex $rowx $r]] eq "p"} {lappend pr $r}}
+set x0 [expr {-$RM}]; set x1 [expr {$width + $RM}]
+set pring [expr {$x0 - [i 0.3]}]; set nx0 [expr {$x0 + [i 1.2]}]; set nx1 [expr {$x1 - [i 1.2]}]
+# halves inside the n-well: from the upper half of the channel below the first PMOS row to the lower half of the
+# channel above the last
+set nwh0 [expr {3 * [lindex $pr 0] + 1}]; set nwh1 [expr {3 * ([lindex $pr end] + 1)}]
+
+array set span {}
+proc grow {key x} {
+    global span
+    if {![info exists span($key)]} {set span($key) [list $x $x]}
+    lassign $span($key) a b
+    set span($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+}
+for {set r 0} {$r < $nrows} {incr r} {
+    foreach u [lindex $rowx $r] {
+        foreach t [lindex $u 7] {lassign $t net x ty dir
+            set hf [expr {$dir eq "up" ? 3 * ($r + 1) : 3 * $r + 1}]
+            grow $hf,$net $x
+            dict lappend halves $net $hf
+        }
+    }
+}
+# supply tracks reach their ring's left side (vss every one, vdd those inside the n-well)
+foreach key [array names span] {
+    lassign [split $key ,] hf net
+    if {$net eq "vss"} {grow $key $pring}
+    if {$net eq "vdd" && $hf >= $nwh0 && $hf <= $nwh1} {grow $key $nx0}
+}
+
+# Spines: a net in more than one half gets one Metal4 spine, at a free x near the middle of its drops (a quiet
+# net's spine keeps two pitches from the others).
+set spines {}
+# the caps' via stacks block Metal4 in their rows
+for {set r 0} {$r < $nrows} {incr r} {
+    foreach u [lindex $rowx $r] {
+        if {[lindex $u 1] ne "c"} continue
+        foreach t [lindex $u 7] {lappend spines [list [lindex $t 1] [expr {3*$r+2}] [expr {3*$r+2}] stack [i 0.48]]}
+    }
+}
+proc free {x hlo hhi} {
+    global spines
+    foreach s $spines {lassign $s sx sa sb net clr
+        if {abs($sx - $x) < $clr && $hlo <= $sb && $sa <= $hhi} {return 0}}
+    return 1
+}
+array set spine {}
+# quiet nets first; other spines keep two pitches from theirs
+set order [concat [lmap q $quiet {expr {[dict exists $halves $q] ? $q : [continue]}}] \
+               [lsort [lmap n [dict keys $halves] {expr {$n in $quiet ? [continue] : $n}}]]]
+foreach net $order {
+    set hs [lsort -integer -unique [dict get $halves $net]]
+    if {[llength $hs] < 2} continue
+    set xs {}
+    foreach hf $hs {lappend xs {*}$span($hf,$net)}
+    set xs [lsort -integer $xs]
+    set xc [lindex $xs [expr {[llength $xs] / 2}]]
+    set best ""
+    for {set d 0} {$d < 4000 && $best eq ""} {incr d} {
+        foreach x [list [expr {$xc + $d * [i 0.05]}] [expr {$xc - $d * [i 0.05]}]] {
+            if {$x > $TP && $x < $width && [free $x [lindex $hs 0] [lindex $hs end]]} {set best $x; break}
+        }
+    }
+    if {$best eq ""} {error "no room for the spine of $net"}
+    lappend spines [list $best [lindex $hs 0] [lindex $hs end] $net [expr {$net in $quiet ? 2 * $TP : $TP}]]
+    set spine($net) $best
+    foreach hf $hs {grow $hf,$net $best}
+}
+
+proc fits {segs a b} {
+    foreach e $segs {if {$a - [lindex $e 1] < [i 0.52] && [lindex $e 0] - $b < [i 0.52]} {return 0}}
+    return 1
+}
+# Pack each half's segments onto lines (at least 0.4 between a segment's end vias, 0.52 between segments).
+array set line {}
+array set nlines {}
+foreach key [array names span] {
+    lassign $span($key) a b
+    if {$b - $a < [i 0.4]} {set a [expr {($a + $b) / 2 - [i 0.2]}]; set span($key) [list $a [expr {$a + [i 0.4]}]]}
+}
+for {set hf 0} {$hf <= 3 * $nrows + 1} {incr hf} {
+    set segs {}
+    foreach key [array names span "$hf,*"] {
+        set net [lindex [split $key ,] 1]
+        set q [lsearch $quiet $net]
+        lappend segs [list [expr {$q < 0 ? 999 : $q}] [lindex $span($key) 0] $net]
+    }
+    set ends {}
+    foreach sg [lsort -index 0 -integer [lsort -index 1 -integer $segs]] {lassign $sg q a net
+        set b [lindex $span($hf,$net) 1]
+        set j 0
+        while {$j < [llength $ends] && ![fits [lindex $ends $j] $a $b]} {incr j}
+        set line($hf,$net) $j
+        if {$j == [llength $ends]} {lappend ends {}}
+        lset ends $j [concat [lindex $ends $j] [list [list $a $b]]]
+    }
+    set nlines($hf) [llength $ends]
+}
+# Vertical extents of each row (the units' bounding boxes, bottoms or tops level).
+for {set r 0} {$r < $nrows} {incr r} {
+    set top 0
+    foreach u [lindex $rowx $r] {lassign [lindex $u 3] bx0 by0 bx1 by1; set top [expr {max($top, $by1 - $by0)}]}
+    set rtop($r) $top
+}
+# y of a unit's origin in row r: bounding-box bottoms on the row's base, or tops level with the row's top
+proc unit_y {r bb} {
+    global rbase rtop align
+    if {$align($r) eq "top"} {return [expr {$rbase($r) + $rtop($r) - [lindex $bb 3]}]}
+    return [expr {$rbase($r) - [lindex $bb 1]}]
+}
+# y of every line and row, bottom up; line 0 of a half is the one next to its row. A line that holds a quiet net
+# keeps half a pitch more from its neighbours (less coupling).
+proc quietline {hf j} {
+    global line quiet
+    foreach key [array names line "$hf,*"] {if {$line($key) == $j && [lindex [split $key ,] 1] in $quiet} {return 1}}
+    return 0
+}
+set y $RM
+for {set k 0} {$k <= $nrows} {incr k} {
+    set y [expr {$y + $CGAP}]
+    set lo [expr {3 * $k}]; set hi [expr {$lo + 1}]
+    for {set j 0} {$j < $nlines($lo)} {incr j} {
+        set ly($lo,$j) [expr {$y + $TW / 2}]
+        set y [expr {$y + $TP + ([quietline $lo $j] || [quietline $lo [expr {$j+1}]] ? $TP / 2 : 0)}]
+    }
+    # the gap holds a tap bar, or else only the n-well's ring or nothing
+    set mid [expr {($k > 0 && $k < [lindex $pr 0]) || ($k > [lindex $pr 0] && $k <= [lindex $pr end]) ? $MID : [i 0.8]}]
+    set chmid($k) [expr {$y + $mid / 2}]
+    set y [expr {$y + $mid}]
+    for {set j [expr {$nlines($hi) - 1}]} {$j >= 0} {incr j -1} {
+        set ly($hi,$j) [expr {$y + $TW / 2}]
+        set y [expr {$y + $TP + ([quietline $hi $j] || [quietline $hi [expr {$j-1}]] ? $TP / 2 : 0)}]
+    }
+    set y [expr {$y + $CGAP}]
+    if {$k < $nrows} {set rbase($k) $y; set y [expr {$y + $rtop($k)}]}
+}
+set height [expr {$y + $RM}]
+foreach key [array names line] {lassign [split $key ,] hf net; set trk($key) $ly($hf,$line($key))}
+
+# ---- Place the units, their pads and their drops ----
+set h [expr {$TW / 2}]
+for {set r 0} {$r < $nrows} {incr r} {
+    set n 0
+    foreach u [lindex $rowx $r] {
+        lassign $u name kind cell bb terms orient ox tl
+        set oy [unit_y $r $bb]
+        getcell $cell $orient child 0 0 parent $ox $oy
+        identify [string map {. _} "${name}_r${r}_$n"]
+        unit_extras $kind $ox $oy $terms
+        foreach t $tl {lassign $t net x ty dir
+            set y0 [expr {$oy + $ty}]
+            set yt $trk([expr {$dir eq "up" ? 3 * ($r + 1) : 3 * $r + 1}],$net)
+            rect m2 [expr {$x-$h}] $y0 [expr {$x+$h}] [expr {$yt + ($dir eq "up" ? $E : -$E)}]
+            cut via2 $x $yt
+        }
+        incr n
+    }
+}
+
+# ---- Spines and tracks ----
+foreach net [array names spine] {
+    set x $spine($net); set ys {}
+    foreach key [array names trk "*,$net"] {lappend ys $trk($key); cut via3 $x $trk($key)}
+    rect m4 [expr {$x-$h}] [expr {[tcl::mathfunc::min {*}$ys]-$E}] [expr {$x+$h}] [expr {[tcl::mathfunc::max {*}$ys]+$E}]
+}
+foreach key [array names span] {
+    lassign $span($key) a b
+    rect m3 [expr {$a-$E}] [expr {$trk($key)-$h}] [expr {$b+$E}] [expr {$trk($key)+$h}]
+}
+
+# ---- Rings and tap bars: the p-tap ring round the cell, the n-well with its n-tap ring round the PMOS rows ----
+set nw0 $chmid([lindex $pr 0]); set nw1 $chmid([expr {[lindex $pr end] + 1}])
+box4 $nx0 $nw0 $nx1 $nw1
+sg13g2::nwell_draw
+box4 $pring 0 [expr {$x1 + [i 0.3]}] $height
+sg13g2::subconn_guard_draw
+for {set k 1} {$k < $nrows} {incr k} {
+    set yy $chmid($k)
+    if {$k > [lindex $pr 0] && $k <= [lindex $pr end]} {
+        # n-tap bar across the n-well
+        rect nsd $nx0 [expr {$yy-[i 0.15]}] $nx1 [expr {$yy+[i 0.15]}]
+        rect m1 $nx0 [expr {$yy-[i 0.08]}] $nx1 [expr {$yy+[i 0.08]}]
+        rect nsc $nx0 [expr {$yy-[i 0.08]}] $nx1 [expr {$yy+[i 0.08]}]
+    } elseif {$k < [lindex $pr 0]} {
+        # p-tap bar across the substrate
+        box4 $pring [expr {$yy-[i 0.08]}] [expr {$x1 + [i 0.3]}] [expr {$yy+[i 0.08]}]
+        sg13g2::subconn_draw
+    }
+}
+# supply tracks land on their ring (a Via2 and Via1 stack on a Metal1 pad)
+foreach key [array names span] {
+    lassign [split $key ,] hf net
+    set xr [lindex $span($key) 0]
+    if {($net eq "vss" && $xr == $pring) || ($net eq "vdd" && $xr == $nx0)} {
+        via via2 m2 m3 $xr $trk($key) [i 0.5]
+        via via1 m1 m2 $xr $trk($key) [i 0.5]
+    }
+}
+
+# ---- Ports: a label on each port net's lowest track ----
+set pn 1
+foreach p $ports {
+    set keys [lsort -dictionary [array names span "*,$p"]]
+    if {$keys eq ""} {error "port $p has no track"}
+    set key [lindex $keys 0]
+    set a [lindex $span($key) 0]
+    box4 $a [expr {$trk($key)-[i 0.1]}] [expr {$a+[i 0.1]}] [expr {$trk($key)+[i 0.1]}]
+    label $p c metal3
+    port make $pn
+    incr pn
+}
+
+puts "cdta: [format %.2f [expr {($x1 - $x0 + [i 0.6]) / $G}]] um x [format %.2f [expr {$height / $G}]] um"
+save cdta
+gds write cdta_raw.gds
+quit -noprompt
