@@ -235,3 +235,83 @@ def test_noise_band_outside_sweep_fails():
     f = np.linspace(1e6, 40e6, 100)
     with pytest.raises(DataError, match="inside"):
         band_rms(f, np.ones_like(f), 0.5e6, 2.5e6)
+
+
+# ---- out-of-band tone (blocker) ----
+
+from meas import blocker  # noqa: E402
+
+F_W = 12e6
+
+
+def blocker_records(tmp_path, a_alone, a_2f0, a_4f0, f_rec=F_W, f_ac=F_W):
+    """Write the blocker bench's four files: an AC response peaking at f_ac, and three records whose wanted tone
+    at f_rec has the given amplitudes, each with a 30 uA tone at its multiple of f0 and a DC offset."""
+    write(tmp_path / "blocker_ac.dat", FREQ, bp_mag(FREQ, f_ac, 2))
+    t = np.linspace(0, 16 / f_rec, 16 * 400 + 1)
+    for name, a, k in (("alone", a_alone, 0), ("2f0", a_2f0, 2), ("4f0", a_4f0, 4)):
+        x = a * np.sin(2 * np.pi * f_rec * t + 0.4) + 1e-6
+        if k:
+            x = x + 30e-6 * 0.3 * np.sin(2 * np.pi * k * f_rec * t + 1.1)
+        write(tmp_path / f"blocker_{name}.dat", t, x, np.full_like(t, f_rec))
+
+
+def blocker_figures(tmp_path, capsys):
+    blocker.main(["--amp", "5e-6", "--periods", "8", str(tmp_path)])
+    return {k: float(v) for k, v in (l.split(" = ") for l in capsys.readouterr().out.split("\n") if " = " in l)}
+
+
+def test_tone_amplitude_known_answer_rejects_multiples():
+    t = np.linspace(0, 10 / F_W, 4001)
+    x = 3e-6 * np.cos(2 * np.pi * F_W * t) + 30e-6 * np.sin(2 * np.pi * 2 * F_W * t) + 5e-6
+    assert blocker.tone_amplitude(t, x, F_W, 8) == pytest.approx(3e-6, rel=1e-3)
+
+
+def test_blocker_known_answer(tmp_path, capsys):
+    """Alone 5 uA (0 dB); 2 f0 case 10% up (+0.828 dB); 4 f0 case 20% down (-1.938 dB): worst 1.938 dB."""
+    blocker_records(tmp_path, 5e-6, 5.5e-6, 4e-6)
+    fig = blocker_figures(tmp_path, capsys)
+    assert fig["gain_alone_db"] == pytest.approx(0.0, abs=0.01)
+    assert fig["shift_2f0_db"] == pytest.approx(0.828, abs=0.01)
+    assert fig["shift_4f0_db"] == pytest.approx(-1.938, abs=0.01)
+    assert fig["gain_shift_db"] == pytest.approx(1.938, abs=0.01)
+    assert fig["f0_mhz"] == pytest.approx(12.0, rel=1e-9)
+
+
+def test_blocker_worst_in_both_orders(tmp_path, capsys):
+    """The larger shift is picked whichever case holds it, and a rise counts as much as a fall."""
+    blocker_records(tmp_path, 5e-6, 4e-6, 5.5e-6)
+    assert blocker_figures(tmp_path, capsys)["gain_shift_db"] == pytest.approx(1.938, abs=0.01)
+    blocker_records(tmp_path, 5e-6, 6.5e-6, 4.5e-6)
+    assert blocker_figures(tmp_path, capsys)["gain_shift_db"] == pytest.approx(2.279, abs=0.01)
+    assert blocker.worst_shift([0.5, -0.7]) == pytest.approx(0.7)
+    assert blocker.worst_shift([-0.7, 0.5]) == pytest.approx(0.7)
+
+
+def test_blocker_missing_record_fails(tmp_path):
+    blocker_records(tmp_path, 5e-6, 5e-6, 5e-6)
+    (tmp_path / "blocker_4f0.dat").unlink()
+    with pytest.raises(DataError, match="no such file"):
+        blocker.main(["--amp", "5e-6", "--periods", "8", str(tmp_path)])
+
+
+def test_blocker_garbled_record_fails(tmp_path):
+    blocker_records(tmp_path, 5e-6, 5e-6, 5e-6)
+    (tmp_path / "blocker_2f0.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(DataError):
+        blocker.main(["--amp", "5e-6", "--periods", "8", str(tmp_path)])
+
+
+def test_blocker_tone_off_centre_fails(tmp_path):
+    """A tone not at the AC centre (a failed centre search left a default) gives no figure."""
+    blocker_records(tmp_path, 5e-6, 5e-6, 5e-6, f_rec=10e6, f_ac=12e6)
+    with pytest.raises(DataError, match="not the AC centre"):
+        blocker.main(["--amp", "5e-6", "--periods", "8", str(tmp_path)])
+
+
+def test_blocker_short_record_fails(tmp_path):
+    blocker_records(tmp_path, 5e-6, 5e-6, 5e-6)
+    t = np.linspace(0, 4 / F_W, 1601)
+    write(tmp_path / "blocker_alone.dat", t, np.sin(2 * np.pi * F_W * t), np.full_like(t, F_W))
+    with pytest.raises(DataError, match="shorter"):
+        blocker.main(["--amp", "5e-6", "--periods", "8", str(tmp_path)])

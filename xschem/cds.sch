@@ -19,6 +19,11 @@ C {opin.sym} -400 -40 0 0 {name=p10 lab=fbp_d}
 C {ipin.sym} -400 0 0 0 {name=p11 lab=fbp_g}
 C {opin.sym} -400 40 0 0 {name=p12 lab=fbn_d}
 C {ipin.sym} -400 80 0 0 {name=p13 lab=fbn_g}
+C {opin.sym} -400 120 0 0 {name=p14 lab=fby_d}
+C {ipin.sym} -400 160 0 0 {name=p15 lab=fby_g}
+C {opin.sym} -400 200 0 0 {name=p16 lab=fba_d}
+C {ipin.sym} -400 240 0 0 {name=p17 lab=fba_g}
+T {Loop breaks, joined in cdta: fbp, fbn (virtual grounds), fby (y regulation: amplifier out to MK gate), fba (a-node follower out to MA/MZA gates)} -400 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MB0 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=ib}
@@ -43,46 +48,46 @@ C {lab_pin.sym} 1440 -400 0 0 {name=l14 lab=pg}
 C {lab_pin.sym} 1480 -430 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1480 -400 0 0 {name=l16 lab=vdd}
 T {MPR: PMOS reference, 3u/1u per 10 uA unit for every DC source on pg} 1400 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -400 0 0 {name=MPZR w=8u l=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -400 0 0 {name=MPZR w=12u l=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 -370 0 0 {name=l17 lab=pz}
 C {lab_pin.sym} 1860 -400 0 0 {name=l18 lab=pz}
 C {lab_pin.sym} 1900 -430 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1900 -400 0 0 {name=l20 lab=vdd}
-T {MPZR: z source reference: L=3u as MPZ for its rds} 1820 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -400 0 0 {name=MPD w=3.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPZR: z source reference: L=4.5u as MPZ} 1820 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -400 0 0 {name=MPD w=1.6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -370 0 0 {name=l21 lab=dg}
 C {lab_pin.sym} 2280 -400 0 0 {name=l22 lab=pg}
 C {lab_pin.sym} 2320 -430 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2320 -400 0 0 {name=l24 lab=vdd}
-T {MPD: 10 uA into the level diode (5% wide against the MB1 trim)} 2240 -350 0 0 0.2 0.2 {}
+T {MPD: 5 uA into the level diode (5% wide against the MB1 trim)} 2240 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=MD w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 0 {name=l25 lab=dg}
 C {lab_pin.sym} 180 -140 0 0 {name=l26 lab=dg}
 C {lab_pin.sym} 220 -110 0 0 {name=l27 lab=vg}
 C {lab_pin.sym} 220 -140 0 0 {name=l28 lab=vss}
-T {MD: level diode: same density as MCGP/MCGN so p, n sit on vg} 140 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 -140 0 0 {name=RVG w=1u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MD: level diode at 5 uA: same density as MCGP/MCGN (0.8 um/uA) so p, n sit on vg; MVS takes its current back out of vg} 140 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 -140 0 0 {name=RV2 w=1u l=181u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -170 0 0 {name=l29 lab=vg}
 C {lab_pin.sym} 620 -110 0 0 {name=l30 lab=vss}
-T {RVG: vg = 10 uA x 25 kohm = 0.25 V; rppd: +-10% by corner, 170 ppm/K} 560 -90 0 0 0.2 0.2 {}
+T {RV2: lower leg, 47 kohm: vg = 0.47 rs, a ratio, so the resistor corner moves it little: 0.24 V at ff 85 C to 0.30 V at ss -20 C} 560 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -140 0 0 {name=MPCP w=27u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -110 0 0 {name=l31 lab=fbp_d}
 C {lab_pin.sym} 1020 -140 0 0 {name=l32 lab=pg}
 C {lab_pin.sym} 1060 -170 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1060 -140 0 0 {name=l34 lab=vdd}
 T {MPCP: 45 uA: common-gate and p shunt quiescent current; L=2u for rds at fbp_d} 980 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -140 0 0 {name=MCGP w=18u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -140 0 0 {name=MCGP w=36u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -170 0 0 {name=l35 lab=fbp_d}
 C {lab_pin.sym} 1440 -140 0 0 {name=l36 lab=dg}
 C {lab_pin.sym} 1480 -110 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 1480 -140 0 0 {name=l38 lab=vss}
-T {MCGP: p common gate: wide for low VDSsat (drain only VGS(MSP)-vg above source)} 1400 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -140 0 0 {name=MSP w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCGP: p common gate: 36u for a VDSsat of 0.15 V at ff 85 C (its drain is only VGS(MSP) - vg above its source)} 1400 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -140 0 0 {name=MSP w=3u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 -170 0 0 {name=l39 lab=p}
 C {lab_pin.sym} 1860 -140 0 0 {name=l40 lab=fbp_g}
 C {lab_pin.sym} 1900 -110 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 1900 -140 0 0 {name=l42 lab=vss}
-T {MSP: p shunt: 45 uA +- 30 uA DC +- signal; L=0.5u for speed} 1820 -90 0 0 0.2 0.2 {}
+T {MSP: p shunt: 45 uA +- 30 uA DC +- signal; L=0.3u: this kit's short-channel Vth rise lifts its VGS 35 mV above L=0.5u, room for MCGP} 1820 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 -140 0 0 {name=RCP w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -170 0 0 {name=l43 lab=fbp_d}
 C {lab_pin.sym} 2300 -110 0 0 {name=l44 lab=cpp}
@@ -91,33 +96,33 @@ C {sg13g2_pr/cap_cmim.sym} 200 120 0 0 {name=CCP model=cap_cmim w=10u l=10u m=1 
 C {lab_pin.sym} 200 90 0 0 {name=l45 lab=cpp}
 C {lab_pin.sym} 200 150 0 0 {name=l46 lab=vss}
 T {CCP: p loop compensation, about 150 fF at fbp_d} 140 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 0 {name=MCP1 w=2.56u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 0 {name=MCP1 w=1.56u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 90 0 0 {name=l47 lab=ad}
 C {lab_pin.sym} 600 120 0 0 {name=l48 lab=fbp_g}
 C {lab_pin.sym} 640 150 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 640 120 0 0 {name=l50 lab=vss}
-T {MCP1: half copy of MSP into ad (+2.4%: MKA2 holds ad a few mV above p, by DIBL)} 560 170 0 0 0.2 0.2 {}
+T {MCP1: half copy of MSP into ad (+4%: ad sits a few mV from p; p gain 1.00 to 1.01)} 560 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 120 0 0 {name=MPA w=30u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 150 0 0 {name=l55 lab=a}
 C {lab_pin.sym} 1440 120 0 0 {name=l56 lab=pg}
 C {lab_pin.sym} 1480 90 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1480 120 0 0 {name=l58 lab=vdd}
 T {MPA: IA = 50 uA: MA keeps 0 to 50 uA over ip = -45..+55 uA; L=2u as MPCP: a moves 0.45-0.8 V with corner} 1400 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 120 0 0 {name=MKA2 w=16u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 120 0 0 {name=MKA2 w=32u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 90 0 0 {name=l59 lab=a}
 C {lab_pin.sym} 1860 120 0 0 {name=l60 lab=dg}
 C {lab_pin.sym} 1900 150 0 0 {name=l61 lab=ad}
 C {lab_pin.sym} 1900 120 0 0 {name=l62 lab=vss}
-T {MKA2: one cascode for MA and MCP1: carries IA constant, so ad stays at vg (p's level) with signal} 1820 170 0 0 0.2 0.2 {}
+T {MKA2: one cascode for MA and MCP1: carries IA constant, so ad stays at vg (p's level) with signal; density of MCGP x 8/9 as before} 1820 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 120 0 0 {name=MA w=6u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 90 0 0 {name=l63 lab=ad}
-C {lab_pin.sym} 2280 120 0 0 {name=l64 lab=ag}
+C {lab_pin.sym} 2280 120 0 0 {name=l64 lab=fba_g}
 C {lab_pin.sym} 2320 150 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 2320 120 0 0 {name=l66 lab=vss}
 T {MA: inverting diode of the p path, IA - (I0+ip)/2; its gate ag is a follower below a} 2240 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=MZA w=12u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=l67 lab=y}
-C {lab_pin.sym} 180 380 0 0 {name=l68 lab=ag}
+C {lab_pin.sym} 180 380 0 0 {name=l68 lab=fba_g}
 C {lab_pin.sym} 220 410 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 220 380 0 0 {name=l70 lab=vss}
 T {MZA: x2 copy of MA into y: 2IA - I0 - ip} 140 430 0 0 0.2 0.2 {}
@@ -127,13 +132,13 @@ C {lab_pin.sym} 600 380 0 0 {name=l72 lab=pg}
 C {lab_pin.sym} 640 350 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 640 380 0 0 {name=l74 lab=vdd}
 T {MPCN: 45 uA: common-gate and n shunt quiescent current} 560 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=MCGN w=18u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=MCGN w=36u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 350 0 0 {name=l75 lab=fbn_d}
 C {lab_pin.sym} 1020 380 0 0 {name=l76 lab=dg}
 C {lab_pin.sym} 1060 410 0 0 {name=l77 lab=n}
 C {lab_pin.sym} 1060 380 0 0 {name=l78 lab=vss}
 T {MCGN: n common gate, as MCGP} 980 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 380 0 0 {name=MSN w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 380 0 0 {name=MSN w=3u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 350 0 0 {name=l79 lab=n}
 C {lab_pin.sym} 1440 380 0 0 {name=l80 lab=fbn_g}
 C {lab_pin.sym} 1480 410 0 0 {name=l81 lab=vss}
@@ -147,20 +152,20 @@ C {sg13g2_pr/cap_cmim.sym} 2300 380 0 0 {name=CCN model=cap_cmim w=10u l=10u m=1
 C {lab_pin.sym} 2300 350 0 0 {name=l85 lab=cpn}
 C {lab_pin.sym} 2300 410 0 0 {name=l86 lab=vss}
 T {CCN: n loop compensation} 2240 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MZN w=5u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MZN w=3.024u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 610 0 0 {name=l87 lab=y}
 C {lab_pin.sym} 180 640 0 0 {name=l88 lab=fbn_g}
 C {lab_pin.sym} 220 670 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 220 640 0 0 {name=l90 lab=vss}
-T {MZN: 1:1 copy of MSN into y: I0 + in} 140 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 640 0 0 {name=MPY w=20.5u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MZN: 1:1 copy of MSN into y: I0 + in (+0.8%: n gain 0.998 to 1.005)} 140 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 640 0 0 {name=MPY w=14.4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 670 0 0 {name=l91 lab=y}
 C {lab_pin.sym} 600 640 0 0 {name=l92 lab=pg}
 C {lab_pin.sym} 640 610 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 640 640 0 0 {name=l94 lab=vdd}
-T {MPY: 2IA - 30 = 70 uA subtracted at y, so z carries 30 uA (-2.4%: centres iz_off over corners)} 560 690 0 0 0.2 0.2 {}
+T {MPY: 2IA - 50 = 50 uA subtracted at y, so z carries 50 uA (-4%: centres iz_off over corners)} 560 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MPRY w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 670 0 0 {name=l95 lab=rg}
+C {lab_pin.sym} 1060 670 0 0 {name=l95 lab=fby_d}
 C {lab_pin.sym} 1020 640 0 0 {name=l96 lab=y}
 C {lab_pin.sym} 1060 610 0 0 {name=l97 lab=tl}
 C {lab_pin.sym} 1060 640 0 0 {name=l98 lab=vdd}
@@ -173,16 +178,16 @@ C {lab_pin.sym} 1480 640 0 0 {name=l102 lab=vdd}
 T {MPRV: reference side of the y pair, gate on n} 1400 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 640 0 0 {name=MK w=12u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 610 0 0 {name=l103 lab=z}
-C {lab_pin.sym} 1860 640 0 0 {name=l104 lab=rg}
+C {lab_pin.sym} 1860 640 0 0 {name=l104 lab=fby_g}
 C {lab_pin.sym} 1900 670 0 0 {name=l105 lab=y}
 C {lab_pin.sym} 1900 640 0 0 {name=l106 lab=vss}
-T {MK: z cascode (regulated): Rz, carries 30 uA - ip + in} 1820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 640 0 0 {name=MPZ w=24u l=3u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MK: z cascode (regulated): Rz, carries 50 uA - ip + in (7 to 95 uA with a 30 uA tone at 2 f0)} 1820 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 640 0 0 {name=MPZ w=60u l=4.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 670 0 0 {name=l107 lab=z}
 C {lab_pin.sym} 2280 640 0 0 {name=l108 lab=pz}
 C {lab_pin.sym} 2320 610 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 2320 640 0 0 {name=l110 lab=vdd}
-T {MPZ: 30 uA z source: L=3u for rds, W=24u keeps its drain cap small} 2240 690 0 0 0.2 0.2 {}
+T {MPZ: 50 uA z source (5 x MPZR): more than the largest ip - in (43 uA with a 30 uA tone at 2 f0), so MK never cuts off; more costs Rz, Q and f0 at code 0; L=4.5u for Rz (longer gains little in this kit), 12 fingers keep its drain cap small} 2240 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MSW1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 930 0 0 {name=l111 lab=pg}
 C {lab_pin.sym} 180 900 0 0 {name=l112 lab=en}
@@ -226,11 +231,11 @@ C {lab_pin.sym} 220 1190 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 220 1160 0 0 {name=l138 lab=vss}
 T {MSW7: power-down: a (follower gate) to vss} 140 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1160 0 0 {name=MSW8 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 1130 0 0 {name=l139 lab=rg}
+C {lab_pin.sym} 640 1130 0 0 {name=l139 lab=fby_d}
 C {lab_pin.sym} 600 1160 0 0 {name=l140 lab=enb}
 C {lab_pin.sym} 640 1190 0 0 {name=l141 lab=vss}
 C {lab_pin.sym} 640 1160 0 0 {name=l142 lab=vss}
-T {MSW8: power-down: cascode gate rg to vss} 560 1210 0 0 0.2 0.2 {}
+T {MSW8: power-down: cascode gate (fby) to vss} 560 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1160 0 0 {name=MB1K w=2u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1130 0 0 {name=l143 lab=kq}
 C {lab_pin.sym} 1020 1160 0 0 {name=l144 lab=ib}
@@ -261,20 +266,20 @@ C {lab_pin.sym} 180 1420 0 0 {name=l160 lab=kick}
 C {lab_pin.sym} 220 1450 0 0 {name=l161 lab=dg}
 C {lab_pin.sym} 220 1420 0 0 {name=l162 lab=vss}
 T {MSK3: kick: source follower that pre-charges the diode gate} 140 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1420 0 0 {name=MPT w=2.25u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1420 0 0 {name=MPT w=4.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1450 0 0 {name=l163 lab=tl}
 C {lab_pin.sym} 600 1420 0 0 {name=l164 lab=pg}
 C {lab_pin.sym} 640 1390 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 640 1420 0 0 {name=l166 lab=vdd}
-T {MPT: 7.5 uA tail of the y pair} 560 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1420 0 0 {name=MNRD w=1u l=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MPT: 15 uA tail of the y pair: slews rg over MK's VGS swing with 15 to 115 uA} 560 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1420 0 0 {name=MNRD w=1u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1390 0 0 {name=l167 lab=rd}
 C {lab_pin.sym} 1020 1420 0 0 {name=l168 lab=rd}
 C {lab_pin.sym} 1060 1450 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 1060 1420 0 0 {name=l170 lab=vss}
-T {MNRD: mirror diode of the y pair; L=6u so rd sits near rg (low systematic offset)} 980 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1420 0 0 {name=MNRO w=1u l=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 1390 0 0 {name=l171 lab=rg}
+T {MNRD: mirror diode of the y pair; L=3u: rd near rg (low systematic offset) with its pole above the y loop crossing} 980 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1420 0 0 {name=MNRO w=1u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1390 0 0 {name=l171 lab=fby_d}
 C {lab_pin.sym} 1440 1420 0 0 {name=l172 lab=rd}
 C {lab_pin.sym} 1480 1450 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 1480 1420 0 0 {name=l174 lab=vss}
@@ -282,32 +287,118 @@ T {MNRO: mirror output into rg} 1400 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1420 0 0 {name=MFA w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 1390 0 0 {name=l175 lab=fd}
 C {lab_pin.sym} 1860 1420 0 0 {name=l176 lab=a}
-C {lab_pin.sym} 1900 1450 0 0 {name=l177 lab=ag}
+C {lab_pin.sym} 1900 1450 0 0 {name=l177 lab=fba_d}
 C {lab_pin.sym} 1900 1420 0 0 {name=l178 lab=vss}
 T {MFA: follower a -> ag: a = VGS(MA) + 0.13..0.33 V, room for MKA2 at ff_hot and for MPA at ss_cold; it charges the MA/MZA gates, not the signal} 1820 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1420 0 0 {name=MSS w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1390 0 0 {name=l179 lab=ag}
+C {lab_pin.sym} 2320 1390 0 0 {name=l179 lab=fba_d}
 C {lab_pin.sym} 2280 1420 0 0 {name=l180 lab=ib}
 C {lab_pin.sym} 2320 1450 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 2320 1420 0 0 {name=l182 lab=vss}
 T {MSS: 5 uA follower bias from ib} 2240 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1680 0 0 {name=CSA model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1680 0 0 {name=CSA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1650 0 0 {name=l183 lab=a}
-C {lab_pin.sym} 200 1710 0 0 {name=l184 lab=ag}
-T {CSA: 37 fF across MFA: damps the a - ag - MA loop (16 dB peak without it)} 140 1730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 1710 0 0 {name=l184 lab=fba_d}
+T {CSA: 96 fF across MFA: damps the a-node loop (27 deg of margin with 37 fF; a 16 dB peak with none)} 140 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1680 0 0 {name=MSW9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 1650 0 0 {name=l185 lab=ag}
+C {lab_pin.sym} 640 1650 0 0 {name=l185 lab=fba_d}
 C {lab_pin.sym} 600 1680 0 0 {name=l186 lab=enb}
 C {lab_pin.sym} 640 1710 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 640 1680 0 0 {name=l188 lab=vss}
-T {MSW9: power-down: MA/MZA gate ag to vss} 560 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1680 0 0 {name=CDG model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {MSW9: power-down: MA/MZA gate (fba) to vss} 560 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1680 0 0 {name=CDG model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1650 0 0 {name=l189 lab=dg}
 C {lab_pin.sym} 1040 1710 0 0 {name=l190 lab=vss}
-T {CDG: 150 fF on dg: keeps the a-node loop off the p loop through MKA2 gate (PM 46 -> 67 deg ss_cold)} 980 1730 0 0 0.2 0.2 {}
+T {CDG: 216 fF on dg: keeps the a-node loop off the p and n loops through the MKA2, MCGP and MCGN gates} 980 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1680 0 0 {name=MSW10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1710 0 0 {name=l195 lab=fd}
 C {lab_pin.sym} 1440 1680 0 0 {name=l196 lab=enb}
 C {lab_pin.sym} 1480 1650 0 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 1480 1680 0 0 {name=l198 lab=vdd}
 T {MSW10: power-down: opens MFA's drain (20u wide, it leaks 0.4 uA at ff 85 C with VGS = 0)} 1400 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1680 0 0 {name=MPVR w=4.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 1650 0 0 {name=lmpvrd lab=vdd}
+C {lab_pin.sym} 1860 1680 0 0 {name=lmpvrg lab=pg}
+C {lab_pin.sym} 1900 1710 0 0 {name=lmpvrs lab=rs}
+C {lab_pin.sym} 1900 1680 0 0 {name=lmpvrb lab=vdd}
+T {MPVR: 15 uA into the shunt replica} 1820 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1680 0 0 {name=MRS w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1650 0 0 {name=lmrsd lab=rs}
+C {lab_pin.sym} 2280 1680 0 0 {name=lmrsg lab=rs}
+C {lab_pin.sym} 2320 1710 0 0 {name=lmrss lab=vss}
+C {lab_pin.sym} 2320 1680 0 0 {name=lmrsb lab=vss}
+T {MRS: replica of MSP (L=0.3u), 1.3 x its density at 10 uA: rs follows the shunt's VGS over process and temperature} 2240 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RV1 w=1u l=204u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1910 0 0 {name=lrv1a lab=rs}
+C {lab_pin.sym} 200 1970 0 0 {name=lrv1b lab=vg}
+T {RV1: upper leg, 53 kohm (4.5 uA in the divider): vg follows 0.47 of the shunt's VGS, so MCGP keeps 40 mV or more of VDS - VDSsat and vg stays within 0.2-0.3 V} 140 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1940 0 0 {name=MSW11 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 1910 0 0 {name=lmsw11d lab=p}
+C {lab_pin.sym} 600 1940 0 0 {name=lmsw11g lab=enb}
+C {lab_pin.sym} 640 1970 0 0 {name=lmsw11s lab=vss}
+C {lab_pin.sym} 640 1940 0 0 {name=lmsw11b lab=vss}
+T {MSW11: power-down: p to vss (p of CDTA1 has no other tie)} 560 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1940 0 0 {name=MSW12 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1910 0 0 {name=lmsw12d lab=n}
+C {lab_pin.sym} 1020 1940 0 0 {name=lmsw12g lab=enb}
+C {lab_pin.sym} 1060 1970 0 0 {name=lmsw12s lab=vss}
+C {lab_pin.sym} 1060 1940 0 0 {name=lmsw12b lab=vss}
+T {MSW12: power-down: n to vss (x outputs are off)} 980 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1940 0 0 {name=MSW13 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1910 0 0 {name=lmsw13d lab=z}
+C {lab_pin.sym} 1440 1940 0 0 {name=lmsw13g lab=enb}
+C {lab_pin.sym} 1480 1970 0 0 {name=lmsw13s lab=vss}
+C {lab_pin.sym} 1480 1940 0 0 {name=lmsw13b lab=vss}
+T {MSW13: power-down: z to vss (MPZ and MK are off)} 1400 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1940 0 0 {name=MSW14 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 1910 0 0 {name=lmsw14d lab=y}
+C {lab_pin.sym} 1860 1940 0 0 {name=lmsw14g lab=enb}
+C {lab_pin.sym} 1900 1970 0 0 {name=lmsw14s lab=vss}
+C {lab_pin.sym} 1900 1940 0 0 {name=lmsw14b lab=vss}
+T {MSW14: power-down: y to vss} 1820 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1940 0 0 {name=MSW15 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1910 0 0 {name=lmsw15d lab=ad}
+C {lab_pin.sym} 2280 1940 0 0 {name=lmsw15g lab=enb}
+C {lab_pin.sym} 2320 1970 0 0 {name=lmsw15s lab=vss}
+C {lab_pin.sym} 2320 1940 0 0 {name=lmsw15b lab=vss}
+T {MSW15: power-down: ad to vss} 2240 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2200 0 0 {name=MSW16 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2170 0 0 {name=lmsw16d lab=tl}
+C {lab_pin.sym} 180 2200 0 0 {name=lmsw16g lab=enb}
+C {lab_pin.sym} 220 2230 0 0 {name=lmsw16s lab=vss}
+C {lab_pin.sym} 220 2200 0 0 {name=lmsw16b lab=vss}
+T {MSW16: power-down: y pair tail to vss (its gates are at vss)} 140 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2200 0 0 {name=MSW17 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2170 0 0 {name=lmsw17d lab=rd}
+C {lab_pin.sym} 600 2200 0 0 {name=lmsw17g lab=enb}
+C {lab_pin.sym} 640 2230 0 0 {name=lmsw17s lab=vss}
+C {lab_pin.sym} 640 2200 0 0 {name=lmsw17b lab=vss}
+T {MSW17: power-down: mirror diode rd to vss} 560 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=MSW18 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2170 0 0 {name=lmsw18d lab=fd}
+C {lab_pin.sym} 1020 2200 0 0 {name=lmsw18g lab=enb}
+C {lab_pin.sym} 1060 2230 0 0 {name=lmsw18s lab=vss}
+C {lab_pin.sym} 1060 2200 0 0 {name=lmsw18b lab=vss}
+T {MSW18: power-down: MFA drain to vss (MSW10 opens it)} 980 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2200 0 0 {name=MSW19 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2170 0 0 {name=lmsw19d lab=kq}
+C {lab_pin.sym} 1440 2200 0 0 {name=lmsw19g lab=enb}
+C {lab_pin.sym} 1480 2230 0 0 {name=lmsw19s lab=vss}
+C {lab_pin.sym} 1480 2200 0 0 {name=lmsw19b lab=vss}
+T {MSW19: power-down: kick sink node kq to vss} 1400 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 2200 0 0 {name=MSW20 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 2170 0 0 {name=lmsw20d lab=vdd}
+C {lab_pin.sym} 1860 2200 0 0 {name=lmsw20g lab=en}
+C {lab_pin.sym} 1900 2230 0 0 {name=lmsw20s lab=kr}
+C {lab_pin.sym} 1900 2200 0 0 {name=lmsw20b lab=vdd}
+T {MSW20: power-down: kick diode node kr to vdd} 1820 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 2200 0 0 {name=CY model=cap_cmim w=6.8u l=6.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 2170 0 0 {name=lcya lab=fby_d}
+C {lab_pin.sym} 2300 2230 0 0 {name=lcyb lab=vss}
+T {CY: 70 fF on the y amplifier's output: dominant pole of the y loop (phase margin 64 to 68 deg; 13 deg without)} 2240 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2460 0 0 {name=MVS w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2430 0 0 {name=lmvsd lab=vg}
+C {lab_pin.sym} 180 2460 0 0 {name=lmvsg lab=ib}
+C {lab_pin.sym} 220 2490 0 0 {name=lmvss lab=vss}
+C {lab_pin.sym} 220 2460 0 0 {name=lmvsb lab=vss}
+T {MVS: 5 uA sink (half of MB0) at vg for MD's current, so the divider alone sets vg} 140 2510 0 0 0.2 0.2 {}

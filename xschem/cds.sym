@@ -50,5 +50,17 @@ T {fbn_d} 55 -56 0 1 0.15 0.15 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=fbn_g dir=in}
 L 4 -80 10 -60 10 {}
 T {fbn_g} -55 4 0 0 0.15 0.15 {}
+B 5 77.5 27.5 82.5 32.5 {name=fby_d dir=out}
+L 4 60 30 80 30 {}
+T {fby_d} 55 24 0 1 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=fby_g dir=in}
+L 4 -80 30 -60 30 {}
+T {fby_g} -55 24 0 0 0.15 0.15 {}
+B 5 77.5 47.5 82.5 52.5 {name=fba_d dir=out}
+L 4 60 50 80 50 {}
+T {fba_d} 55 44 0 1 0.15 0.15 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=fba_g dir=in}
+L 4 -80 50 -60 50 {}
+T {fba_g} -55 44 0 0 0.15 0.15 {}
 T {@symname} -30 -180 0 0 0.2 0.2 {}
 T {@name} -30 155 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {CDTA: the current-differencing stage (cds) and the linear transconductor (lgm), joined at z.} -200 -330 0 0 0.3 0.3 {}
 T {v(p) = v(n) = vg; iz = ip - in (out of z into the integrating capacitor); ix = Gm (vz - zref) out of each x.} -200 -300 0 0 0.2 0.2 {}
-T {fbp and fbn close the two virtual-ground loops of cds: the loop bench breaks them here to probe the loop gain.} -200 -280 0 0 0.2 0.2 {}
+T {fbp and fbn close the two virtual-ground loops of cds, fby its y regulation loop and fba its a-node follower loop: the loop benches break them here to probe the loop gain.} -200 -280 0 0 0.2 0.2 {}
 T {z: a few um of Metal2 between cds and lgm, 3 fF estimated wire load.} -200 -260 0 0 0.2 0.2 {}
 C {cds.sym} 0 0 0 0 {name=xd}
 C {lgm.sym} 400 0 0 0 {name=xg}
@@ -26,6 +26,10 @@ C {lab_pin.sym} 80 -70 0 1 {name=l10 lab=fbp}
 C {lab_pin.sym} -80 -10 0 0 {name=l11 lab=fbp}
 C {lab_pin.sym} 80 -50 0 1 {name=l12 lab=fbn}
 C {lab_pin.sym} -80 10 0 0 {name=l13 lab=fbn}
+C {lab_pin.sym} 80 30 0 1 {name=l25 lab=fby}
+C {lab_pin.sym} -80 30 0 0 {name=l26 lab=fby}
+C {lab_pin.sym} 80 50 0 1 {name=l27 lab=fba}
+C {lab_pin.sym} -80 50 0 0 {name=l28 lab=fba}
 C {lab_pin.sym} 300 -50 0 0 {name=l14 lab=z}
 C {lab_pin.sym} 500 -50 0 1 {name=l15 lab=x1}
 C {lab_pin.sym} 500 -30 0 1 {name=l16 lab=x2}

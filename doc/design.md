@@ -9,7 +9,7 @@ blocks are built to. Sizes inside a block, and the reason for each, sit beside t
 | block | file | ports, in order |
 |---|---|---|
 | tuning DAC | `xschem/tdac.sch` | `iref d0 d1 d2 d3 ibb1 ibb2 ib1 ib2 ibr1 ibr2 en enb kick vdd vss` |
-| current-differencing stage | `xschem/cds.sch` | `p n z ib en enb kick vdd vss fbp_d fbp_g fbn_d fbn_g` |
+| current-differencing stage | `xschem/cds.sch` | `p n z ib en enb kick vdd vss fbp_d fbp_g fbn_d fbn_g fby_d fby_g fba_d fba_g` |
 | linear transconductor | `xschem/lgm.sch` | `z x1 x2 x3 ibb ibr en enb kick vdd vss` |
 | enable | `xschem/enable.sch` | `en en_i enb_i kick vdd vss` |
 | CDTA | `xschem/cdta.sch` | `p n z x1 x2 x3 ib ibb ibr en enb kick vdd vss` |
@@ -17,7 +17,9 @@ blocks are built to. Sizes inside a block, and the reason for each, sit beside t
 
 `fbp_d`/`fbp_g` and `fbn_d`/`fbn_g` are the two ends of a break in each virtual-ground loop of `cds` (the node
 that drives the shunt, and the shunt's gate); `cdta.sch` joins each pair, and the `loop` bench puts its probe
-between them (the architecture's "pins joined in the parent").
+between them (the architecture's "pins joined in the parent"). `fby_d`/`fby_g` break the loop that holds y (the
+y amplifier's output, and MK's gate) and `fba_d`/`fba_g` the a-node follower loop (the follower's output, and
+the MA/MZA gates); `cdta.sch` joins them as `fby` and `fba`, and the `cds_loops` bench probes them.
 
 `ibr` (with `ibr1`, `ibr2` on the DAC) is the other change to the plan's port lists: the squaring active
 resistor needs a current that does not move with the code. Biased from `ibb`, Gm would follow the square root
@@ -40,7 +42,11 @@ PMOS keep at least 0.2 V across them at 1.14 V.
 ## Levels (closed at ss, -20 C, 1.14 V, code 15, with signal)
 
 - `p`, `n`: held at `vg`, 0.20 to 0.30 V, by local feedback in `cds`; they take DC currents of -30 to +30 uA
-  and signal currents of about 30 uA peak.
+  and signal currents of about 30 uA peak (50 uA with a 30 uA tone at 2 f0). `vg` follows the shunts' VGS (0.47 of a
+  replica's, through a divider): 0.24 V at ff, 85 C to 0.30 V at ss, -20 C, within 8 mV over the resistor
+  corners, so the common gates keep VDS above VDSsat at ff and hot (design review of the first cut, R6); the x
+  outputs of `lgm` sit at this level too, and want it at 0.24 V or more at ff, 85 C.
+- `z` of `cds`: a 50 uA class-A source; the largest `ip - in` at `z` is 43 uA with a 30 uA tone at 2 f0 (R12).
 - `z`: rest at the transconductor's reference `zref`, 0.55 to 0.79 V, swinging +-150 mV.
 - `x1..x3`: work from 0.2 V (a virtual ground) to 0.8 V (a 0.6 V load plus swing).
 - `en`, `d0..d3`: CMOS levels, 0 or `vdd`. `en_i` is high and `enb_i` low when enabled. `kick` is a high pulse
@@ -62,10 +68,12 @@ level's state equations are the plan's: `s C1 v1 = -gm2 v2`, `s C2 v2 = iin + gm
 | `lgm` | HD3 of ix for 67 mV peak at z, 2 MHz | <= -46 dBc |
 | `lgm` | excess phase z to x at 12 MHz | <= 1 deg |
 | `lgm` | supply current at code 15 | <= 0.3 mA |
-| `cds` | `vg` | 0.20 to 0.30 V |
+| `cds` | `vg` | 0.20 to 0.30 V, tracking the shunts' VGS |
 | `cds` | excess phase p/n to z at 12 MHz | <= 1 deg |
 | `cds` + `lgm` | z node | Rz >= 400 kohm, Cz <= 100 fF |
 | `cds` | loop phase margin, `p` loaded by 2 kohm and 1.1 pF, DC -30/0/+30 uA | >= 60 deg (locked 45) |
+| `cds` | phase margin of the y and a-node loops (`cds_loops`) | >= 45 deg (project row) |
+| filter | a 30 uA tone at 2 f0 or 4 f0: gain change of a 5 uA tone at f0 | <= 1 dB (project row, R12) |
 | `cds` | supply current | <= 0.3 mA |
 | `tdac` | ibb1/ibb2 copy match | sigma <= 1% |
 | `tdac` | IBB within 1% after the `en` edge | <= 150 ns |
@@ -95,8 +103,10 @@ unit keeps C1's and C2's leads equal.
 - Estimated wire loads: `cap_cpara` on the top level's long nets (z1, z2, n1, n2, in, lp, bp; spice/mekora.spice)
   and on z inside `cdta.sch`.
 - Poly resistor noise: an `rppd` of 1.2 kohm gives 4.46 nV/sqrt(Hz) in `.noise`, as a 1.2 kohm resistor does
-  (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` resistor are counted in the noise figure.
+  (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` divider are counted in the noise figure.
 - Start-up: no block is self-biased. Every bias comes from `iref` through `tdac`, and `en` gates it, so there is
-  no start-up circuit to show. One cross-check was run: at ff, -20 C, code 3 (before the lead resistors and the
+  no start-up circuit to show. `cds` sets levels of its own from that bias (vg through the shunt replica, and
+  the loops that hold p, n, y and a); the `cds_start` bench ramps the supply over 20 us from all nodes at 0 V and
+  finds each of them within 1 uV of its operating point at every corner. One cross-check was run: at ff, -20 C, code 3 (before the lead resistors and the
   ibr change), a 3 us transient from all nodes at 0 V settled to z1 = 0.5894 V, z2 = 0.5325 V, the values of the
   operating point found with rshunt; the `wake` runs from power-down end within 1 dB of the steady runs.

@@ -32,6 +32,36 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
 - The follower peaked by 16 dB: fix, a 37 fF bypass. The new a-node loop coupled into the p loop through dg and
   dropped the margin at ss_cold to 46 deg: fix, 150 fF on dg. The 20 um follower leaked 0.43 uA at ff_hot in
   power-down: fix, a switch in its drain.
+- f0 at code 15 was 12.8 MHz at ff, 85 C, res and cap wcs (design review of the first cut, R6): vg, 10 uA in an
+  rppd, rose to 0.30 V with res wcs while the shunts' VGS fell, so MCGP/MCGN sat 71 mV inside triode (145 mV at
+  -30 uA) and p's loop lost its gain. Fix: vg from a replica of the shunt (MRS) through a divider.
+- The first replica, at MSP's density with 50 mV of offset from the level diode's current in the divider, moved
+  vg 14 mV between res bcs and wcs (the divider's current changed the replica's by 13%) and left MCGP 14 mV in
+  triode at ff_wcs. A wider replica and a 5 uA level diode held MCGP at +14 to +31 mV, but vg came down to
+  0.21 V at ff, 85 C, and code 0 there fell from 2.64 to 2.46 MHz: the tuning line at ff_hot, 85 C reached 7.3%
+  (locked row 6%), since lgm's x outputs sit at vg and its zref is already low at code 0 (R11). Both ends cannot
+  be met by moving vg alone: MCGP wants vg low at ff, lgm wants it at 0.24 V or more.
+- A narrower shunt (MSP 3.5 um, L = 0.5 um) raised VGS(MSP) but put the shunt and its copies 44 mV into triode at
+  ff: p gain 0.967, f0 at code 15 0.15 MHz lower. Fix instead: the shunt family (MSP, MSN, MZN, MCP1) and the
+  replica at L = 0.3 um, whose higher threshold in this kit lifts VGS by 35 mV at the same density; vg = 0.47 of
+  the replica's VGS, with the level diode's current taken back out of vg by MVS so the resistor corner moves it
+  by 8 mV only: vg 0.24 V at ff, 85 C to 0.30 V at ss, -20 C, MCGP 39 mV or more above VDSsat at every corner and
+  crossing, the shunts saturated too, tuning line 5.5% at ff_hot.
+- An out-of-band tone moved the in-band gain by 3.2 dB at tt (R12): the z source's 31 uA was below the largest
+  ip - in (43 uA with 30 uA at 2 f0), MK cut off and y swung rail to rail. A 65 uA source fixed that (0.58 dB) but
+  Rz fell to 260 to 330 kohm and Cz rose to 84 fF: Q at ff_wcs 1.52 and f0 at code 15 13.85 MHz at 1.14 V. A
+  longer MPZ (L 6 to 10 um) gained little (430 kohm at 10 um: the long PMOS's conductance stops falling), added
+  Cz and up to 9.7 uA of offset. Fix: 50 uA (MK keeps 7 uA at the peak; 0.2 to 0.6 dB), MPY 47 uA, the p and n
+  copies trimmed to unity gain (MCP1 +4%, MZN +0.8%), which gave back 0.9% of f0. Q at tt is 1.84 (1.96 before):
+  the top level's lead resistor now over-compensates (1.0 kohm gives 1.95).
+- The y regulation loop, never probed in the first cut, had 30 to 34 deg of margin; with the rg amplifier's tail
+  doubled for R12 it fell to 13 deg, and the a-node loop to 27 deg with MKA2 at 32 um. Fix: 70 fF (CY) on the
+  amplifier's output, its mirror at L = 3 um (L = 6 um put a pole near 50 MHz), CSA 96 fF, CDG 216 fF. A capacitor
+  on node a gave 58 deg but added 1.4 deg of p-path lag: not used. A Miller capacitor from fby to y instead of CY
+  gave 22 deg: not used.
+- In power-down p, n, z, y, ad, tl, rd, fd, kq and kr were held only by leakage (with 1 nA pushed in at ff_hot,
+  tl moved 0.19 V, rd 15 mV, kq 4 mV, kr went above vdd): the simulator's rshunt kept the operating point. Fix: a
+  switch to a rail on each (MSW11 to MSW20); each node now moves less than 0.1 mV.
 
 ## Linear transconductor
 
