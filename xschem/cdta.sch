@@ -7,6 +7,7 @@ E {}
 T {CDTA: the current-differencing stage (cds) and the linear transconductor (lgm), joined at z.} -200 -330 0 0 0.3 0.3 {}
 T {v(p) = v(n) = vg; iz = ip - in (out of z into the integrating capacitor); ix = Gm (vz - zref) out of each x.} -200 -300 0 0 0.2 0.2 {}
 T {fbp and fbn close the two virtual-ground loops of cds: the loop bench breaks them here to probe the loop gain.} -200 -280 0 0 0.2 0.2 {}
+T {fbo and fbv close lgm's output-mirror loop and its vc self-cascode loop: the lgm_loops bench breaks them the same way.} -200 -240 0 0 0.2 0.2 {}
 T {z: a few um of Metal2 between cds and lgm, 3 fF estimated wire load.} -200 -260 0 0 0.2 0.2 {}
 C {cds.sym} 0 0 0 0 {name=xd}
 C {lgm.sym} 400 0 0 0 {name=xg}
@@ -37,6 +38,10 @@ C {lab_pin.sym} 300 30 0 0 {name=l21 lab=enb}
 C {lab_pin.sym} 300 50 0 0 {name=l22 lab=kick}
 C {lab_pin.sym} 500 10 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 500 30 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 500 50 0 1 {name=l25 lab=fbo}
+C {lab_pin.sym} 500 70 0 1 {name=l26 lab=fbo}
+C {lab_pin.sym} 500 90 0 1 {name=l27 lab=fbv}
+C {lab_pin.sym} 500 110 0 1 {name=l28 lab=fbv}
 C {ipin.sym} -300 200 0 0 {name=p1 lab=p}
 C {ipin.sym} -300 220 0 0 {name=p2 lab=n}
 C {iopin.sym} -300 240 0 0 {name=p3 lab=z}

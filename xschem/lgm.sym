@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -70 80 -70 {}
-L 4 -80 70 80 70 {}
-L 4 -80 -70 -80 70 {}
-L 4 80 -70 80 70 {}
+L 4 -80 130 80 130 {}
+L 4 -80 -70 -80 130 {}
+L 4 80 -70 80 130 {}
 L 4 -100 -50 -80 -50 {}
 T {z} -75 -56 0 0 0.2 0.2 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=z dir=in}
@@ -44,5 +44,17 @@ B 5 97.5 7.5 102.5 12.5 {name=vdd dir=inout}
 L 4 80 30 100 30 {}
 T {vss} 75 24 0 1 0.2 0.2 {}
 B 5 97.5 27.5 102.5 32.5 {name=vss dir=inout}
-T {@symname} -30 50 0 0 0.2 0.2 {}
+L 4 80 50 100 50 {}
+T {fbo_d} 75 44 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=fbo_d dir=inout}
+L 4 80 70 100 70 {}
+T {fbo_g} 75 64 0 1 0.2 0.2 {}
+B 5 97.5 67.5 102.5 72.5 {name=fbo_g dir=inout}
+L 4 80 90 100 90 {}
+T {fbv_d} 75 84 0 1 0.2 0.2 {}
+B 5 97.5 87.5 102.5 92.5 {name=fbv_d dir=inout}
+L 4 80 110 100 110 {}
+T {fbv_g} 75 104 0 1 0.2 0.2 {}
+B 5 97.5 107.5 102.5 112.5 {name=fbv_g dir=inout}
+T {@symname} -60 110 0 0 0.2 0.2 {}
 T {@name} -30 -95 0 0 0.2 0.2 {}

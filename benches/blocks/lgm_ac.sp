@@ -19,7 +19,7 @@ vx1 x1 xm dc 0 ac 0
 vx2 x2 xm 0
 vx3 x3 xm 0
 vxm xm 0 0.5
-xdut z x1 x2 x3 ibb ibr en enb kick vdd vss lgm
+xdut z x1 x2 x3 ibb ibr en enb kick vdd vss fbo fbo fbv fbv lgm
 .control
 set noaskquit
 op

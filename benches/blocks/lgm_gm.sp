@@ -9,7 +9,8 @@ lgm_gm: transconductance of lgm against IBB at every code, large-signal Gm, offs
 * Output level: gm_c8_x02_us, gm_c8_x08_us are the code-8 Gm with all x pins at 0.2 V and at 0.8 V (the contract's
 * range: a virtual ground to a loaded output). Offset: ix_off_cN_ua is ix at vz = zref with the x pins at 0.25 V
 * (a virtual ground, as in the filter), codes 0, 8, 15. Input range: gm_c0_p50_us, gm_c0_m50_us are the code-0
-* slopes (+-2 mV) about zref + 50 mV and zref - 50 mV.
+* slopes (+-2 mV) about zref + 50 mV and zref - 50 mV. zref_cN_v: the reference at codes 0, 1, 8 and 15 (its window
+* is 0.55 to 0.79 V, design review R11).
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 ibb 0 ibb dc 12u
@@ -25,7 +26,7 @@ vx1 x1 xm 0
 vx2 x2 xm 0
 vx3 x3 xm 0
 vxm xm 0 0.5
-xdut z x1 x2 x3 ibb ibr en enb kick vdd vss lgm
+xdut z x1 x2 x3 ibb ibr en enb kick vdd vss fbo fbo fbv fbv lgm
 .control
 set noaskquit
 setplot const
@@ -44,6 +45,10 @@ while code < 16
   alter ibb dc = $&ival
   op
   let const.zr = v(xdut.zref)
+  if code = 0 | code = 1 | code = 8 | code = 15
+    set cz = "$&code"
+    echo zref_c{$cz}_v = $&zr
+  end
   let const.lo = zr - 0.002
   let const.hi = zr + 0.002
   dc vz $&lo $&hi 0.002
@@ -103,7 +108,7 @@ while code < 16
     print idd_c15_ua
     echo "regions at code 15, vz = zref: vgs, vth, vds, vdsat (the PSP operating-point vdss) in V, id in uA;"
     echo "sat when vds > vdsat; strong when vgs - vth > 0.1 V, moderate above -0.1 V, else weak"
-    foreach d mnbb mta mtb mnp mnpc mnbr mnr ma1 ma2 mr1 mr2 mc mb1 mb2 moc mo mx1 mx2 mx3 mok mxk1 mxk2 mxk3 mvc mvb moc2 mo2 mzr mtr mdn1 mdn2 mdn3 mdn4 mdn5 mdn6 mdn7 mkn msn1 mzk mtk msk
+    foreach d mnbb1 mta1 mtb1 mnp1 mnpc mnbr1 mnr ma1 ma2 mr1 mr2 mc mb1 mb2 moc mo1 mx1a mx2a mx3a mok mxk1 mxk2 mxk3 mvc mvb mocr mor mdn1 mdn2 mdn3 mdn4 mdn5 mdn6 mdn7 mkn msn1 msk mdt1
       let rg_id = @n.xdut.x{$d}.nsg13_lv_nmos[ids] * 1e6
       let rg_vgs = @n.xdut.x{$d}.nsg13_lv_nmos[vgs]
       let rg_vth = @n.xdut.x{$d}.nsg13_lv_nmos[vth]
@@ -122,7 +127,7 @@ while code < 16
       end
       echo "region $d nmos id $&rg_id vgs $&rg_vgs vth $&rg_vth vds $&rg_vds vdsat $&rg_vdss $rs $ri"
     end
-    foreach d mpbp mpa1 mpa2 mpb1 mpb2 mpvc mpx1 mpx2 mpx3 mpz mpbr mpr1 mpr2 mdp1 mdp2 mkp msp1 mpk
+    foreach d mpbp1 mpa1a mpa2a mpb1 mpb2 mpvc mpx1 mpx2 mpx3 mpz1 mpbr mpr1 mpr2 mdp1 mdp2 mkp msp1 mpk
       let rg_id = @n.xdut.x{$d}.nsg13_lv_pmos[ids] * 1e6
       let rg_vgs = @n.xdut.x{$d}.nsg13_lv_pmos[vgs]
       let rg_vth = @n.xdut.x{$d}.nsg13_lv_pmos[vth]

@@ -10,14 +10,17 @@ blocks are built to. Sizes inside a block, and the reason for each, sit beside t
 |---|---|---|
 | tuning DAC | `xschem/tdac.sch` | `iref d0 d1 d2 d3 ibb1 ibb2 ib1 ib2 ibr1 ibr2 en enb kick vdd vss` |
 | current-differencing stage | `xschem/cds.sch` | `p n z ib en enb kick vdd vss fbp_d fbp_g fbn_d fbn_g` |
-| linear transconductor | `xschem/lgm.sch` | `z x1 x2 x3 ibb ibr en enb kick vdd vss` |
+| linear transconductor | `xschem/lgm.sch` | `z x1 x2 x3 ibb ibr en enb kick vdd vss fbo_d fbo_g fbv_d fbv_g` |
 | enable | `xschem/enable.sch` | `en en_i enb_i kick vdd vss` |
 | CDTA | `xschem/cdta.sch` | `p n z x1 x2 x3 ib ibb ibr en enb kick vdd vss` |
 | biquad | `spice/mekora.spice` | `in lp bp iref en d0 d1 d2 d3 vdd vss` |
 
 `fbp_d`/`fbp_g` and `fbn_d`/`fbn_g` are the two ends of a break in each virtual-ground loop of `cds` (the node
 that drives the shunt, and the shunt's gate); `cdta.sch` joins each pair, and the `loop` bench puts its probe
-between them (the architecture's "pins joined in the parent").
+between them (the architecture's "pins joined in the parent"). `lgm` has two such pairs: `fbo_d`/`fbo_g` in its
+output mirror (the drain of the input cascode MOK against the gates of the mirror) and `fbv_d`/`fbv_g` in the
+cascode bias (vc against the gate of the self-cascode foot MVB); `cdta.sch` joins them as `fbo` and `fbv`, and the
+`lgm_loops` block bench probes them.
 
 `ibr` (with `ibr1`, `ibr2` on the DAC) is the other change to the plan's port lists: the squaring active
 resistor needs a current that does not move with the code. Biased from `ibb`, Gm would follow the square root
@@ -41,7 +44,11 @@ PMOS keep at least 0.2 V across them at 1.14 V.
 
 - `p`, `n`: held at `vg`, 0.20 to 0.30 V, by local feedback in `cds`; they take DC currents of -30 to +30 uA
   and signal currents of about 30 uA peak.
-- `z`: rest at the transconductor's reference `zref`, 0.55 to 0.79 V, swinging +-150 mV.
+- `z`: rest at the transconductor's reference `zref`, 0.55 to 0.79 V, swinging +-150 mV. `zref` is a fixed current
+  from the `ibr` line (7.5 uA) into an rppd (81 kohm): 0.59 to 0.63 V at tt, ss_cold and ff_hot, the same at every
+  code (a diode stack fed from IBB followed Vth and the code, down to 0.34 V at ff_hot, code 0). It follows the rppd
+  corner: 0.72 V at ff_wcs, about 0.51 V at ss_bcs. It must also stay below a1/a2 plus pair A's Vth (pair A's
+  drains): that bound sets the common-mode diode MC.
 - `x1..x3`: work from 0.2 V (a virtual ground) to 0.8 V (a 0.6 V load plus swing).
 - `en`, `d0..d3`: CMOS levels, 0 or `vdd`. `en_i` is high and `enb_i` low when enabled. `kick` is a high pulse
   of 20 to 60 ns from the rising edge of `en`.
@@ -96,6 +103,11 @@ unit keeps C1's and C2's leads equal.
   and on z inside `cdta.sch`.
 - Poly resistor noise: an `rppd` of 1.2 kohm gives 4.46 nV/sqrt(Hz) in `.noise`, as a 1.2 kohm resistor does
   (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` resistor are counted in the noise figure.
+- Local loops of `lgm`: the output mirror's MO-MOK loop and the vc self-cascode, each probed at its pin pair by
+  double injection in `lgm_loops` (row `lgm_local_loops_pm`, 45 deg); every other node of `lgm` is a diode, a
+  resistor or a forward stage (the bench says which).
+- Power-down ties in `lgm`: besides the clamped bias lines, MDT1 to MDT12 tie z, tb, np, sr, so, db1, db2, dm2, vm
+  and s1 to s3 to vss (at ss, -20 C their impedance to a rail was 0.3 to 230 Gohm, set by leakage alone).
 - Start-up: no block is self-biased. Every bias comes from `iref` through `tdac`, and `en` gates it, so there is
   no start-up circuit to show. One cross-check was run: at ff, -20 C, code 3 (before the lead resistors and the
   ibr change), a 3 us transient from all nodes at 0 V settled to z1 = 0.5894 V, z2 = 0.5325 V, the values of the

@@ -54,6 +54,43 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   Fix: a replica load for that drain.
 - A narrower input pair for more range at code 0 put pair A's tail in triode at ff_hot (code-0 Gm 17 uS).
   Reverted: the code-0 input range is still short of its target.
+- Mismatch (review of the first cut, R7): Q at code 8 spread 1.74 to 2.47 over 30 samples (sigma 0.19). With
+  mismatch in one group of devices at a time, the output mirror MO/MX gave sigma 0.124, the pair tails and their
+  copies 0.046, the PMOS and ibr mirrors 0.053, pairs A and B, the squaring diodes and MC together 0.009 (their
+  offsets move z by 10 to 13 mV but hardly Q), the other blocks 0.062. Cause: current mirrors in moderate
+  inversion (gm/Id near 20/V) on small areas, MO/MX at L = 0.2u (the short-L Vth roll-up and a 2 nm dL spread), and
+  copies drawn with `m`, which share one draw of dW and dL. Fix, first part: every matched unit its own instance.
+- The output mirror at four times the area (units 4u/0.4u or 4u/0.5u) raised the z-to-x lag at 12 MHz from 2.5 to
+  6.3 to 7.7 deg and Q at code 8 to 2.8 to 3.3: the pole of the mirror's gate line (gm of MO over the gates of MO
+  and the nine MX units) falls with area at a fixed current. Fix: units of 1.5u/0.4u (MO 2, each x copy 6) and CFF
+  from 8.5u to 10u square: lag 2.8 deg at tt; the mirror's share of the Q spread 0.124 to 0.068.
+- Pair tails at L = 2u (and 1.5u) for match: the lag rose to 3.8 to 4.4 deg and the Gm line error at ff_hot to 5.3%
+  (4.5%); the tails' vdsat grew against a fixed zref. Reverted to L = 1u units.
+- MPBP and MPA at 2u/1u against MPB1 and MPX at L = 0.5u: the vbp mirror ratio moved and the x offset at ss_cold
+  rose to +8.4 uA. Reverted to 1u/0.5u units; the I_R chain (MNBR, MNR, MPBR, MPR1/2) went to L = 2u instead.
+- Attempt record for R7 (row `q_mid_sigma`, 0.10): (1) split units and the 1.5u/0.4u mirror: 0.118 (scratch copy);
+  (2) plus tails, PMOS and I_R mirrors as separate or larger units: 0.118 (scratch copy); (3) the mirror at 3 and 9
+  units with CFF 12u: the mirror's share 0.043, but Q at tt fell to 1.73 and at ss_cold to 1.61 (the larger CFF
+  loads z). The landed cut gives Q_SIGMA_NOW in the signoff run. What is left: z rests off zref by the x offsets
+  (systematic +25 mV at tt, +83 mV at ff_hot in the filter; sigma 42 mV with cds), and pair A's Gm falls off its
+  peak there; the other blocks' share is 0.062.
+- zref: a diode stack (MZR on MTR) fed IBB/4 followed Vth and the code: 0.34 V at ff_hot, code 0 against the window
+  0.55 to 0.79 V (review R11), with MTA in triode. Fix: a fixed current (2 units on the ibr line, 7.5 uA) into an
+  rppd, RZ: 0.59 to 0.63 V at the locked corners, at every code. First at 0.77 V: pair A's drains (a1, a2 = sr + Vgs(MR),
+  0.53 V at ff_hot) fell below zref - Vth and pair A went into triode (Gm at code 8, ff_hot: 97 uS). Fix: zref
+  0.65 V at tt and MC from 20u to 5u (a1, a2 up by about 60 mV). At 0.65 V the crossing ff_wcs (rppd high) put zref
+  at 0.76 V and the filter's z1 at 0.93 V (Q 0.83): the x offsets grow with zref (MNP's Vds follows pair A's tail,
+  so the vbp line rises with zref while pair B's current does not; -5.6 uA at code 8). zref lowered to 0.61 V at
+  tt (RZ 150u): ff_wcs Q 1.29, still under 1.5 (it was 1.60 before, review R6); ss_bcs puts zref at about 0.51 V.
+- The rppd reference without a bypass added 1.7 deg of z-to-x lag: pair A's tail couples z into zref's 87 kohm.
+  Fix: MCZ, 1 pF of gate, on zref.
+- Kick source as a 94:1 copy of the zref source: one finger of 94u gave 8.6 uA (W past the model's range); with ten
+  fingers its gate (0.45 pF) could not come down from vdd within the kick on 4 uA. Fix: MPK stays a switch into a
+  2.4 kohm rppd (RZK, switched by MSK): zref during the kick within 50 mV of its level at tt, ss_cold and ff_hot.
+- `lgm_linearity` at ff_hot (4.19%, row 3%): the Gm(IBB) curve is concave there; pair B moves from weak to moderate
+  inversion over the codes and MTB nears triode at code 15 (tb 0.10 V). Attempts: (1) MC 20u to 5u (tb up):
+  3.43%; (2) MC 10u: 3.89%; (3) MC 3u: 8.6% (MB1 near triode at code 0, db1 too low). Left at MC 5u, 3.43%; tt
+  0.77%, ss_cold 1.16%. Next: a higher db1 (a narrower MOC) with MC 3u, or pair B at a lower overdrive.
 
 ## Whole filter
 
