@@ -15,7 +15,7 @@ T {vc (fbv_d): self-cascode MVC/MVB on IBB/4 (MPVC) sets the bottoms' Vds near 4
 T {Residual ix offset (ix = I(MPX) - 3 (I(MPB1) - I(MB1)): errors in I(MB1) show 3x, in I(MPB1) 5x): the pair-B tail MTB sits at tb = a - Vgs(MB),} -1400 -1100 0 0 0.3 0.3 {}
 T {0.35 V at code 0 to 0.19 V at code 15, against 0.23-0.30 V on its diode MNBB (I(MB1) = 1.07 to 0.92 IBB); and the PMOS copies' Vsd (MPX at} -1400 -1070 0 0 0.3 0.3 {}
 T {0.95 V with x at 0.25 V, MPB1 at 0.55 V, against MPBP's 0.58 V). MPX's W nulls it at code 8, tt; what is left moves with corner and code.} -1400 -1040 0 0 0.3 0.3 {}
-T {zref = 7.5 uA (MPZ1/MPZ2 on the fixed ibr line) x RZ (rppd): 0.59-0.63 V at the locked corners, every code; MCZ bypasses it. CFF: feed-forward lead to a2.} -1400 -1160 0 0 0.3 0.3 {}
+T {zref = 7.5 uA (MPZ1/MPZ2 on the fixed ibr line) x RZ (rppd): 0.63-0.67 V at the locked corners, every code; MCZ bypasses it. CFF: feed-forward lead to a2.} -1400 -1160 0 0 0.3 0.3 {}
 T {Power-down: enb clamps ibb, ibr, zref, a1, a2, fbo_d, fbv_d and (MDT1-12) z, tb, np, sr, so, db1, db2, dm2, vm, s1-s3 to vss; en clamps vbp, vbpr to vdd. Kick: z switched to zref, MPK into RZK holds zref.} -1400 -1130 0 0 0.3 0.3 {}
 C {ipin.sym} -1400 -900 0 0 {name=p1 lab=z}
 C {opin.sym} -1400 -860 0 0 {name=p2 lab=x1}
@@ -231,10 +231,10 @@ C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=vbpr}
 C {lab_pin.sym} 20 1330 0 1 {name=l123 lab=zref}
 C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=vdd}
 T {zref source, second unit} 70 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1300 0 0 {name=RZ w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 1300 0 0 {name=RZ w=0.5u l=160u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1270 0 1 {name=l125 lab=zref}
 C {lab_pin.sym} 700 1330 0 1 {name=l126 lab=vss}
-T {zref = 7.5 uA x 81 kohm = 0.59-0.63 V at the locked corners (0.72 at ff_wcs):} 770 1240 0 0 0.2 0.2 {}
+T {zref = 7.5 uA x 87 kohm = 0.63-0.67 V at the locked corners (0.76 at ff_wcs):} 770 1240 0 0 0.2 0.2 {}
 T {the window 0.55-0.79 V; Vth-free (a diode stack tracked Vth: 0.34 V at ff_hot)} 770 1262 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1300 0 0 {name=MNBR1 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1270 0 1 {name=l127 lab=ibr}

@@ -45,9 +45,9 @@ PMOS keep at least 0.2 V across them at 1.14 V.
 - `p`, `n`: held at `vg`, 0.20 to 0.30 V, by local feedback in `cds`; they take DC currents of -30 to +30 uA
   and signal currents of about 30 uA peak.
 - `z`: rest at the transconductor's reference `zref`, 0.55 to 0.79 V, swinging +-150 mV. `zref` is a fixed current
-  from the `ibr` line (7.5 uA) into an rppd (81 kohm): 0.59 to 0.63 V at tt, ss_cold and ff_hot, the same at every
+  from the `ibr` line (7.5 uA) into an rppd (87 kohm): 0.63 to 0.67 V at tt, ss_cold and ff_hot, the same at every
   code (a diode stack fed from IBB followed Vth and the code, down to 0.34 V at ff_hot, code 0). It follows the rppd
-  corner: 0.72 V at ff_wcs, about 0.51 V at ss_bcs. It must also stay below a1/a2 plus pair A's Vth (pair A's
+  corner: 0.76 V at ff_wcs, about 0.55 V at ss_bcs. It must also stay below a1/a2 plus pair A's Vth (pair A's
   drains): that bound sets the common-mode diode MC.
 - `x1..x3`: work from 0.2 V (a virtual ground) to 0.8 V (a 0.6 V load plus swing).
 - `en`, `d0..d3`: CMOS levels, 0 or `vdd`. `en_i` is high and `enb_i` low when enabled. `kick` is a high pulse

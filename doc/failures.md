@@ -71,17 +71,18 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
 - Attempt record for R7 (row `q_mid_sigma`, 0.10): (1) split units and the 1.5u/0.4u mirror: 0.118 (scratch copy);
   (2) plus tails, PMOS and I_R mirrors as separate or larger units: 0.118 (scratch copy); (3) the mirror at 3 and 9
   units with CFF 12u: the mirror's share 0.043, but Q at tt fell to 1.73 and at ss_cold to 1.61 (the larger CFF
-  loads z). The landed cut gives Q_SIGMA_NOW in the signoff run. What is left: z rests off zref by the x offsets
+  loads z). The landed cut gives 0.165 (1.75 to 2.31) in the signoff run. What is left: z rests off zref by the x offsets
   (systematic +25 mV at tt, +83 mV at ff_hot in the filter; sigma 42 mV with cds), and pair A's Gm falls off its
   peak there; the other blocks' share is 0.062.
 - zref: a diode stack (MZR on MTR) fed IBB/4 followed Vth and the code: 0.34 V at ff_hot, code 0 against the window
   0.55 to 0.79 V (review R11), with MTA in triode. Fix: a fixed current (2 units on the ibr line, 7.5 uA) into an
-  rppd, RZ: 0.59 to 0.63 V at the locked corners, at every code. First at 0.77 V: pair A's drains (a1, a2 = sr + Vgs(MR),
+  rppd, RZ: 0.63 to 0.67 V at the locked corners, at every code. First at 0.77 V: pair A's drains (a1, a2 = sr + Vgs(MR),
   0.53 V at ff_hot) fell below zref - Vth and pair A went into triode (Gm at code 8, ff_hot: 97 uS). Fix: zref
   0.65 V at tt and MC from 20u to 5u (a1, a2 up by about 60 mV). At 0.65 V the crossing ff_wcs (rppd high) put zref
   at 0.76 V and the filter's z1 at 0.93 V (Q 0.83): the x offsets grow with zref (MNP's Vds follows pair A's tail,
-  so the vbp line rises with zref while pair B's current does not; -5.6 uA at code 8). zref lowered to 0.61 V at
-  tt (RZ 150u): ff_wcs Q 1.29, still under 1.5 (it was 1.60 before, review R6); ss_bcs puts zref at about 0.51 V.
+  so the vbp line rises with zref while pair B's current does not; -5.6 uA at code 8). Tried zref at 0.61 V (RZ
+  150u): ff_wcs Q 1.29, ss_bcs Q 1.46, and at ss_cold the tune line error rose to 5.37% (6%) with f0 at code 15 at
+  14.89 MHz; kept 0.65 V. Open: the x offset's dependence on zref (the crossing ff_wcs, Q 0.83; 1.60 before).
 - The rppd reference without a bypass added 1.7 deg of z-to-x lag: pair A's tail couples z into zref's 87 kohm.
   Fix: MCZ, 1 pF of gate, on zref.
 - Kick source as a 94:1 copy of the zref source: one finger of 94u gave 8.6 uA (W past the model's range); with ten
