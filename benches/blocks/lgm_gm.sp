@@ -8,7 +8,8 @@ lgm_gm: transconductance of lgm against IBB at every code, large-signal Gm, offs
 * PMOS values are magnitudes), read from the schematic netlist; printed once at code 15 with vz = zref.
 * Output level: gm_c8_x02_us, gm_c8_x08_us are the code-8 Gm with all x pins at 0.2 V and at 0.8 V (the contract's
 * range: a virtual ground to a loaded output). Offset: ix_off_cN_ua is ix at vz = zref with the x pins at 0.25 V
-* (a virtual ground, as in the filter), codes 0, 8, 15. Input range: gm_c0_p50_us, gm_c0_m50_us are the code-0
+* (a virtual ground, as in the filter), codes 0, 8, 15; ix_off_x06_cN_ua the same with the x pins at 0.6 V (the
+* level of the lp and bp loads). Input range: gm_c0_p50_us, gm_c0_m50_us are the code-0
 * slopes (+-2 mV) about zref + 50 mV and zref - 50 mV. zref_cN_v: the reference at codes 0, 1, 8 and 15 (its window
 * is 0.55 to 0.79 V, design review R11).
 vvdd vdd 0 {vdd}
@@ -80,6 +81,10 @@ while code < 16
     op
     let ixo = i(vx1) * 1e6
     echo ix_off_c{$cs}_ua = $&ixo
+    alter vxm dc = 0.6
+    op
+    let ixo6 = i(vx1) * 1e6
+    echo ix_off_x06_c{$cs}_ua = $&ixo6
     alter vxm dc = 0.5
   end
   if code = 8
@@ -108,7 +113,7 @@ while code < 16
     print idd_c15_ua
     echo "regions at code 15, vz = zref: vgs, vth, vds, vdsat (the PSP operating-point vdss) in V, id in uA;"
     echo "sat when vds > vdsat; strong when vgs - vth > 0.1 V, moderate above -0.1 V, else weak"
-    foreach d mnbb1 mta1 mtb1 mnp1 mnpc mnbr1 mnr ma1 ma2 mr1 mr2 mc mb1 mb2 moc mo1 mx1a mx2a mx3a mok mxk1 mxk2 mxk3 mvc mvb mocr mor mdn1 mdn2 mdn3 mdn4 mdn5 mdn6 mdn7 mkn msn1 msk mdt1
+    foreach d mnbb1 mta1 mtb1 mnp1 mnpc mnbr1 mnr mzd ma1 ma2 mr1 mr2 mc mb1 mb2 moc mo1 mx1a mx2a mx3a mok mxk1a mxk2a mxk3a mvc mvb mocr mor mb3 mt3a moc3 mo3a mxda mxdk mrr mcr mdn1 mdn2 mdn3 mdn4 mdn5 mdn6 mdn7 mkn msn1 msk mdt1
       let rg_id = @n.xdut.x{$d}.nsg13_lv_nmos[ids] * 1e6
       let rg_vgs = @n.xdut.x{$d}.nsg13_lv_nmos[vgs]
       let rg_vth = @n.xdut.x{$d}.nsg13_lv_nmos[vth]
@@ -127,7 +132,7 @@ while code < 16
       end
       echo "region $d nmos id $&rg_id vgs $&rg_vgs vth $&rg_vth vds $&rg_vds vdsat $&rg_vdss $rs $ri"
     end
-    foreach d mpbp1 mpa1a mpa2a mpb1 mpb2 mpvc mpx1 mpx2 mpx3 mpz1 mpbr mpr1 mpr2 mdp1 mdp2 mkp msp1 mpk
+    foreach d mpbp1 mpa1a mpa2a mpb1a mpb2a mpb3a mpf1 mpvc mpx1a mpx2a mpx3a mpxda mpz1 mpbr mpr1 mpr2 mprr mdp1 mdp2 mdp3 mkp msp1 mpk
       let rg_id = @n.xdut.x{$d}.nsg13_lv_pmos[ids] * 1e6
       let rg_vgs = @n.xdut.x{$d}.nsg13_lv_pmos[vgs]
       let rg_vth = @n.xdut.x{$d}.nsg13_lv_pmos[vth]
