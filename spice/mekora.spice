@@ -11,6 +11,8 @@ xdac iref d0 d1 d2 d3 ibb1 ibb2 ib1 ib2 ibr1 ibr2 en_i enb_i kick vdd vss tdac
 * CDTA1: p1 alone (held at vg, no signal); n1 <- CDTA2 x3; z1 on C1; x1 -> in (DC return), x2 -> lp,
 * x3 parked on vdd as a spare copy, so that both instances are one cell.
 xa1 p1 n1 z1 in lp vdd ib1 ibb1 ibr1 en_i enb_i kick vdd vss cdta
+* p1 is held by CDTA1's loop alone: to vss in power-down (CDTA2's p is the pin in, which the mixer holds)
+xmpd1 p1 enb_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * CDTA2: p <- in; n2 <- its own x2 (damping: a lossy integrator); z2 on C2; x1 -> bp, x3 -> n1.
 xa2 in n2 z2 bp n2 n1 ib2 ibb2 ibr2 en_i enb_i kick vdd vss cdta

@@ -332,12 +332,6 @@ C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RV1 w=1u l=204u model=rppd body=vss sp
 C {lab_pin.sym} 200 1910 0 0 {name=lrv1a lab=rs}
 C {lab_pin.sym} 200 1970 0 0 {name=lrv1b lab=vg}
 T {RV1: upper leg, 53 kohm (4.5 uA in the divider): vg follows 0.47 of the shunt's VGS, so MCGP keeps 40 mV or more of VDS - VDSsat and vg stays within 0.2-0.3 V} 140 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1940 0 0 {name=MSW11 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 1910 0 0 {name=lmsw11d lab=p}
-C {lab_pin.sym} 600 1940 0 0 {name=lmsw11g lab=enb}
-C {lab_pin.sym} 640 1970 0 0 {name=lmsw11s lab=vss}
-C {lab_pin.sym} 640 1940 0 0 {name=lmsw11b lab=vss}
-T {MSW11: power-down: p to vss (p of CDTA1 has no other tie)} 560 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1940 0 0 {name=MSW12 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1910 0 0 {name=lmsw12d lab=n}
 C {lab_pin.sym} 1020 1940 0 0 {name=lmsw12g lab=enb}

@@ -66,7 +66,7 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   gave 22 deg: not used.
 - In power-down p, n, z, y, ad, tl, rd, fd, kq and kr were held only by leakage (with 1 nA pushed in at ff_hot,
   tl moved 0.19 V, rd 15 mV, kq 4 mV, kr went above vdd): the simulator's rshunt kept the operating point. Fix: a
-  switch to a rail on each (MSW11 to MSW20); each node now moves less than 0.1 mV.
+  switch to a rail on each (MSW12 to MSW20 in cds; p of CDTA1 by a switch on the top level, since p of CDTA2 is the pin in and a tie there would draw 125 uA from the mixer in power-down); each node now moves less than 0.1 mV.
 
 ## Linear transconductor
 
