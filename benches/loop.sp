@@ -25,7 +25,7 @@ renb enb_s enb 1k
 vkick kick 0 0
 vret ret 0 0.25
 .subckt probe_cell ret vdd en enb kick ipd=0 ind=0 vip_ac=0 iip_ac=0 vin_ac=0 iin_ac=0
-xdut p n z ib en enb kick vdd 0 fbp_d fbp_g fbn_d fbn_g fby fby fba fba cds
+xdut p n z ib en enb kick vdd 0 fbp_d fbp_g fbn_d fbn_g fby fby fba fba hold cds
 iib 0 ib 10u
 rs p ret 2k
 cs p ret 1p

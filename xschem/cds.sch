@@ -23,6 +23,7 @@ C {opin.sym} -400 120 0 0 {name=p14 lab=fby_d}
 C {ipin.sym} -400 160 0 0 {name=p15 lab=fby_g}
 C {opin.sym} -400 200 0 0 {name=p16 lab=fba_d}
 C {ipin.sym} -400 240 0 0 {name=p17 lab=fba_g}
+C {opin.sym} -400 280 0 0 {name=p18 lab=hold}
 T {Loop breaks, joined in cdta: fbp, fbn (virtual grounds), fby (y regulation: amplifier out to MK gate), fba (a-node follower out to MA/MZA gates)} -400 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MB0 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=ib}
@@ -236,30 +237,30 @@ C {lab_pin.sym} 600 1160 0 0 {name=l140 lab=enb}
 C {lab_pin.sym} 640 1190 0 0 {name=l141 lab=vss}
 C {lab_pin.sym} 640 1160 0 0 {name=l142 lab=vss}
 T {MSW8: power-down: cascode gate (fby) to vss} 560 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1160 0 0 {name=MB1K w=2u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1160 0 0 {name=MB1K w=1.9u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1130 0 0 {name=l143 lab=kq}
 C {lab_pin.sym} 1020 1160 0 0 {name=l144 lab=ib}
 C {lab_pin.sym} 1060 1190 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 1060 1160 0 0 {name=l146 lab=vss}
-T {MB1K: kick: 4x more current into pg ...} 980 1210 0 0 0.2 0.2 {}
+T {MB1K: wake: four copies of MB1 (1.9u/1u), 4x more current into pg while hold is high} 980 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1160 0 0 {name=MSK1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1130 0 0 {name=l147 lab=pg}
-C {lab_pin.sym} 1440 1160 0 0 {name=l148 lab=kick}
+C {lab_pin.sym} 1440 1160 0 0 {name=l148 lab=hold}
 C {lab_pin.sym} 1480 1190 0 0 {name=l149 lab=kq}
 C {lab_pin.sym} 1480 1160 0 0 {name=l150 lab=vss}
-T {MSK1: ... switched in by kick} 1400 1210 0 0 0.2 0.2 {}
+T {MSK1: ... switched in by hold (kick, then the wake timer)} 1400 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1160 0 0 {name=MPRK w=3u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 1190 0 0 {name=l151 lab=kr}
 C {lab_pin.sym} 1860 1160 0 0 {name=l152 lab=pg}
 C {lab_pin.sym} 1900 1130 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1900 1160 0 0 {name=l154 lab=vdd}
-T {MPRK: kick: 4x more diode on pg, same density, so pg is pre-charged to its level 5x faster} 1820 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1160 0 0 {name=MSK2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 1130 0 0 {name=l155 lab=pg}
-C {lab_pin.sym} 2280 1160 0 0 {name=l156 lab=kick}
-C {lab_pin.sym} 2320 1190 0 0 {name=l157 lab=kr}
-C {lab_pin.sym} 2320 1160 0 0 {name=l158 lab=vss}
-T {MSK2: ... switched in by kick} 2240 1210 0 0 0.2 0.2 {}
+T {MPRK: wake: four copies of MPR on pg, same density, so pg reaches its level 5x faster at the same level} 1820 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1160 0 0 {name=MSK2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1130 0 0 {name=l155 lab=kr}
+C {lab_pin.sym} 2280 1160 0 0 {name=l156 lab=holdb}
+C {lab_pin.sym} 2320 1190 0 0 {name=l157 lab=pg}
+C {lab_pin.sym} 2320 1160 0 0 {name=l158 lab=vdd}
+T {MSK2: ... switched in by holdb; a PMOS, since an NMOS pass with its source at pg (0.57 V) dropped 0.48 V and left MPRK in triode} 2240 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1420 0 0 {name=MSK3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1390 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 180 1420 0 0 {name=l160 lab=kick}
@@ -396,3 +397,98 @@ C {lab_pin.sym} 180 2460 0 0 {name=lmvsg lab=ib}
 C {lab_pin.sym} 220 2490 0 0 {name=lmvss lab=vss}
 C {lab_pin.sym} 220 2460 0 0 {name=lmvsb lab=vss}
 T {MVS: 5 uA sink (half of MB0) at vg for MD's current, so the divider alone sets vg} 140 2510 0 0 0.2 0.2 {}
+T {Wake-up: hold = en and not ready. The wake timer (MPW into CW, reset by kick and in power-down) ends hold once pg has carried its current for about 50 ns at tt; hold keeps the pg and pz boosts on and drives lgm's kick pin (zref pre-charge and z held at zref). Bias on the left, the timer and its gate to the right.} 0 2640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2720 0 0 {name=MB2K w=1.9u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2690 0 0 {name=lmb2kd lab=kz}
+C {lab_pin.sym} 180 2720 0 0 {name=lmb2kg lab=ib}
+C {lab_pin.sym} 220 2750 0 0 {name=lmb2ks lab=vss}
+C {lab_pin.sym} 220 2720 0 0 {name=lmb2kb lab=vss}
+T {MB2K: wake: four copies of MB2, 4x more current into pz while hold is high} 140 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 2720 0 0 {name=MSK4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 2690 0 0 {name=lmsk4d lab=pz}
+C {lab_pin.sym} 600 2720 0 0 {name=lmsk4g lab=hold}
+C {lab_pin.sym} 640 2750 0 0 {name=lmsk4s lab=kz}
+C {lab_pin.sym} 640 2720 0 0 {name=lmsk4b lab=vss}
+T {MSK4: ... switched in by hold} 560 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2720 0 0 {name=MPZRK w=12u l=4.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2750 0 0 {name=lmpzrkd lab=kzr}
+C {lab_pin.sym} 1020 2720 0 0 {name=lmpzrkg lab=kzr}
+C {lab_pin.sym} 1060 2690 0 0 {name=lmpzrks lab=vdd}
+C {lab_pin.sym} 1060 2720 0 0 {name=lmpzrkb lab=vdd}
+T {MPZRK: wake: four copies of MPZR, a diode joined to pz while hold is high: the z source's gate line (2.4 pF) at its level 5x faster; its gate is off pz otherwise (on pz it moved Q at mid code from 1.75 to 1.84)} 980 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2720 0 0 {name=MSK5 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 2750 0 0 {name=lmsk5d lab=pz}
+C {lab_pin.sym} 1440 2720 0 0 {name=lmsk5g lab=holdb}
+C {lab_pin.sym} 1480 2690 0 0 {name=lmsk5s lab=kzr}
+C {lab_pin.sym} 1480 2720 0 0 {name=lmsk5b lab=vdd}
+T {MSK5: ... switched in by holdb (PMOS: kzr sits near 0.7 V)} 1400 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2720 0 0 {name=MSW21 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 2690 0 0 {name=lmsw21d lab=kz}
+C {lab_pin.sym} 1860 2720 0 0 {name=lmsw21g lab=enb}
+C {lab_pin.sym} 1900 2750 0 0 {name=lmsw21s lab=vss}
+C {lab_pin.sym} 1900 2720 0 0 {name=lmsw21b lab=vss}
+T {MSW21: power-down: kick sink node kz to vss} 1820 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2720 0 0 {name=MSW22 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 2750 0 0 {name=lmsw22d lab=kzr}
+C {lab_pin.sym} 2280 2720 0 0 {name=lmsw22g lab=hold}
+C {lab_pin.sym} 2320 2690 0 0 {name=lmsw22s lab=vdd}
+C {lab_pin.sym} 2320 2720 0 0 {name=lmsw22b lab=vdd}
+T {MSW22: kick diode kzr to vdd (off) whenever hold is low, in power-down too} 2240 2770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2980 0 0 {name=MPW w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3010 0 0 {name=lmpwd lab=wt}
+C {lab_pin.sym} 180 2980 0 0 {name=lmpwg lab=pg}
+C {lab_pin.sym} 220 2950 0 0 {name=lmpws lab=vdd}
+C {lab_pin.sym} 220 2980 0 0 {name=lmpwb lab=vdd}
+T {MPW: wake timer: a third of MPR, about 3 uA once pg carries its current; no current, no ready} 140 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 2980 0 0 {name=CW model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 620 2950 0 0 {name=lcwa lab=wt}
+C {lab_pin.sym} 620 3010 0 0 {name=lcwb lab=vss}
+T {CW: wake timer: 0.34 pF, wt crosses the NOR's threshold about 50 ns after the kick at tt} 560 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2980 0 0 {name=MNW1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2950 0 0 {name=lmnw1d lab=wt}
+C {lab_pin.sym} 1020 2980 0 0 {name=lmnw1g lab=kick}
+C {lab_pin.sym} 1060 3010 0 0 {name=lmnw1s lab=vss}
+C {lab_pin.sym} 1060 2980 0 0 {name=lmnw1b lab=vss}
+T {MNW1: wake timer held at zero during the kick} 980 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2980 0 0 {name=MNW2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2950 0 0 {name=lmnw2d lab=wt}
+C {lab_pin.sym} 1440 2980 0 0 {name=lmnw2g lab=enb}
+C {lab_pin.sym} 1480 3010 0 0 {name=lmnw2s lab=vss}
+C {lab_pin.sym} 1480 2980 0 0 {name=lmnw2b lab=vss}
+T {MNW2: ... and in power-down (a glitch on en restarts it)} 1400 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 3240 0 0 {name=MPN1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3270 0 0 {name=lmpn1d lab=hm}
+C {lab_pin.sym} 180 3240 0 0 {name=lmpn1g lab=enb}
+C {lab_pin.sym} 220 3210 0 0 {name=lmpn1s lab=vdd}
+C {lab_pin.sym} 220 3240 0 0 {name=lmpn1b lab=vdd}
+T {MPN1: NOR: hold = not (wt or enb)} 140 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 3240 0 0 {name=MPN2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3270 0 0 {name=lmpn2d lab=hold}
+C {lab_pin.sym} 600 3240 0 0 {name=lmpn2g lab=wt}
+C {lab_pin.sym} 640 3210 0 0 {name=lmpn2s lab=hm}
+C {lab_pin.sym} 640 3240 0 0 {name=lmpn2b lab=vdd}
+T {MPN2: NOR, series PMOS} 560 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3240 0 0 {name=MNN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3210 0 0 {name=lmnn1d lab=hold}
+C {lab_pin.sym} 1020 3240 0 0 {name=lmnn1g lab=wt}
+C {lab_pin.sym} 1060 3270 0 0 {name=lmnn1s lab=vss}
+C {lab_pin.sym} 1060 3240 0 0 {name=lmnn1b lab=vss}
+T {MNN1: NOR} 980 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 3240 0 0 {name=MNN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 3210 0 0 {name=lmnn2d lab=hold}
+C {lab_pin.sym} 1440 3240 0 0 {name=lmnn2g lab=enb}
+C {lab_pin.sym} 1480 3270 0 0 {name=lmnn2s lab=vss}
+C {lab_pin.sym} 1480 3240 0 0 {name=lmnn2b lab=vss}
+T {MNN2: NOR: hold low in power-down} 1400 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3240 0 0 {name=MPI w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 3270 0 0 {name=lmpid lab=holdb}
+C {lab_pin.sym} 1860 3240 0 0 {name=lmpig lab=hold}
+C {lab_pin.sym} 1900 3210 0 0 {name=lmpis lab=vdd}
+C {lab_pin.sym} 1900 3240 0 0 {name=lmpib lab=vdd}
+T {MPI: holdb for the PMOS kick switches} 1820 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3240 0 0 {name=MNI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 3210 0 0 {name=lmnid lab=holdb}
+C {lab_pin.sym} 2280 3240 0 0 {name=lmnig lab=hold}
+C {lab_pin.sym} 2320 3270 0 0 {name=lmnis lab=vss}
+C {lab_pin.sym} 2320 3240 0 0 {name=lmnib lab=vss}
+T {MNI: inverter} 2240 3290 0 0 0.2 0.2 {}

@@ -62,5 +62,8 @@ T {fba_d} 55 44 0 1 0.15 0.15 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=fba_g dir=in}
 L 4 -80 50 -60 50 {}
 T {fba_g} -55 44 0 0 0.15 0.15 {}
+B 5 77.5 67.5 82.5 72.5 {name=hold dir=out}
+L 4 60 70 80 70 {}
+T {hold} 55 64 0 1 0.15 0.15 {}
 T {@symname} -30 -180 0 0 0.2 0.2 {}
 T {@name} -30 155 0 0 0.2 0.2 {}

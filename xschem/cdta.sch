@@ -8,6 +8,7 @@ T {CDTA: the current-differencing stage (cds) and the linear transconductor (lgm
 T {v(p) = v(n) = vg; iz = ip - in (out of z into the integrating capacitor); ix = Gm (vz - zref) out of each x.} -200 -300 0 0 0.2 0.2 {}
 T {fbp and fbn close the two virtual-ground loops of cds, fby its y regulation loop and fba its a-node follower loop: the loop benches break them here to probe the loop gain.} -200 -280 0 0 0.2 0.2 {}
 T {fbo and fbv close lgm's output-mirror loop and its vc self-cascode loop: the lgm_loops bench breaks them the same way.} -200 -240 0 0 0.2 0.2 {}
+T {hold: cds's wake hold (kick, then its wake timer) drives lgm's kick pin, so z is released with cds's bias up.} -200 -220 0 0 0.2 0.2 {}
 T {z: a few um of Metal2 between cds and lgm, 3 fF estimated wire load.} -200 -260 0 0 0.2 0.2 {}
 C {cds.sym} 0 0 0 0 {name=xd}
 C {lgm.sym} 400 0 0 0 {name=xg}
@@ -31,6 +32,7 @@ C {lab_pin.sym} 80 30 0 1 {name=l25 lab=fby}
 C {lab_pin.sym} -80 30 0 0 {name=l26 lab=fby}
 C {lab_pin.sym} 80 50 0 1 {name=l27 lab=fba}
 C {lab_pin.sym} -80 50 0 0 {name=l28 lab=fba}
+C {lab_pin.sym} 80 70 0 1 {name=l29 lab=hold}
 C {lab_pin.sym} 300 -50 0 0 {name=l14 lab=z}
 C {lab_pin.sym} 500 -50 0 1 {name=l15 lab=x1}
 C {lab_pin.sym} 500 -30 0 1 {name=l16 lab=x2}
@@ -39,7 +41,7 @@ C {lab_pin.sym} 300 -30 0 0 {name=l18 lab=ibb}
 C {lab_pin.sym} 300 -10 0 0 {name=l19 lab=ibr}
 C {lab_pin.sym} 300 10 0 0 {name=l20 lab=en}
 C {lab_pin.sym} 300 30 0 0 {name=l21 lab=enb}
-C {lab_pin.sym} 300 50 0 0 {name=l22 lab=kick}
+C {lab_pin.sym} 300 50 0 0 {name=l22 lab=hold}
 C {lab_pin.sym} 500 10 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 500 30 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 500 50 0 1 {name=l25 lab=fbo}

@@ -15,7 +15,7 @@ venb enb_s 0 0
 renb enb_s enb 1k
 vkick kick 0 0
 vret ret 0 0.25
-xp pp np zp ibp en enb kick vdd 0 fpd fpd fnd fnd fpy fpy fpa fpa cds
+xp pp np zp ibp en enb kick vdd 0 fpd fpd fnd fnd fpy fpy fpa fpa hp cds
 iibp 0 ibp 10u
 isp ret pinp dc 0 ac 1
 rsp pinp ret 2k
@@ -25,7 +25,7 @@ xcpp pp 0 cparasitic c=100f
 xcpn np 0 cparasitic c=100f
 vzp zp zpt 0
 vzpb zpt 0 0.7
-xn pn nn zn ibn en enb kick vdd 0 gpd gpd gnn gnn gny gny gna gna cds
+xn pn nn zn ibn en enb kick vdd 0 gpd gpd gnn gnn gny gny gna gna hn cds
 iibn 0 ibn 10u
 isn 0 nin dc 0 ac 1
 vanm nin nn 0
@@ -35,7 +35,7 @@ csn pn ret 1p
 xcnp pn 0 cparasitic c=100f
 vzn zn znt 0
 vznb znt 0 0.7
-xz pz nz zz ibz en enb kick vdd 0 hpd hpd hnd hnd hny hny hna hna cds
+xz pz nz zz ibz en enb kick vdd 0 hpd hpd hnd hnd hny hny hna hna hz cds
 iibz 0 ibz 10u
 rsz pz ret 2k
 csz pz ret 1p

@@ -12,7 +12,7 @@ ipx 0 p dc 0
 inx 0 n dc 0
 vzm z zt 0
 vzb zt 0 0.7
-xdut p n z ib en enb kick vdd 0 fbp fbp fbn fbn fby fby fba fba cds
+xdut p n z ib en enb kick vdd 0 fbp fbp fbn fbn fby fby fba fba hold cds
 .control
 op
 let vg_v = v(p)

@@ -20,7 +20,7 @@ renb enb_s enb 1k
 vkick kick 0 0
 vret ret 0 0.25
 .subckt probe_cell ret vdd en enb kick ipd=0 ind=0 viy_ac=0 iiy_ac=0 via_ac=0 iia_ac=0
-xdut p n z ib en enb kick vdd 0 fbp fbp fbn fbn fby_d fby_g fba_d fba_g cds
+xdut p n z ib en enb kick vdd 0 fbp fbp fbn fbn fby_d fby_g fba_d fba_g hold cds
 iib 0 ib 10u
 rs p ret 2k
 cs p ret 1p

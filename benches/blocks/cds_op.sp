@@ -17,7 +17,7 @@ gpx 0 p ctl 0 1e-6
 gnx 0 n ctl 0 1e-6
 vzm z zt 0
 vzb zt 0 0.7
-xdut p n z ib en enb kick vdd 0 fbp fbp fbn fbn fby fby fba fba cds
+xdut p n z ib en enb kick vdd 0 fbp fbp fbn fbn fby fby fba fba hold cds
 .control
 set dl = ( mcgp mcgn mka2 mk msp )
 foreach d $dl

@@ -18,7 +18,7 @@ rs p ret 2k
 cs p ret 1p
 xcn n 0 cparasitic c=100f
 vz z 0 dc 0.7 pwl(0 0 20u 0.7)
-xdut p n z ib en enb kick vdd 0 fbp fbp fbn fbn fby fby fba fba cds
+xdut p n z ib en enb kick vdd 0 fbp fbp fbn fbn fby fby fba fba hold cds
 .control
 op
 let vr = v(p)

@@ -144,3 +144,40 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
 - At ff, -20 C the filter's operating point failed at several codes (gmin and source stepping, then the transient
   op) although a power-up transient settles cleanly: nodes held only by switched-off devices leave the Jacobian
   near singular. Fix: `rshunt=1e10` in the configuration's options (1e11 still failed 5 of 16 codes).
+
+## Wake-up (design review of the first cut, R9)
+
+Figures from scratch decks equal to `benches/wake.sp`'s wake run (en rises at 200 ns, mid code, 10 MHz 10 uA
+tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt --samples 0 --schematic` (48.5 uA,
+320.75 ns). iret includes the tone, which flows in the 2 kohm until the p loop takes it.
+
+- Start (tt): 48.5 uA at 62 ns, settling 320.75 ns. cds's pg came up about 150 ns after the edge: `ib` arrives
+  from the DAC only near the kick's end, and the kick diode MPRK was switched in by an NMOS pass (MSK2) whose
+  source sits at pg (0.57 V): it dropped 0.48 V and left MPRK in triode. vg and dg sagged with the partial bias
+  (vg 0.17 V against 0.27 V) and the p loop pulled `in` down. Fix: MSK2 a PMOS, MB1K four exact copies of MB1.
+- pg boost on an ideal 100 ns hold, with the NMOS pass: iret 22.9 uA, settling 409 ns (pg 26 mV low while
+  boosted, vg 0.30 V, `in` pushed up). With the PMOS pass: 20.2 uA, 370 ns; z1 still fell to 0.05 V at 60 to
+  80 ns: the z source's gate line pz (MPZ 60u/4.5u, about 2.4 pF on 9.5 uA) had no kick and came up last.
+  Fix: the same boost on pz (MB2K, MPZRK, MSK4, MSK5): 18.1 uA, 396 ns.
+- Holding z at zref (lgm's kick pin) as long as the boost: 18.2 uA, 261 ns; the whole lgm kick on the hold:
+  18.1 uA, 243 ns (tt). Kept: lgm's kick pin is driven by cds's `hold`.
+- dg follower (MSK3) removed: 110 uA (fbp rises before dg, MSP pulls `in` down). Follower kept on the hold
+  (0.5u/1u): 37 uA at tt, 47 uA at ff_hot: its current runs through MD into vg and lifts vg and dg by 60 to 90 mV
+  (`in` pushed up). Kept on the kick alone.
+- dg cluster boosted with the hold (4x copies of MPD, MD and MVS, switched): 72.5 uA at tt, 30.5 uA at ff_hot:
+  dg fell to 0.45 V when the follower let go (the 4x diode drains dg before pg is up). Not used.
+- The pz kick diode with its gate on pz (as MPRK is on pg) moved mid at tt: Q 1.7527 to 1.8429, f0 12.825 to
+  12.811 MHz (`signoff sim signoff/mekora.toml mid --corner tt --samples 0 --schematic`): 1.7 pF of triode gate
+  on the z source's gate line. Fix: MPZRK is a diode on its own node kzr, joined to pz by MSK5 while hold is high
+  and held off at vdd by MSW22 otherwise: Q 1.7528, f0 12.8251 MHz.
+- p loop frozen while hold is high (MPCP's source switched off, fbp shorted to p), ss_cold: 41.6 uA at the
+  release (135 ns) and `in` drifting to 0.37 V during the hold: without its loop `in` takes CDTA1's x1 current
+  and the tone in the 2 kohm. Not used.
+- Self-timed hold (MPW, CW, MNW1/2, NOR, this cut): tt 17.1 uA, settling 373 ns; ff_hot 38.9 uA at 50 ns,
+  371 ns; ss_cold 62.9 uA at 50 ns, 469 ns. The follower (MSK3) sets dg to vdd less an NMOS VGS, which moves
+  against dg's own level over the corners: 0.70 against 0.51 V at ff_hot (`in` pushed up while the late `ib`
+  is still low: the DAC's pg is 48 mV above its level at the kick's end), 0.53 against 0.71 V at ss_cold (`in`
+  pulled down until MPD's 5 uA recharges CDG). The hold's release also bumps pg by about 12 mV (the switches'
+  and the kick diodes' channel charge) while z is released at the same moment, so settling is longer than with
+  an ideal 100 ns hold (243 ns). Open: a dg pre-charge that follows the corner, a DAC kick at its level at
+  ff_hot (MPK at L = 2 um against MPR's 4 um), and z released some 20 ns after the boost.
