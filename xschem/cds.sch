@@ -412,10 +412,10 @@ C {lab_pin.sym} 640 2720 0 0 {name=lmsk4b lab=vss}
 T {MSK4: ... switched in by hold} 560 2770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2720 0 0 {name=MPZRK w=12u l=4.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 2750 0 0 {name=lmpzrkd lab=kzr}
-C {lab_pin.sym} 1020 2720 0 0 {name=lmpzrkg lab=kzr}
+C {lab_pin.sym} 1020 2720 0 0 {name=lmpzrkg lab=kzg}
 C {lab_pin.sym} 1060 2690 0 0 {name=lmpzrks lab=vdd}
 C {lab_pin.sym} 1060 2720 0 0 {name=lmpzrkb lab=vdd}
-T {MPZRK: wake: four copies of MPZR, a diode joined to pz while hold is high: the z source's gate line (2.4 pF) at its level 5x faster; its gate is off pz otherwise (on pz it moved Q at mid code from 1.75 to 1.84)} 980 2770 0 0 0.2 0.2 {}
+T {MPZRK: wake: four copies of MPZR, gate and drain joined to pz while hold is high (gate by MSK10, current by MSK5): the z source's gate line (2.4 pF) at its level 5x faster; its gate is off pz otherwise (on pz it moved Q at mid code from 1.75 to 1.84)} 980 2770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2720 0 0 {name=MSK5 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 2750 0 0 {name=lmsk5d lab=pz}
 C {lab_pin.sym} 1440 2720 0 0 {name=lmsk5g lab=holdb}
@@ -429,11 +429,11 @@ C {lab_pin.sym} 1900 2750 0 0 {name=lmsw21s lab=vss}
 C {lab_pin.sym} 1900 2720 0 0 {name=lmsw21b lab=vss}
 T {MSW21: power-down: kick sink node kz to vss} 1820 2770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2720 0 0 {name=MSW22 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 2750 0 0 {name=lmsw22d lab=kzr}
+C {lab_pin.sym} 2320 2750 0 0 {name=lmsw22d lab=kzg}
 C {lab_pin.sym} 2280 2720 0 0 {name=lmsw22g lab=hold}
 C {lab_pin.sym} 2320 2690 0 0 {name=lmsw22s lab=vdd}
 C {lab_pin.sym} 2320 2720 0 0 {name=lmsw22b lab=vdd}
-T {MSW22: kick diode kzr to vdd (off) whenever hold is low, in power-down too} 2240 2770 0 0 0.2 0.2 {}
+T {MSW22: kick diode's gate kzg to vdd (off) whenever hold is low, in power-down too} 2240 2770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2980 0 0 {name=MPW w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 3010 0 0 {name=lmpwd lab=wt}
 C {lab_pin.sym} 180 2980 0 0 {name=lmpwg lab=pg}
@@ -461,34 +461,58 @@ C {lab_pin.sym} 220 3270 0 0 {name=lmpn1d lab=hm}
 C {lab_pin.sym} 180 3240 0 0 {name=lmpn1g lab=enb}
 C {lab_pin.sym} 220 3210 0 0 {name=lmpn1s lab=vdd}
 C {lab_pin.sym} 220 3240 0 0 {name=lmpn1b lab=vdd}
-T {MPN1: NOR: hold = not (wt or enb)} 140 3290 0 0 0.2 0.2 {}
+T {MPN1: NOR: hn = not (wt or enb), buffered twice into holdb and hold (a slow hold edge let lgm's zref kick sink outlast its source and pulled zref down 0.2 V)} 140 3290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 3240 0 0 {name=MPN2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 3270 0 0 {name=lmpn2d lab=hold}
+C {lab_pin.sym} 640 3270 0 0 {name=lmpn2d lab=hn}
 C {lab_pin.sym} 600 3240 0 0 {name=lmpn2g lab=wt}
 C {lab_pin.sym} 640 3210 0 0 {name=lmpn2s lab=hm}
 C {lab_pin.sym} 640 3240 0 0 {name=lmpn2b lab=vdd}
 T {MPN2: NOR, series PMOS} 560 3290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3240 0 0 {name=MNN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 3210 0 0 {name=lmnn1d lab=hold}
+C {lab_pin.sym} 1060 3210 0 0 {name=lmnn1d lab=hn}
 C {lab_pin.sym} 1020 3240 0 0 {name=lmnn1g lab=wt}
 C {lab_pin.sym} 1060 3270 0 0 {name=lmnn1s lab=vss}
 C {lab_pin.sym} 1060 3240 0 0 {name=lmnn1b lab=vss}
 T {MNN1: NOR} 980 3290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 3240 0 0 {name=MNN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 3210 0 0 {name=lmnn2d lab=hold}
+C {lab_pin.sym} 1480 3210 0 0 {name=lmnn2d lab=hn}
 C {lab_pin.sym} 1440 3240 0 0 {name=lmnn2g lab=enb}
 C {lab_pin.sym} 1480 3270 0 0 {name=lmnn2s lab=vss}
 C {lab_pin.sym} 1480 3240 0 0 {name=lmnn2b lab=vss}
 T {MNN2: NOR: hold low in power-down} 1400 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3240 0 0 {name=MPI w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3240 0 0 {name=MPI w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 3270 0 0 {name=lmpid lab=holdb}
-C {lab_pin.sym} 1860 3240 0 0 {name=lmpig lab=hold}
+C {lab_pin.sym} 1860 3240 0 0 {name=lmpig lab=hn}
 C {lab_pin.sym} 1900 3210 0 0 {name=lmpis lab=vdd}
 C {lab_pin.sym} 1900 3240 0 0 {name=lmpib lab=vdd}
 T {MPI: holdb for the PMOS kick switches} 1820 3290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3240 0 0 {name=MNI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3240 0 0 {name=MNI w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 3210 0 0 {name=lmnid lab=holdb}
-C {lab_pin.sym} 2280 3240 0 0 {name=lmnig lab=hold}
+C {lab_pin.sym} 2280 3240 0 0 {name=lmnig lab=hn}
 C {lab_pin.sym} 2320 3270 0 0 {name=lmnis lab=vss}
 C {lab_pin.sym} 2320 3240 0 0 {name=lmnib lab=vss}
 T {MNI: inverter} 2240 3290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3500 0 0 {name=MSK10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3470 0 0 {name=lmsk10d lab=kzg}
+C {lab_pin.sym} 180 3500 0 0 {name=lmsk10g lab=hold}
+C {lab_pin.sym} 220 3530 0 0 {name=lmsk10s lab=pz}
+C {lab_pin.sym} 220 3500 0 0 {name=lmsk10b lab=vss}
+T {MSK10: joins MPZRK's gate to pz while hold is high; an NMOS, since a PMOS pass stalls near |VTP| above pz (pz fell to 0.25 V at ss_cold)} 140 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 3500 0 0 {name=MSW23 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 3530 0 0 {name=lmsw23d lab=kzr}
+C {lab_pin.sym} 600 3500 0 0 {name=lmsw23g lab=hold}
+C {lab_pin.sym} 640 3470 0 0 {name=lmsw23s lab=vdd}
+C {lab_pin.sym} 640 3500 0 0 {name=lmsw23b lab=vdd}
+T {MSW23: kick diode's drain kzr to vdd whenever hold is low} 560 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 3500 0 0 {name=MPO w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 3530 0 0 {name=lmpod lab=hold}
+C {lab_pin.sym} 1860 3500 0 0 {name=lmpog lab=holdb}
+C {lab_pin.sym} 1900 3470 0 0 {name=lmpos lab=vdd}
+C {lab_pin.sym} 1900 3500 0 0 {name=lmpob lab=vdd}
+T {MPO: hold driver: lgm's kick pin (MSK 20u, MKP/MKN, MSN1), MSK1, MSK4, MSK10; at 4u/2u the enabled operating point failed at ss_cold} 1820 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3500 0 0 {name=MNO w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 3470 0 0 {name=lmnod lab=hold}
+C {lab_pin.sym} 2280 3500 0 0 {name=lmnog lab=holdb}
+C {lab_pin.sym} 2320 3530 0 0 {name=lmnos lab=vss}
+C {lab_pin.sym} 2320 3500 0 0 {name=lmnob lab=vss}
+T {MNO: hold driver} 2240 3550 0 0 0.2 0.2 {}

@@ -96,7 +96,7 @@ only once `vg` is up, so `in` never pulls a large current through the source's 2
 
 Each cds also makes a wake `hold` (= `en` and not ready): a wake timer, MPW (a third of pg's diode, about 3 uA
 once pg carries its current) charging CW (0.34 pF), reset by `kick` and in power-down, ends it through a NOR
-about 50 ns after the kick at tt, later when the bias is late. While `hold` is high, pg and pz (the z source's
+about 50 ns after the kick at tt, later when the bias is late; two inverters give `holdb` and a sharp `hold`. While `hold` is high, pg and pz (the z source's
 gate line) are boosted 5x by switched copies of their own diodes and sinks at the same density, and lgm's kick
 pin (zref pre-charge, z held at zref) stays on, so z is released with cds's bias up. The dg follower (MSK3) stays
 on the kick alone. Figures and what is still open: doc/failures.md, "Wake-up".

@@ -181,3 +181,16 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   and the kick diodes' channel charge) while z is released at the same moment, so settling is longer than with
   an ideal 100 ns hold (243 ns). Open: a dg pre-charge that follows the corner, a DAC kick at its level at
   ff_hot (MPK at L = 2 um against MPR's 4 um), and z released some 20 ns after the boost.
+- pz during the hold fell to 0.47 V at tt and 0.25 V at ss_cold (level 0.55 and 0.46 V): with MPZRK as a
+  diode on kzr, MSK5's drop put MPZRK's gate above pz, and the 4x sink pulled pz down until MPZR and MPZ carried
+  the difference; z1 and z2 were driven to 0.8 to 1.06 V through lgm's z switch. A PMOS gate-sense switch stalled
+  near |VTP| above pz. Fix: MPZRK's gate joined to pz by an NMOS (MSK10), its drain by MSK5; pz within 5 mV of its
+  level by the end of the hold at tt. Settling at tt 373 to 355 ns.
+- The hold fell over about 15 ns (the NOR, 0.5u NMOS, driving lgm's 20u kick sink): lgm's zref kick source
+  (MPK) turned off at mid-swing while its sink (MSK into RZK) was still on, and zref fell 0.2 V (tt; 0.15 V at
+  ff_hot), then recovered with MCZ times RZ (about 90 ns). Fix: the NOR buffered twice (holdb, hold 4u/2u):
+  settling 355 to 164 ns at tt, 366 to 236 ns at ff_hot (scratch decks).
+- With the hold driver at 4u/2u the enabled operating point of `wake` and `glitch` failed at ss_cold and ss_bcs
+  (gmin and source stepping, then "Transient op failed"); a NOR at 8u/2u driving hold itself failed too. At 1u/0.5u
+  it converges: `signoff sim signoff/mekora.toml wake --corner tt --samples 0 --schematic`: settling 172.75 ns,
+  17.07 uA; at ss_cold 229.25 ns, 62.94 uA (the dg pre-charge, above).
