@@ -194,3 +194,8 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   (gmin and source stepping, then "Transient op failed"); a NOR at 8u/2u driving hold itself failed too. At 1u/0.5u
   it converges: `signoff sim signoff/mekora.toml wake --corner tt --samples 0 --schematic`: settling 172.75 ns,
   17.07 uA; at ss_cold 229.25 ns, 62.94 uA (the dg pre-charge, above).
+- p loop frozen during the hold again, now with pz right (MPCP's source switched off, fbp shorted to p): ss_cold
+  27.1 uA (62.9), ff_hot 25.3 uA (39.0), but tt 30.6 uA (17.1) and settling 332 ns at tt: while frozen, `in`
+  carries the tone and CDTA1's x1 in the 2 kohm, and the loop's engagement at the release pushes `in` up.
+  Not used. Open for R9: a dg pre-charge within about 20 mV at every corner (the follower is 0.19 V off at
+  ff_hot and ss_cold), or a frozen p loop with x1 held off as well.
