@@ -9,15 +9,21 @@ blocks are built to. Sizes inside a block, and the reason for each, sit beside t
 | block | file | ports, in order |
 |---|---|---|
 | tuning DAC | `xschem/tdac.sch` | `iref d0 d1 d2 d3 ibb1 ibb2 ib1 ib2 ibr1 ibr2 en enb kick vdd vss` |
-| current-differencing stage | `xschem/cds.sch` | `p n z ib en enb kick vdd vss fbp_d fbp_g fbn_d fbn_g` |
-| linear transconductor | `xschem/lgm.sch` | `z x1 x2 x3 ibb ibr en enb kick vdd vss` |
+| current-differencing stage | `xschem/cds.sch` | `p n z ib en enb kick vdd vss fbp_d fbp_g fbn_d fbn_g fby_d fby_g fba_d fba_g` |
+| linear transconductor | `xschem/lgm.sch` | `z x1 x2 x3 ibb ibr en enb kick vdd vss fbo_d fbo_g fbv_d fbv_g` |
 | enable | `xschem/enable.sch` | `en en_i enb_i kick vdd vss` |
 | CDTA | `xschem/cdta.sch` | `p n z x1 x2 x3 ib ibb ibr en enb kick vdd vss` |
 | biquad | `spice/mekora.spice` | `in lp bp iref en d0 d1 d2 d3 vdd vss` |
 
 `fbp_d`/`fbp_g` and `fbn_d`/`fbn_g` are the two ends of a break in each virtual-ground loop of `cds` (the node
 that drives the shunt, and the shunt's gate); `cdta.sch` joins each pair, and the `loop` bench puts its probe
-between them (the architecture's "pins joined in the parent").
+between them (the architecture's "pins joined in the parent"). `fby_d`/`fby_g` break the loop that holds y (the
+y amplifier's output, and MK's gate) and `fba_d`/`fba_g` the a-node follower loop (the follower's output, and
+the MA/MZA gates); `cdta.sch` joins them as `fby` and `fba`, and the `cds_loops` bench probes them.
+`lgm` has two such pairs: `fbo_d`/`fbo_g` in its
+output mirror (the drain of the input cascode MOK against the gates of the mirror) and `fbv_d`/`fbv_g` in the
+cascode bias (vc against the gate of the self-cascode foot MVB); `cdta.sch` joins them as `fbo` and `fbv`, and the
+`lgm_loops` block bench probes them.
 
 `ibr` (with `ibr1`, `ibr2` on the DAC) is the other change to the plan's port lists: the squaring active
 resistor needs a current that does not move with the code. Biased from `ibb`, Gm would follow the square root
@@ -40,8 +46,16 @@ PMOS keep at least 0.2 V across them at 1.14 V.
 ## Levels (closed at ss, -20 C, 1.14 V, code 15, with signal)
 
 - `p`, `n`: held at `vg`, 0.20 to 0.30 V, by local feedback in `cds`; they take DC currents of -30 to +30 uA
-  and signal currents of about 30 uA peak.
-- `z`: rest at the transconductor's reference `zref`, 0.55 to 0.79 V, swinging +-150 mV.
+  and signal currents of about 30 uA peak (50 uA with a 30 uA tone at 2 f0). `vg` follows the shunts' VGS (0.47 of a
+  replica's, through a divider): 0.24 V at ff, 85 C to 0.30 V at ss, -20 C, within 8 mV over the resistor
+  corners, so the common gates keep VDS above VDSsat at ff and hot (design review of the first cut, R6); the x
+  outputs of `lgm` sit at this level too, and want it at 0.24 V or more at ff, 85 C.
+- `z` of `cds`: a 50 uA class-A source; the largest `ip - in` at `z` is 43 uA with a 30 uA tone at 2 f0 (R12).
+- `z`: rest at the transconductor's reference `zref`, 0.55 to 0.79 V, swinging +-150 mV. `zref` is a fixed current
+  from the `ibr` line (7.5 uA) into an rppd (87 kohm): 0.63 to 0.67 V at tt, ss_cold and ff_hot, the same at every
+  code (a diode stack fed from IBB followed Vth and the code, down to 0.34 V at ff_hot, code 0). It follows the rppd
+  corner: 0.76 V at ff_wcs, about 0.55 V at ss_bcs. It must also stay below a1/a2 plus pair A's Vth (pair A's
+  drains): that bound sets the common-mode diode MC.
 - `x1..x3`: work from 0.2 V (a virtual ground) to 0.8 V (a 0.6 V load plus swing).
 - `en`, `d0..d3`: CMOS levels, 0 or `vdd`. `en_i` is high and `enb_i` low when enabled. `kick` is a high pulse
   of 20 to 60 ns from the rising edge of `en`.
@@ -62,10 +76,12 @@ level's state equations are the plan's: `s C1 v1 = -gm2 v2`, `s C2 v2 = iin + gm
 | `lgm` | HD3 of ix for 67 mV peak at z, 2 MHz | <= -46 dBc |
 | `lgm` | excess phase z to x at 12 MHz | <= 1 deg |
 | `lgm` | supply current at code 15 | <= 0.3 mA |
-| `cds` | `vg` | 0.20 to 0.30 V |
+| `cds` | `vg` | 0.20 to 0.30 V, tracking the shunts' VGS |
 | `cds` | excess phase p/n to z at 12 MHz | <= 1 deg |
 | `cds` + `lgm` | z node | Rz >= 400 kohm, Cz <= 100 fF |
 | `cds` | loop phase margin, `p` loaded by 2 kohm and 1.1 pF, DC -30/0/+30 uA | >= 60 deg (locked 45) |
+| `cds` | phase margin of the y and a-node loops (`cds_loops`) | >= 45 deg (project row) |
+| filter | a 30 uA tone at 2 f0 or 4 f0: gain change of a 5 uA tone at f0 | <= 1 dB (project row, R12) |
 | `cds` | supply current | <= 0.3 mA |
 | `tdac` | ibb1/ibb2 copy match | sigma <= 1% |
 | `tdac` | IBB within 1% after the `en` edge | <= 150 ns |
@@ -77,6 +93,13 @@ Power-down cuts every branch and drives every gate to its off rail; `iref` is st
 `kick` pre-charges what is slow: the DAC's PMOS gate line and the bias lines (`tdac`), `vg` and the diode gate
 (`cds`), and the transconductor's reference with `z` held at it (`lgm`). The shunts that hold `p` and `n` act
 only once `vg` is up, so `in` never pulls a large current through the source's 2 kohm.
+
+Each cds also makes a wake `hold` (= `en` and not ready): a wake timer, MPW (a third of pg's diode, about 3 uA
+once pg carries its current) charging CW (0.34 pF), reset by `kick` and in power-down, ends it through a NOR
+about 50 ns after the kick at tt, later when the bias is late; two inverters give `holdb` and a sharp `hold`. While `hold` is high, pg and pz (the z source's
+gate line) are boosted 5x by switched copies of their own diodes and sinks at the same density, and lgm's kick
+pin (zref pre-charge, z held at zref) stays on, so z is released with cds's bias up. The dg follower (MSK3) stays
+on the kick alone. Figures and what is still open: doc/failures.md, "Wake-up".
 
 ## Top level
 
@@ -116,9 +139,16 @@ unit keeps C1's and C2's leads equal.
   z inside `cdta.sch` carried 3 fF until the CDTA was drawn; the filter now simulates the CDTA's extraction, which
   carries its real wiring (see "Layout").
 - Poly resistor noise: an `rppd` of 1.2 kohm gives 4.46 nV/sqrt(Hz) in `.noise`, as a 1.2 kohm resistor does
-  (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` resistor are counted in the noise figure.
+  (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` divider are counted in the noise figure.
+- Local loops of `lgm`: the output mirror's MO-MOK loop and the vc self-cascode, each probed at its pin pair by
+  double injection in `lgm_loops` (row `lgm_local_loops_pm`, 45 deg); every other node of `lgm` is a diode, a
+  resistor or a forward stage (the bench says which).
+- Power-down ties in `lgm`: besides the clamped bias lines, MDT1 to MDT12 tie z, tb, np, sr, so, db1, db2, dm2, vm
+  and s1 to s3 to vss (at ss, -20 C their impedance to a rail was 0.3 to 230 Gohm, set by leakage alone).
 - Start-up: no block is self-biased. Every bias comes from `iref` through `tdac`, and `en` gates it, so there is
-  no start-up circuit to show. One cross-check was run: at ff, -20 C, code 3 (before the lead resistors and the
+  no start-up circuit to show. `cds` sets levels of its own from that bias (vg through the shunt replica, and
+  the loops that hold p, n, y and a); the `cds_start` bench ramps the supply over 20 us from all nodes at 0 V and
+  finds each of them within 1 uV of its operating point at every corner. One cross-check was run: at ff, -20 C, code 3 (before the lead resistors and the
   ibr change), a 3 us transient from all nodes at 0 V settled to z1 = 0.5894 V, z2 = 0.5325 V, the values of the
   operating point found with rshunt; the `wake` runs from power-down end within 1 dB of the steady runs.
 

@@ -37,6 +37,36 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
 - The follower peaked by 16 dB: fix, a 37 fF bypass. The new a-node loop coupled into the p loop through dg and
   dropped the margin at ss_cold to 46 deg: fix, 150 fF on dg. The 20 um follower leaked 0.43 uA at ff_hot in
   power-down: fix, a switch in its drain.
+- f0 at code 15 was 12.8 MHz at ff, 85 C, res and cap wcs (design review of the first cut, R6): vg, 10 uA in an
+  rppd, rose to 0.30 V with res wcs while the shunts' VGS fell, so MCGP/MCGN sat 71 mV inside triode (145 mV at
+  -30 uA) and p's loop lost its gain. Fix: vg from a replica of the shunt (MRS) through a divider.
+- The first replica, at MSP's density with 50 mV of offset from the level diode's current in the divider, moved
+  vg 14 mV between res bcs and wcs (the divider's current changed the replica's by 13%) and left MCGP 14 mV in
+  triode at ff_wcs. A wider replica and a 5 uA level diode held MCGP at +14 to +31 mV, but vg came down to
+  0.21 V at ff, 85 C, and code 0 there fell from 2.64 to 2.46 MHz: the tuning line at ff_hot, 85 C reached 7.3%
+  (locked row 6%), since lgm's x outputs sit at vg and its zref is already low at code 0 (R11). Both ends cannot
+  be met by moving vg alone: MCGP wants vg low at ff, lgm wants it at 0.24 V or more.
+- A narrower shunt (MSP 3.5 um, L = 0.5 um) raised VGS(MSP) but put the shunt and its copies 44 mV into triode at
+  ff: p gain 0.967, f0 at code 15 0.15 MHz lower. Fix instead: the shunt family (MSP, MSN, MZN, MCP1) and the
+  replica at L = 0.3 um, whose higher threshold in this kit lifts VGS by 35 mV at the same density; vg = 0.47 of
+  the replica's VGS, with the level diode's current taken back out of vg by MVS so the resistor corner moves it
+  by 8 mV only: vg 0.24 V at ff, 85 C to 0.30 V at ss, -20 C, MCGP 39 mV or more above VDSsat at every corner and
+  crossing, the shunts saturated too, tuning line 5.5% at ff_hot.
+- An out-of-band tone moved the in-band gain by 3.2 dB at tt (R12): the z source's 31 uA was below the largest
+  ip - in (43 uA with 30 uA at 2 f0), MK cut off and y swung rail to rail. A 65 uA source fixed that (0.58 dB) but
+  Rz fell to 260 to 330 kohm and Cz rose to 84 fF: Q at ff_wcs 1.52 and f0 at code 15 13.85 MHz at 1.14 V. A
+  longer MPZ (L 6 to 10 um) gained little (430 kohm at 10 um: the long PMOS's conductance stops falling), added
+  Cz and up to 9.7 uA of offset. Fix: 50 uA (MK keeps 7 uA at the peak; 0.2 to 0.6 dB), MPY 47 uA, the p and n
+  copies trimmed to unity gain (MCP1 +4%, MZN +0.8%), which gave back 0.9% of f0. Q at tt is 1.84 (1.96 before):
+  the top level's lead resistor now over-compensates (1.0 kohm gives 1.95).
+- The y regulation loop, never probed in the first cut, had 30 to 34 deg of margin; with the rg amplifier's tail
+  doubled for R12 it fell to 13 deg, and the a-node loop to 27 deg with MKA2 at 32 um. Fix: 70 fF (CY) on the
+  amplifier's output, its mirror at L = 3 um (L = 6 um put a pole near 50 MHz), CSA 96 fF, CDG 216 fF. A capacitor
+  on node a gave 58 deg but added 1.4 deg of p-path lag: not used. A Miller capacitor from fby to y instead of CY
+  gave 22 deg: not used.
+- In power-down p, n, z, y, ad, tl, rd, fd, kq and kr were held only by leakage (with 1 nA pushed in at ff_hot,
+  tl moved 0.19 V, rd 15 mV, kq 4 mV, kr went above vdd): the simulator's rshunt kept the operating point. Fix: a
+  switch to a rail on each (MSW12 to MSW20 in cds; p of CDTA1 by a switch on the top level, since p of CDTA2 is the pin in and a tie there would draw 125 uA from the mixer in power-down); each node now moves less than 0.1 mV.
 
 ## Linear transconductor
 
@@ -59,6 +89,44 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   Fix: a replica load for that drain.
 - A narrower input pair for more range at code 0 put pair A's tail in triode at ff_hot (code-0 Gm 17 uS).
   Reverted: the code-0 input range is still short of its target.
+- Mismatch (review of the first cut, R7): Q at code 8 spread 1.74 to 2.47 over 30 samples (sigma 0.19). With
+  mismatch in one group of devices at a time, the output mirror MO/MX gave sigma 0.124, the pair tails and their
+  copies 0.046, the PMOS and ibr mirrors 0.053, pairs A and B, the squaring diodes and MC together 0.009 (their
+  offsets move z by 10 to 13 mV but hardly Q), the other blocks 0.062. Cause: current mirrors in moderate
+  inversion (gm/Id near 20/V) on small areas, MO/MX at L = 0.2u (the short-L Vth roll-up and a 2 nm dL spread), and
+  copies drawn with `m`, which share one draw of dW and dL. Fix, first part: every matched unit its own instance.
+- The output mirror at four times the area (units 4u/0.4u or 4u/0.5u) raised the z-to-x lag at 12 MHz from 2.5 to
+  6.3 to 7.7 deg and Q at code 8 to 2.8 to 3.3: the pole of the mirror's gate line (gm of MO over the gates of MO
+  and the nine MX units) falls with area at a fixed current. Fix: units of 1.5u/0.4u (MO 2, each x copy 6) and CFF
+  from 8.5u to 10u square: lag 2.8 deg at tt; the mirror's share of the Q spread 0.124 to 0.068.
+- Pair tails at L = 2u (and 1.5u) for match: the lag rose to 3.8 to 4.4 deg and the Gm line error at ff_hot to 5.3%
+  (4.5%); the tails' vdsat grew against a fixed zref. Reverted to L = 1u units.
+- MPBP and MPA at 2u/1u against MPB1 and MPX at L = 0.5u: the vbp mirror ratio moved and the x offset at ss_cold
+  rose to +8.4 uA. Reverted to 1u/0.5u units; the I_R chain (MNBR, MNR, MPBR, MPR1/2) went to L = 2u instead.
+- Attempt record for R7 (row `q_mid_sigma`, 0.10): (1) split units and the 1.5u/0.4u mirror: 0.118 (scratch copy);
+  (2) plus tails, PMOS and I_R mirrors as separate or larger units: 0.118 (scratch copy); (3) the mirror at 3 and 9
+  units with CFF 12u: the mirror's share 0.043, but Q at tt fell to 1.73 and at ss_cold to 1.61 (the larger CFF
+  loads z). The landed cut gives 0.165 (1.75 to 2.31) in the signoff run. What is left: z rests off zref by the x offsets
+  (systematic +25 mV at tt, +83 mV at ff_hot in the filter; sigma 42 mV with cds), and pair A's Gm falls off its
+  peak there; the other blocks' share is 0.062.
+- zref: a diode stack (MZR on MTR) fed IBB/4 followed Vth and the code: 0.34 V at ff_hot, code 0 against the window
+  0.55 to 0.79 V (review R11), with MTA in triode. Fix: a fixed current (2 units on the ibr line, 7.5 uA) into an
+  rppd, RZ: 0.63 to 0.67 V at the locked corners, at every code. First at 0.77 V: pair A's drains (a1, a2 = sr + Vgs(MR),
+  0.53 V at ff_hot) fell below zref - Vth and pair A went into triode (Gm at code 8, ff_hot: 97 uS). Fix: zref
+  0.65 V at tt and MC from 20u to 5u (a1, a2 up by about 60 mV). At 0.65 V the crossing ff_wcs (rppd high) put zref
+  at 0.76 V and the filter's z1 at 0.93 V (Q 0.83): the x offsets grow with zref (MNP's Vds follows pair A's tail,
+  so the vbp line rises with zref while pair B's current does not; -5.6 uA at code 8). Tried zref at 0.61 V (RZ
+  150u): ff_wcs Q 1.29, ss_bcs Q 1.46, and at ss_cold the tune line error rose to 5.37% (6%) with f0 at code 15 at
+  14.89 MHz; kept 0.65 V. Open: the x offset's dependence on zref (the crossing ff_wcs, Q 0.83; 1.60 before).
+- The rppd reference without a bypass added 1.7 deg of z-to-x lag: pair A's tail couples z into zref's 87 kohm.
+  Fix: MCZ, 1 pF of gate, on zref.
+- Kick source as a 94:1 copy of the zref source: one finger of 94u gave 8.6 uA (W past the model's range); with ten
+  fingers its gate (0.45 pF) could not come down from vdd within the kick on 4 uA. Fix: MPK stays a switch into a
+  2.4 kohm rppd (RZK, switched by MSK): zref during the kick within 50 mV of its level at tt, ss_cold and ff_hot.
+- `lgm_linearity` at ff_hot (4.19%, row 3%): the Gm(IBB) curve is concave there; pair B moves from weak to moderate
+  inversion over the codes and MTB nears triode at code 15 (tb 0.10 V). Attempts: (1) MC 20u to 5u (tb up):
+  3.43%; (2) MC 10u: 3.89%; (3) MC 3u: 8.6% (MB1 near triode at code 0, db1 too low). Left at MC 5u, 3.43%; tt
+  0.77%, ss_cold 1.16%. Next: a higher db1 (a narrower MOC) with MC 3u, or pair B at a lower overdrive.
 
 ## Whole filter
 
@@ -111,3 +179,57 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   so one operating point serves. Later, with the final wiring, that one operating point fell back too (gmin and
   source stepping failed; the transient result left z 9 mV off): a nodeset near the rest levels and rshunt 1e9 in
   the CDTA's own configuration (1e10 in the project's) converge directly at every corner.
+## Wake-up (design review of the first cut, R9)
+
+Figures from scratch decks equal to `benches/wake.sp`'s wake run (en rises at 200 ns, mid code, 10 MHz 10 uA
+tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt --samples 0 --schematic` (48.5 uA,
+320.75 ns). iret includes the tone, which flows in the 2 kohm until the p loop takes it.
+
+- Start (tt): 48.5 uA at 62 ns, settling 320.75 ns. cds's pg came up about 150 ns after the edge: `ib` arrives
+  from the DAC only near the kick's end, and the kick diode MPRK was switched in by an NMOS pass (MSK2) whose
+  source sits at pg (0.57 V): it dropped 0.48 V and left MPRK in triode. vg and dg sagged with the partial bias
+  (vg 0.17 V against 0.27 V) and the p loop pulled `in` down. Fix: MSK2 a PMOS, MB1K four exact copies of MB1.
+- pg boost on an ideal 100 ns hold, with the NMOS pass: iret 22.9 uA, settling 409 ns (pg 26 mV low while
+  boosted, vg 0.30 V, `in` pushed up). With the PMOS pass: 20.2 uA, 370 ns; z1 still fell to 0.05 V at 60 to
+  80 ns: the z source's gate line pz (MPZ 60u/4.5u, about 2.4 pF on 9.5 uA) had no kick and came up last.
+  Fix: the same boost on pz (MB2K, MPZRK, MSK4, MSK5): 18.1 uA, 396 ns.
+- Holding z at zref (lgm's kick pin) as long as the boost: 18.2 uA, 261 ns; the whole lgm kick on the hold:
+  18.1 uA, 243 ns (tt). Kept: lgm's kick pin is driven by cds's `hold`.
+- dg follower (MSK3) removed: 110 uA (fbp rises before dg, MSP pulls `in` down). Follower kept on the hold
+  (0.5u/1u): 37 uA at tt, 47 uA at ff_hot: its current runs through MD into vg and lifts vg and dg by 60 to 90 mV
+  (`in` pushed up). Kept on the kick alone.
+- dg cluster boosted with the hold (4x copies of MPD, MD and MVS, switched): 72.5 uA at tt, 30.5 uA at ff_hot:
+  dg fell to 0.45 V when the follower let go (the 4x diode drains dg before pg is up). Not used.
+- The pz kick diode with its gate on pz (as MPRK is on pg) moved mid at tt: Q 1.7527 to 1.8429, f0 12.825 to
+  12.811 MHz (`signoff sim signoff/mekora.toml mid --corner tt --samples 0 --schematic`): 1.7 pF of triode gate
+  on the z source's gate line. Fix: MPZRK is a diode on its own node kzr, joined to pz by MSK5 while hold is high
+  and held off at vdd by MSW22 otherwise: Q 1.7528, f0 12.8251 MHz.
+- p loop frozen while hold is high (MPCP's source switched off, fbp shorted to p), ss_cold: 41.6 uA at the
+  release (135 ns) and `in` drifting to 0.37 V during the hold: without its loop `in` takes CDTA1's x1 current
+  and the tone in the 2 kohm. Not used.
+- Self-timed hold (MPW, CW, MNW1/2, NOR, this cut): tt 17.1 uA, settling 373 ns; ff_hot 38.9 uA at 50 ns,
+  371 ns; ss_cold 62.9 uA at 50 ns, 469 ns. The follower (MSK3) sets dg to vdd less an NMOS VGS, which moves
+  against dg's own level over the corners: 0.70 against 0.51 V at ff_hot (`in` pushed up while the late `ib`
+  is still low: the DAC's pg is 48 mV above its level at the kick's end), 0.53 against 0.71 V at ss_cold (`in`
+  pulled down until MPD's 5 uA recharges CDG). The hold's release also bumps pg by about 12 mV (the switches'
+  and the kick diodes' channel charge) while z is released at the same moment, so settling is longer than with
+  an ideal 100 ns hold (243 ns). Open: a dg pre-charge that follows the corner, a DAC kick at its level at
+  ff_hot (MPK at L = 2 um against MPR's 4 um), and z released some 20 ns after the boost.
+- pz during the hold fell to 0.47 V at tt and 0.25 V at ss_cold (level 0.55 and 0.46 V): with MPZRK as a
+  diode on kzr, MSK5's drop put MPZRK's gate above pz, and the 4x sink pulled pz down until MPZR and MPZ carried
+  the difference; z1 and z2 were driven to 0.8 to 1.06 V through lgm's z switch. A PMOS gate-sense switch stalled
+  near |VTP| above pz. Fix: MPZRK's gate joined to pz by an NMOS (MSK10), its drain by MSK5; pz within 5 mV of its
+  level by the end of the hold at tt. Settling at tt 373 to 355 ns.
+- The hold fell over about 15 ns (the NOR, 0.5u NMOS, driving lgm's 20u kick sink): lgm's zref kick source
+  (MPK) turned off at mid-swing while its sink (MSK into RZK) was still on, and zref fell 0.2 V (tt; 0.15 V at
+  ff_hot), then recovered with MCZ times RZ (about 90 ns). Fix: the NOR buffered twice (holdb, hold 4u/2u):
+  settling 355 to 164 ns at tt, 366 to 236 ns at ff_hot (scratch decks).
+- With the hold driver at 4u/2u the enabled operating point of `wake` and `glitch` failed at ss_cold and ss_bcs
+  (gmin and source stepping, then "Transient op failed"); a NOR at 8u/2u driving hold itself failed too. At 1u/0.5u
+  it converges: `signoff sim signoff/mekora.toml wake --corner tt --samples 0 --schematic`: settling 172.75 ns,
+  17.07 uA; at ss_cold 229.25 ns, 62.94 uA (the dg pre-charge, above).
+- p loop frozen during the hold again, now with pz right (MPCP's source switched off, fbp shorted to p): ss_cold
+  27.1 uA (62.9), ff_hot 25.3 uA (39.0), but tt 30.6 uA (17.1) and settling 332 ns at tt: while frozen, `in`
+  carries the tone and CDTA1's x1 in the 2 kohm, and the loop's engagement at the release pushes `in` up.
+  Not used. Open for R9: a dg pre-charge within about 20 mV at every corner (the follower is 0.19 V off at
+  ff_hot and ss_cold), or a frozen p loop with x1 held off as well.
