@@ -113,7 +113,7 @@ while code < 16
     print idd_c15_ua
     echo "regions at code 15, vz = zref: vgs, vth, vds, vdsat (the PSP operating-point vdss) in V, id in uA;"
     echo "sat when vds > vdsat; strong when vgs - vth > 0.1 V, moderate above -0.1 V, else weak"
-    foreach d mnbb1 mta1 mtb1 mnp1 mnpc mnbr1 mnr mzd ma1 ma2 mr1 mr2 mc mb1 mb2 moc mo1 mx1a mx2a mx3a mok mxk1a mxk2a mxk3a mvc mvb mocr mor mb3 mt3a moc3 mo3a mxda mxdk mrr mcr mdn1 mdn2 mdn3 mdn4 mdn5 mdn6 mdn7 mkn msn1 msk mdt1
+    foreach d mnbb1 mta1 mtb1 mnp1 mnpc mnbr1 mnr mzd ma1a ma2a mr1a mr2a mc mb1a mb2a moca mo1 mx1a mx2a mx3a mok mxk1a mxk2a mxk3a mvc mvb mocra mora mb3a mt3a moc3a mo3a mxda mxdk mrra mcr mdn1 mdn2 mdn3 mdn4 mdn5 mdn6 mdn7 mkn msn1 msk mdt1
       let rg_id = @n.xdut.x{$d}.nsg13_lv_nmos[ids] * 1e6
       let rg_vgs = @n.xdut.x{$d}.nsg13_lv_nmos[vgs]
       let rg_vth = @n.xdut.x{$d}.nsg13_lv_nmos[vth]

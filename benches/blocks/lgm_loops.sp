@@ -8,7 +8,7 @@ lgm_loops: phase margin of the local feedback loops of lgm at codes 0, 8 and 15
 * two sides. The two injections run at once in separate copies (xa, xb for fbo; xc, xd for fbv).
 * The loops: fbo_d -> MO gates -> so -> MOK source -> fbo_d (MO pulls so down, MOK's drain follows: negative, two
 * nodes, the fbo gate line and so); fbv_d -> MVB gate -> vm -> MVC source -> fbv_d (the self-cascode, negative).
-* No other node of lgm closes a loop: MR1/MR2, MC, MNBB, MNBR, MPBP, MPBR, MOC, MOCR and MOR are plain diodes (one
+* No other node of lgm closes a loop: MR1A-2B, MC, MNBB, MNBR, MPBP, MPBR, MOCA-B, MOCRA-B and MORA-B are plain diodes (one
 * node each, its own gate); zref is a current into a resistor (RZ), no longer a replica that feeds itself; the
 * pairs and the x copies drive forward only. No level biases itself: every bias is a diode or a resistor fed from
 * ibb or ibr, so there is no start-up state to show (an unpowered ibb or ibr leaves every branch off).

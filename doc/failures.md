@@ -127,6 +127,36 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   inversion over the codes and MTB nears triode at code 15 (tb 0.10 V). Attempts: (1) MC 20u to 5u (tb up):
   3.43%; (2) MC 10u: 3.89%; (3) MC 3u: 8.6% (MB1 near triode at code 0, db1 too low). Left at MC 5u, 3.43%; tt
   0.77%, ss_cold 1.16%. Next: a higher db1 (a narrower MOC) with MC 3u, or pair B at a lower overdrive.
+  Met by the second cut (zref from Vgs(MZD) plus a fixed drop, the fold replica): 0.36% tt, 1.71% ss_cold,
+  1.78% ff_hot, 1.07 to 2.27% at the crossings ff_wcs, ss_bcs, ss_cold_low, ff_hot_low, ff_wcs_low.
+- Merged with the second cds (R7 run on the whole filter): `signoff sim signoff/mekora.toml mid --corner tt
+  --samples 30 --schematic` gives Q 1.45 to 2.50 at code 8, sigma 0.231 (row `q_mid_sigma` 0.10; the locked
+  `q_mid_mismatch` misses at sample 18, 1.452), mean 1.82, z1 sigma 44 mV, z2 41 mV. Group runs of the same 30
+  seeds with mismatch on in one group only (the kit's `mm_ok=0` elsewhere, scratch decks): lgm alone 0.096,
+  cds alone 0.100, tdac, enable and the top-level passives 0.009, lgm and cds together 0.195. Inside lgm
+  (15 seeds each): MO1-2, MOC and MO3 0.040, the tails MNBB/MTA/MTB 0.040, the PMOS lines 0.034, the I_R
+  mirror MNBR/MNR 0.022, MNP/MNPC 0.017, the vbx replica 0.015, the x copies MX 0.015, pairs and squaring
+  diodes 0.012, MVC/MVB 0.013, MOK/MXK 0.010. The z rest spread comes mostly from cds (z1 38 mV, z2 27 mV
+  with cds alone; 18 mV with lgm alone). Cause of the excess over the sum of the parts: the filter's Q is convex
+  in the z rest. A DC current forced into z2 or z1 at tt (nominal) shows it: z2 46 mV low raises Q from 1.76
+  to about 1.90, 44 mV high lowers it to 1.72; both z 46 mV low give 1.95. In lgm alone (code 8, tt) Gm peaks
+  at zref + 30 mV (186 uS), and falls to 172 uS at zref - 60 mV while the z-to-x lag at 12 MHz rises from
+  2.24 to 3.12 deg: the core's balance point is not its flattest point, so offsets from both blocks add in z
+  and the low side raises Q. Not fixed: the fix needs the cds z offset (cds's share) and a Gm and lag flat over
+  +-50 mV about the z rest (pair A's range at code 8); centring Q with the lead resistors cannot bring a
+  1.05-wide spread into the 1.5 to 2.5 window.
+- Fix, first part (R7): the Gm and lag curvature about zref. The z-to-x lag rose at both ends of z (MO's current
+  falls at high z, so the fbo pole slows; at low z MO's larger current pushes it into triode under the vc
+  cascode). Output mirror standing current I_O from 0.75 IBB to IBB (MPB1/2/3 at 8 units), vc bias IBB/2 (MPVC2,
+  MVC 5u, MVB 0.8u, MO's Vds up), MOC units 10u (2 x 5u gave 2.95% line error at ss_cold, 2 x 7u 2.8% with the
+  new I_O): lag at 12 MHz 1.45 deg at tt (2.2 before), 1.4 to 1.8 deg over zref +-40 mV, every block row met at the
+  locked corners and five crossings. Q sigma at tt fell from 0.231 to 0.124 with the 1.2 kohm lead (Q 1.42 to
+  2.06), the lead cut to l = 2.8 um (about 0.76 kohm) centres it: Q 1.58 to 2.40 over the 30 samples, sigma 0.161,
+  nominal 1.78 (`signoff sim signoff/mekora.toml mid --corner tt --samples 30 --schematic`). A 2.4 um lead gave
+  1.62 to 2.50, sigma 0.173 (sample 5 over 2.5). Costs: Rx at x = 0.25 V 40 to 196 kohm (85 to 352 before), about
+  +58 uA a transconductor at code 15, tt. Still open: `q_mid_sigma` (0.161 against 0.10): the rest is cds's z
+  offset (z1 sigma 53 mV) on the Gm slope of pair A (164 to 186 uS over zref -80 to +80 mV) and the mismatch
+  shares above; sigma of Q grows as Q squared, so a centred Q of 2 needs sigma(1/Q) near 0.025.
 
 ## Whole filter
 
