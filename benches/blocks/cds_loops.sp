@@ -24,7 +24,7 @@ xdut p n z ib en enb kick vdd 0 fbp fbp fbn fbn fby_d fby_g fba_d fba_g cds
 iib 0 ib 10u
 rs p ret 2k
 cs p ret 1p
-xg zg p n x3 ibbg ibrg en enb vdd vdd 0 lgm
+xg zg p n x3 ibbg ibrg en enb vdd vdd 0 fbog fbog fbvg fbvg lgm
 iibbg 0 ibbg 12u
 iibrg 0 ibrg 7u
 vx3 x3 0 0.6
