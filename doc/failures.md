@@ -68,6 +68,20 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   tl moved 0.19 V, rd 15 mV, kq 4 mV, kr went above vdd): the simulator's rshunt kept the operating point. Fix: a
   switch to a rail on each (MSW12 to MSW20 in cds; p of CDTA1 by a switch on the top level, since p of CDTA2 is the pin in and a tie there would draw 125 uA from the mixer in power-down); each node now moves less than 0.1 mV.
 
+- Q spread with mismatch (design review of the first cut, R7), cds's share: over 30 fixed seeds at tt the
+  `cds_dc` bench gives a z offset current of sigma 4.6 uA and p-to-z and n-to-z gains of sigma 5.3% and 3.2%.
+  Runs with mismatch in one group of cds devices at a time (12 seeds, scratch decks): MSP/MCP1 2.9 uA and 3.8%
+  of p gain, MA/MZA 1.6 uA, MSN/MZN 1.6 uA and 2.1% of n gain, MPZ/MPZR/MB2 1.2 uA, MPY/MPR/MB1 1.1 uA; the rest
+  below 0.3 uA. Attempt 1: MSP, MCP1, MSN, MZN, MRS, MA, MZA and MB0-2 at twice W and twice L (four times the
+  area, same density): z offset sigma 1.5 uA, p gain 1.8%, n gain 0.9%, vg unchanged; but the a-node loop fell
+  to 38 deg (MA/MZA gates on the follower) and the out-of-band tone's shift rose to 1.17 dB at tt. Attempt 2:
+  MA/MZA as before: loops 55 deg, shift 0.95 dB at tt, 1.02 dB at ss_cold (MSP at L = 0.6 um on the blocker's
+  path), and MCGP 28 mV inside triode at ff, 85 C, wcs, 1.14 V (the L = 0.6 um shunts lose the short-channel Vth
+  rise that gives MCGP its room, R6). Attempt 3: the shunt family and the replica at twice W, L = 0.3 um: shift
+  0.94 dB at ss_cold, but the lower density drops VGS and MCGP is 19 mV in triode at the same crossing (6 mV above
+  with MB0-2 as before, vg 0.21 V). Not used: the shunts' density and L are set by R6; a smaller offset at z needs
+  another way (a z source whose standing current follows the sinks it balances, or offset-free copies).
+
 ## Linear transconductor
 
 - L = 1 um NMOS mirrors: DIBL made the PMOS balance line 19% high, so 1.3 uA of pair A's DC leaked into the
