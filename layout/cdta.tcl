@@ -22,114 +22,181 @@ set devices {
     {xd.MB0    n  2     1    1  1  ib     ib     vss}
     {xd.MB1    n  1.9   1    1  1  pg     ib     vss}
     {xd.MB2    n  1.9   1    1  1  pz     ib     vss}
-    {xd.MB1K   n  2     1    1  4  kq     ib     vss}
-    {xd.MSS    n  1     1    1  1  ag     ib     vss}
-    {xd.MSW3   n  1     0.13 1  1  ib     enb    vss}
-    {xd.MSK1   n  2     0.13 1  1  pg     kick   kq}
-    {xd.MSK2   n  2     0.13 1  1  pg     kick   kr}
-    {xd.MSK3   n  1     0.13 1  1  vdd    kick   dg}
+    {xd.MB1K   n  1.9   1    1  4  kq     ib     vss}
+    {xd.MB2K   n  1.9   1    1  4  kz     ib     vss}
+    {xd.MSS    n  1     1    1  1  fba    ib     vss}
+    {xd.MVS    n  1     1    1  1  vg     ib     vss}
     {xd.MD     n  4     0.5  1  1  dg     dg     vg}
-    {xd.MCGP   n  4.5   0.5  2  2  fbp    dg     p}
-    {xd.MCGN   n  4.5   0.5  2  2  fbn    dg     n}
-    {xd.MKA2   n  4     0.5  2  2  a      dg     ad}
+    {xd.MRS    n  0.6   0.3  1  1  rs     rs     vss}
+    {xd.MCGP   n  4.5   0.5  2  4  fbp    dg     p}
+    {xd.MCGN   n  4.5   0.5  2  4  fbn    dg     n}
+    {xd.MKA2   n  4     0.5  2  4  a      dg     ad}
+    {xd.MSP    n  1.5   0.3  1  2  p      fbp    vss}
+    {xd.MCP1   n  1.56  0.3  1  1  ad     fbp    vss}
+    {xd.MSN    n  1.5   0.3  1  2  n      fbn    vss}
+    {xd.MZN    n  1.512 0.3  1  2  y      fbn    vss}
+    {xd.MA     n  6     0.5  1  1  ad     fba    vss}
+    {xd.MZA    n  6     0.5  1  2  y      fba    vss}
+    {xd.MK     n  6     0.5  2  1  z      fby    y}
+    {xd.MNRD   n  1     3    1  1  rd     rd     vss}
+    {xd.MNRO   n  1     3    1  1  fby    rd     vss}
+    {xd.MFA    n  5     0.5  4  1  fd     a      fba}
+    {xd.MSW3   n  1     0.13 1  1  ib     enb    vss}
     {xd.MSW4   n  1     0.13 1  1  dg     enb    vss}
-    {xd.MSP    n  2.5   0.5  1  2  p      fbp    vss}
-    {xd.MCP1   n  2.56  0.5  1  1  ad     fbp    vss}
     {xd.MSW5   n  1     0.13 1  1  fbp    enb    vss}
-    {xd.MSN    n  2.5   0.5  1  2  n      fbn    vss}
-    {xd.MZN    n  2.5   0.5  1  2  y      fbn    vss}
     {xd.MSW6   n  1     0.13 1  1  fbn    enb    vss}
-    {xd.MA     n  6     0.5  1  1  ad     ag     vss}
-    {xd.MZA    n  6     0.5  1  2  y      ag     vss}
-    {xd.MSW9   n  1     0.13 1  1  ag     enb    vss}
-    {xd.MK     n  6     0.5  2  1  z      rg     y}
-    {xd.MSW8   n  1     0.13 1  1  rg     enb    vss}
-    {xd.MNRD   n  1     6    1  1  rd     rd     vss}
-    {xd.MNRO   n  1     6    1  1  rg     rd     vss}
-    {xd.MFA    n  5     0.5  4  1  fd     a      ag}
     {xd.MSW7   n  1     0.13 1  1  a      enb    vss}
+    {xd.MSW8   n  1     0.13 1  1  fby    enb    vss}
+    {xd.MSW9   n  1     0.13 1  1  fba    enb    vss}
+    {xd.MSW12  n  1     0.13 1  1  n      enb    vss}
+    {xd.MSW13  n  1     0.13 1  1  z      enb    vss}
+    {xd.MSW14  n  1     0.13 1  1  y      enb    vss}
+    {xd.MSW15  n  1     0.13 1  1  ad     enb    vss}
+    {xd.MSW16  n  1     0.13 1  1  tl     enb    vss}
+    {xd.MSW17  n  1     0.13 1  1  rd     enb    vss}
+    {xd.MSW18  n  1     0.13 1  1  fd     enb    vss}
+    {xd.MSW19  n  1     0.13 1  1  kq     enb    vss}
+    {xd.MSW21  n  1     0.13 1  1  kz     enb    vss}
+    {xd.MSK1   n  2     0.13 1  1  pg     hold   kq}
+    {xd.MSK3   n  1     0.13 1  1  vdd    kick   dg}
+    {xd.MSK4   n  2     0.13 1  1  pz     hold   kz}
+    {xd.MSK10  n  1     0.13 1  1  kzg    hold   pz}
+    {xd.MNW1   n  1     0.13 1  1  wt     kick   vss}
+    {xd.MNW2   n  1     0.13 1  1  wt     enb    vss}
+    {xd.MNN1   n  0.5   0.13 1  1  hn     wt     vss}
+    {xd.MNN2   n  0.5   0.13 1  1  hn     enb    vss}
+    {xd.MNI    n  1     0.13 1  1  holdb  hn     vss}
+    {xd.MNO    n  0.5   0.13 1  1  hold   holdb  vss}
     {xd.MPR    p  3     1    1  1  pg     pg     vdd}
-    {xd.MPD    p  3.15  1    1  1  dg     pg     vdd}
+    {xd.MPD    p  1.6   1    1  1  dg     pg     vdd}
     {xd.MPCP   p  9     2    1  3  fbp    pg     vdd}
     {xd.MPCN   p  9     2    1  3  fbn    pg     vdd}
     {xd.MPA    p  10    2    3  1  a      pg     vdd}
-    {xd.MPY    p  5.125 1    4  1  y      pg     vdd}
-    {xd.MPT    p  2.25  1    1  1  tl     pg     vdd}
-    {xd.MPRK   p  3     1    4  1  kr     pg     vdd}
-    {xd.MSW1   p  1     0.13 1  1  pg     en     vdd}
-    {xd.MPZR   p  8     3    1  1  pz     pz     vdd}
-    {xd.MPZ    p  6     3    1  4  z      pz     vdd}
-    {xd.MSW2   p  1     0.13 1  1  pz     en     vdd}
-    {xd.MPRY   p  4     1    1  1  rg     y      tl}
+    {xd.MPY    p  7.2   1    2  1  y      pg     vdd}
+    {xd.MPT    p  4.5   1    1  1  tl     pg     vdd}
+    {xd.MPVR   p  4.5   1    1  1  rs     pg     vdd}
+    {xd.MPRK   p  3     1    1  4  kr     pg     vdd}
+    {xd.MPW    p  1     1    1  1  wt     pg     vdd}
+    {xd.MPZR   p  12    4.5  1  1  pz     pz     vdd}
+    {xd.MPZ    p  5     4.5  3  4  z      pz     vdd}
+    {xd.MPZRK  p  12    4.5  1  4  kzr    kzg    vdd}
+    {xd.MPRY   p  4     1    1  1  fby    y      tl}
     {xd.MPRV   p  4     1    1  1  rd     n      tl}
+    {xd.MSW1   p  1     0.13 1  1  pg     en     vdd}
+    {xd.MSW2   p  1     0.13 1  1  pz     en     vdd}
     {xd.MSW10  p  1     0.13 1  1  fd     enb    vdd}
-    {xd.RVG    r  1     48   1  2  vg     vss}
+    {xd.MSW20  p  1     0.13 1  1  kr     en     vdd}
+    {xd.MSW22  p  1     0.13 1  1  kzg    hold   vdd}
+    {xd.MSW23  p  1     0.13 1  1  kzr    hold   vdd}
+    {xd.MSK2   p  4     0.13 1  1  pg     holdb  kr}
+    {xd.MSK5   p  4     0.13 1  1  pz     holdb  kzr}
+    {xd.MPN1   p  2     0.13 1  1  hm     enb    vdd}
+    {xd.MPN2   p  2     0.13 1  1  hn     wt     hm}
+    {xd.MPI    p  2     0.13 1  1  holdb  hn     vdd}
+    {xd.MPO    p  1     0.13 1  1  hold   holdb  vdd}
+    {xd.RV1    r  1     34   1  6  rs     vg}
+    {xd.RV2    r  1     36.2 1  5  vg     vss}
     {xd.RCP    r  1     20   1  1  fbp    cpp}
     {xd.RCN    r  1     20   1  1  fbn    cpn}
     {xd.CCP    c  10    10   1  1  cpp    vss}
     {xd.CCN    c  10    10   1  1  cpn    vss}
-    {xd.CDG    c  10    10   1  1  dg     vss}
-    {xd.CSA    c  5     5    1  1  a      ag}
+    {xd.CDG    c  12    12   1  1  dg     vss}
+    {xd.CSA    c  8     8    1  1  a      fba}
+    {xd.CY     c  6.8   6.8  1  1  fby    vss}
+    {xd.CW     c  15    15   1  1  wt     vss}
     {xg.MNBB   n  4     1    1  4  ibb    ibb    vss}
     {xg.MTA    n  4     1    1  4  ta     ibb    vss}
     {xg.MTB    n  4     1    1  8  tb     ibb    vss}
-    {xg.MNP    n  4     1    1  2  np     ibb    vss}
+    {xg.MT3    n  4     1    1  4  t3     ibb    vss}
+    {xg.MNP    n  4     1    1  4  np     ibb    vss}
+    {xg.MNPC   n  4     1    1  1  vbp    zref   np}
+    {xg.MNBR   n  4     2    1  2  ibr    ibr    vss}
+    {xg.MNR    n  4     2    1  1  vbpr   ibr    vss}
+    {xg.MZD    n  3     1    1  1  zref   zref   zt}
+    {xg.MA1    n  1     1    1  2  a1     z      ta}
+    {xg.MA2    n  1     1    1  2  a2     zref   ta}
+    {xg.MR1    n  0.76  1    1  2  a1     a1     sr}
+    {xg.MR2    n  0.76  1    1  2  a2     a2     sr}
+    {xg.MRR    n  0.76  1    1  2  ar     ar     srr}
+    {xg.MC     n  5     1    1  1  sr     sr     vss}
+    {xg.MCR    n  2.5   1    1  1  srr    srr    vss}
+    {xg.MB1    n  0.6   0.5  1  2  db1    a2     tb}
+    {xg.MB2    n  0.6   0.5  1  2  db2    a1     tb}
+    {xg.MB3    n  0.6   0.5  1  2  db3    ar     t3}
+    {xg.MOC    n  10    1    1  2  db1    db1    fbo}
+    {xg.MOCR   n  10    1    1  2  db2    db2    dm2}
+    {xg.MOC3   n  10    1    1  2  db3    db3    f3}
+    {xg.MO     n  1.5   0.4  1  2  so     fbo    vss}
+    {xg.MX1    n  1.5   0.4  1  6  s1     fbo    vss}
+    {xg.MX2    n  1.5   0.4  1  6  s2     fbo    vss}
+    {xg.MX3    n  1.5   0.4  1  6  s3     fbo    vss}
+    {xg.MOR    n  1.5   0.4  1  2  dm2    dm2    vss}
+    {xg.MO3    n  1.5   0.4  1  2  f3     f3     vss}
+    {xg.MXD    n  1.5   0.4  1  2  sd     f3     vss}
+    {xg.MOK    n  10    1    1  1  fbo    fbv    so}
+    {xg.MXK1   n  10    1    1  3  x1     fbv    s1}
+    {xg.MXK2   n  10    1    1  3  x2     fbv    s2}
+    {xg.MXK3   n  10    1    1  3  x3     fbv    s3}
+    {xg.MXDK   n  10    1    1  1  vbx    db3    sd}
+    {xg.MVC    n  5     1    1  1  fbv    fbv    vm}
+    {xg.MVB    n  0.8   1    1  1  vm     fbv    vss}
+    {xg.MCZ    n  10    10   1  1  vss    zref   vss}
     {xg.MDN1   n  0.5   0.13 1  1  ibb    enb    vss}
-    {xg.MNPC   n  2     1    1  1  vbp    zref   np}
-    {xg.MNBR   n  2     1    1  2  ibr    ibr    vss}
-    {xg.MNR    n  2     1    1  1  vbpr   ibr    vss}
     {xg.MDN2   n  0.5   0.13 1  1  ibr    enb    vss}
-    {xg.MA1    n  2     1    1  1  a1     z      ta}
-    {xg.MA2    n  2     1    1  1  a2     zref   ta}
-    {xg.MR1    n  0.76  0.5  1  1  a1     a1     sr}
-    {xg.MR2    n  0.76  0.5  1  1  a2     a2     sr}
-    {xg.MC     n  20    1    1  1  sr     sr     vss}
-    {xg.MB1    n  1.2   0.5  1  1  db1    a2     tb}
-    {xg.MB2    n  1.2   0.5  1  1  db2    a1     tb}
-    {xg.MOC    n  10    1    1  1  db1    db1    dm}
-    {xg.MOC2   n  10    1    1  1  db2    db2    dm2}
-    {xg.MO     n  4     0.2  1  1  so     dm     vss}
-    {xg.MX1    n  4     0.2  1  3  s1     dm     vss}
-    {xg.MX2    n  4     0.2  1  3  s2     dm     vss}
-    {xg.MX3    n  4     0.2  1  3  s3     dm     vss}
-    {xg.MO2    n  4     0.2  1  1  dm2    dm2    vss}
-    {xg.MOK    n  10    1    1  1  dm     vc     so}
-    {xg.MXK1   n  10    1    1  3  x1     vc     s1}
-    {xg.MXK2   n  10    1    1  3  x2     vc     s2}
-    {xg.MXK3   n  10    1    1  3  x3     vc     s3}
-    {xg.MZR    n  1     1    1  1  zref   zref   tr}
-    {xg.MTR    n  10    1    1  1  tr     tr     vss}
-    {xg.MVC    n  3.33  1    1  1  vc     vc     vm}
-    {xg.MVB    n  1     1    1  1  vm     vc     vss}
     {xg.MDN3   n  0.3   0.13 1  1  zref   enb    vss}
     {xg.MDN4   n  0.3   0.13 1  1  a1     enb    vss}
     {xg.MDN5   n  0.3   0.13 1  1  a2     enb    vss}
-    {xg.MDN6   n  0.3   0.13 1  1  dm     enb    vss}
-    {xg.MDN7   n  0.3   0.13 1  1  vc     enb    vss}
-    {xg.MKN    n  0.5   0.13 1  1  kickb  kick   vss}
-    {xg.MSN1   n  2     0.13 1  1  z      kick   zref}
-    {xg.MSK    n  10    0.13 1  1  zref   kick   zkd}
-    {xg.MZK    n  1     1    16 4  zkd    zref   trk}
-    {xg.MTK    n  10    1    32 2  trk    trk    vss}
-    {xg.MPBP   p  1     0.5  2  1  vbp    vbp    vdd}
+    {xg.MDN6   n  0.3   0.13 1  1  fbo    enb    vss}
+    {xg.MDN7   n  0.3   0.13 1  1  fbv    enb    vss}
+    {xg.MDT1   n  0.3   0.13 1  1  z      enb    vss}
+    {xg.MDT2   n  0.3   0.13 1  1  tb     enb    vss}
+    {xg.MDT3   n  0.3   0.13 1  1  np     enb    vss}
+    {xg.MDT4   n  0.3   0.13 1  1  sr     enb    vss}
+    {xg.MDT5   n  0.3   0.13 1  1  so     enb    vss}
+    {xg.MDT6   n  0.3   0.13 1  1  db1    enb    vss}
+    {xg.MDT7   n  0.3   0.13 1  1  db2    enb    vss}
+    {xg.MDT8   n  0.3   0.13 1  1  dm2    enb    vss}
+    {xg.MDT9   n  0.3   0.13 1  1  vm     enb    vss}
+    {xg.MDT10  n  0.3   0.13 1  1  s1     enb    vss}
+    {xg.MDT11  n  0.3   0.13 1  1  s2     enb    vss}
+    {xg.MDT12  n  0.3   0.13 1  1  s3     enb    vss}
+    {xg.MDT13  n  0.3   0.13 1  1  db3    enb    vss}
+    {xg.MDT14  n  0.3   0.13 1  1  t3     enb    vss}
+    {xg.MDT15  n  0.3   0.13 1  1  f3     enb    vss}
+    {xg.MDT16  n  0.3   0.13 1  1  sd     enb    vss}
+    {xg.MDT17  n  0.3   0.13 1  1  ar     enb    vss}
+    {xg.MDT18  n  0.3   0.13 1  1  srr    enb    vss}
+    {xg.MKN    n  0.5   0.13 1  1  kickb  hold   vss}
+    {xg.MSN1   n  2     0.13 1  1  z      hold   zref}
+    {xg.MSK    n  20    0.13 1  1  zk     hold   vss}
+    {xg.MPBP   p  1     0.5  1  4  vbp    vbp    vdd}
     {xg.MPA1   p  1.03  0.5  1  2  a1     vbp    vdd}
     {xg.MPA2   p  1.03  0.5  1  2  a2     vbp    vdd}
-    {xg.MPB1   p  1     0.5  7  1  db1    vbp    vdd}
-    {xg.MPB2   p  1     0.5  7  1  db2    vbp    vdd}
-    {xg.MPX1   p  0.94  0.5  3  3  x1     vbp    vdd}
-    {xg.MPX2   p  0.94  0.5  3  3  x2     vbp    vdd}
-    {xg.MPX3   p  0.94  0.5  3  3  x3     vbp    vdd}
-    {xg.MPZ    p  1     0.5  1  1  zref   vbp    vdd}
-    {xg.MPVC   p  1     0.5  1  1  vc     vbp    vdd}
+    {xg.MPB1   p  1     0.5  1  8  db1    vbp    vdd}
+    {xg.MPB2   p  1     0.5  1  8  db2    vbp    vdd}
+    {xg.MPB3   p  1     0.5  1  8  db3    vbp    vdd}
+    {xg.MPVC   p  1     0.5  1  2  fbv    vbp    vdd}
+    {xg.MPX1   p  1.97  1    1  9  x1     vbx    vdd}
+    {xg.MPX2   p  1.97  1    1  9  x2     vbx    vdd}
+    {xg.MPX3   p  1.97  1    1  9  x3     vbx    vdd}
+    {xg.MPXD   p  2     1    1  3  vbx    vbx    vdd}
+    {xg.MPZ    p  4     2    1  2  zref   vbpr   vdd}
+    {xg.MPBR   p  4     2    1  1  vbpr   vbpr   vdd}
+    {xg.MPR1   p  4.8   2    1  1  a1     vbpr   vdd}
+    {xg.MPR2   p  4.8   2    1  1  a2     vbpr   vdd}
+    {xg.MPRR   p  4.8   2    1  1  ar     vbpr   vdd}
+    {xg.MPF1   p  2     2    1  1  db1    vbpr   vdd}
+    {xg.MPF2   p  2     2    1  1  db2    vbpr   vdd}
+    {xg.MPF3   p  2     2    1  1  db3    vbpr   vdd}
     {xg.MDP1   p  0.5   0.13 1  1  vbp    en     vdd}
-    {xg.MPBR   p  2     1    1  1  vbpr   vbpr   vdd}
-    {xg.MPR1   p  2.4   1    1  1  a1     vbpr   vdd}
-    {xg.MPR2   p  2.4   1    1  1  a2     vbpr   vdd}
     {xg.MDP2   p  0.5   0.13 1  1  vbpr   en     vdd}
-    {xg.MKP    p  1     0.13 1  1  kickb  kick   vdd}
+    {xg.MDP3   p  0.5   0.13 1  1  vbx    en     vdd}
+    {xg.MKP    p  1     0.13 1  1  kickb  hold   vdd}
     {xg.MSP1   p  2     0.13 1  1  zref   kickb  z}
     {xg.MPK    p  5     0.5  1  1  zref   kickb  vdd}
-    {xg.CFF    c  8.5   8.5  1  1  z      a2}
+    {xg.RZ     r  0.5   33   1  2  zt     vss}
+    {xg.RZK    r  0.5   5.25 1  1  zref   zk}
+    {xg.CFF    c  10.5  10.5 1  1  z      a2}
 }
 
 # ---- Rows, bottom to top: each a list of units by device name, left to right (a device's name once for each
@@ -139,25 +206,41 @@ set devices {
 # or later, so that a column lines up over rows. Matched groups with two or more units each are in common-centroid
 # order (ABBA, mirror-symmetric, or the least centroid error a row allows); single-finger pairs sit side by side.
 set rows {
-    {xd.RVG xd.RVG}
-    {d xg.MTK xg.MTK d}
-    {d xg.MZK^ xg.MZK^ xg.MZK^ xg.MZK^ d}
-    {xd.CCP^ xd.CCN^ xd.CDG^ d xg.MC d xg.MTR d xg.MSK xg.MKN xg.MDN1 xg.MDN2 d}
-    {d xd.MSS xd.MB1K xd.MB1 xd.MB1K xd.MB0 xd.MB1K xd.MB2 xd.MB1K d xd.MSK1 xd.MSK2 xd.MSK3 xd.MSW3 d
-     d xg.MTB xg.MTA xg.MTB xg.MNBB xg.MTB xg.MNP xg.MTA xg.MTB xg.MNBB xg.MNBB xg.MTB xg.MTA xg.MNP xg.MTB xg.MNBB
-     xg.MTB xg.MTA xg.MTB d xg.MNBR xg.MNR xg.MNBR d xg.MNPC d}
-    {xd.RCP xd.RCN xd.CSA^ d xd.MNRD xd.MNRO d @70 d xg.MO2 xg.MX1 xg.MX2 xg.MX3 xg.MX2 xg.MX3 xg.MO xg.MX1 xg.MX3
-     xg.MX1 xg.MX2 d xg.MDN6 xg.MDN3 xg.MDN7 d xg.MZR xg.MVC xg.MVB d}
-    {top d xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 d xd.MSW4 d xd.MSP xd.MCP1 xd.MSP d xd.MSW5 d
-     xd.MSN xd.MZN xd.MZN xd.MSN d xd.MSW6 d xd.MZA xd.MA xd.MZA d xd.MFA d xd.MSW7 xd.MSW9 xd.MK xd.MSW8 @70
-     d xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ d xg.MOC xg.MOC2 d}
-    {@70 d xg.MA1^ xg.MA2^ d xg.MR1 xg.MR2 d xg.MB1 xg.MB2 d xg.MDN4 xg.MDN5 d xg.MSN1 d}
-    {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d xg.MSP1^ d xg.MPA1^ xg.MPA2^
-     xg.MPA2^ xg.MPA1^ xg.MPR1^ xg.MPBR^ xg.MPR2^ d xg.CFF d xg.MPB1^ xg.MPB2^ d}
-    {d xd.MPCP^ xd.MPCN^ xd.MPCP^ xd.MPCN^ xd.MPCP^ xd.MPCN^ d xd.MPR^ xd.MPD^ xd.MPT^ xd.MPRK^ d xd.MSW1^ xd.MSW2^
-     xd.MSW10^ d}
-    {@45 d xg.MPBP xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPZ xg.MPVC d xg.MKP
-     xg.MPK xg.MDP1 xg.MDP2 d}
+    {xd.RV1 xd.RV1 xd.RV1 xd.RCP}
+    {xd.RV1 xd.RV1 xd.RV1 xd.RCN}
+    {xd.RV2 xd.RV2 xd.RV2 xg.RZK}
+    {xd.RV2 xd.RV2 xg.RZ xg.RZ}
+    {xd.CCP^ xd.CCN^ xd.CDG^ xd.CY^ xd.CW^ xd.CSA^ xg.CFF^ d xg.MCZ d xg.MSK d}
+    {d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d
+     d xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP
+     xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB d}
+    {d xd.MSW3 xd.MSW4 xd.MSW5 xd.MSW6 xd.MSW12 xd.MSW7 xd.MSW15 xd.MSW9 xd.MSW8 xd.MSW14 xd.MSW13 xd.MSW16
+     xd.MSW17 xd.MSW18 xd.MSW19 xd.MSW21 xd.MNW2 xd.MNN2 xd.MNN1 xd.MNI xd.MNO xd.MNW1 xd.MSK3 xd.MSK1 xd.MSK4
+     xd.MSK10 d d xg.MDN1 xg.MDN2 xg.MDT3 xg.MDT2 xg.MDT14 xg.MDN3 xg.MDT1 xg.MDN4 xg.MDN5 xg.MDT4 xg.MDT17
+     xg.MDT18 xg.MDT6 xg.MDT7 xg.MDT13 xg.MDT8 xg.MDT15 xg.MDT16 xg.MDN6 xg.MDT5 xg.MDT10 xg.MDT11 xg.MDT12
+     xg.MDT9 xg.MDN7 xg.MKN xg.MSN1 d}
+    {d xg.MNBR xg.MNR xg.MNBR d xg.MNPC xg.MZD xg.MVB xg.MVC d xd.MRS xd.MNRD xd.MNRO d xd.MFA d
+     d xg.MXD xg.MO3 xg.MOR xg.MX1 xg.MX2 xg.MX3 xg.MO xg.MX1 xg.MX2 xg.MX3 xg.MX1 xg.MX2 xg.MX3
+     xg.MX3 xg.MX2 xg.MX1 xg.MX3 xg.MX2 xg.MX1 xg.MO xg.MX3 xg.MX2 xg.MX1 xg.MOR xg.MO3 xg.MXD d}
+    {top d xd.MKA2 xd.MCGP xd.MCGN xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 xd.MCGN xd.MCGP xd.MKA2 d
+     d xd.MSP xd.MCP1 xd.MSP d d xd.MSN xd.MZN xd.MZN xd.MSN d d xd.MZA xd.MA xd.MZA d xd.MK d
+     d xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXDK^ d
+     xg.MOC3 xg.MOC xg.MOCR xg.MOCR xg.MOC xg.MOC3 d}
+    {d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MRR xg.MR1 xg.MR2 xg.MR2 xg.MR1 xg.MRR d xg.MB3 xg.MB1 xg.MB2 xg.MB2
+     xg.MB1 xg.MB3 d xg.MC xg.MCR d}
+    {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPZRK^ xd.MPZRK^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^
+     xd.MPZRK^ xd.MPZRK^ d}
+    {d xd.MPCP^ xd.MPCN^ xd.MPCN^ xd.MPCP^ xd.MPCP^ xd.MPCN^ d xd.MPR^ xd.MPD^ xd.MPT^ xd.MPVR^ xd.MPW^ xd.MPRK^
+     xd.MPRK^ xd.MPRK^ xd.MPRK^ d xd.MSW1^ xd.MSW2^ xd.MSW10^ xd.MSW20^ xd.MSW22^ xd.MSW23^ xd.MSK2^ xd.MSK5^
+     xd.MPN1^ xd.MPN2^ xd.MPI^ xd.MPO^ d}
+    {d xg.MPA1^ xg.MPA2^ xg.MPA2^ xg.MPA1^ d xg.MPF3^ xg.MPRR^ xg.MPF1^ xg.MPR1^ xg.MPZ^ xg.MPBR^ xg.MPZ^ xg.MPR2^
+     xg.MPF2^ d xg.MKP^ xg.MPK^ xg.MSP1^ xg.MDP1^ xg.MDP2^ xg.MDP3^ d}
+    {d xg.MPVC xg.MPBP xg.MPBP xg.MPB1 xg.MPB2 xg.MPB3 xg.MPB1 xg.MPB2 xg.MPB3 xg.MPB1 xg.MPB2 xg.MPB3 xg.MPB1
+     xg.MPB2 xg.MPB3 xg.MPB3 xg.MPB2 xg.MPB1 xg.MPB3 xg.MPB2 xg.MPB1 xg.MPB3 xg.MPB2 xg.MPB1 xg.MPB3 xg.MPB2
+     xg.MPB1 xg.MPBP xg.MPBP xg.MPVC d}
+    {d xg.MPXD xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1
+     xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1
+     xg.MPX2 xg.MPX3 xg.MPXD xg.MPXD d}
 }
 
 # The cell's ports, in the order of cdta.sch.
@@ -396,9 +479,10 @@ proc termnet {kind role nets seg nseg name} {
 set rowx {}
 set width 0
 set r 0
+# a resistor's segments are numbered over the whole cell, so that its chain may run on over rows
+array set rseg {}
 foreach list $rowunits {
     set x 0; set placed {}
-    array unset segs
     foreach u $list {
         lassign $u name kind cell bb terms orient nets
         # "@x": the next unit starts at x um or later (a column edge)
@@ -407,8 +491,8 @@ foreach list $rowunits {
         if {$kind eq "r" && $x > 0} {set x [expr {$x - $GAP + [i 1.0]}]}
         set ox [expr {$x - $bx0}]
         if {$kind eq "r"} {
-            if {![info exists segs($name)]} {set segs($name) 0}
-            set seg $segs($name); incr segs($name)
+            if {![info exists rseg($name)]} {set rseg($name) 0}
+            set seg $rseg($name); incr rseg($name)
             set nseg [lindex $dev($name) 4]
         } else {set seg 0; set nseg 1}
         set tl {}
@@ -429,7 +513,7 @@ foreach list $rowunits {
 # from row k-1, its upper half (3k+1) those that go down from row k; row k itself is index 3k+2. In a half, a net
 # has one track segment over the span of its drops (and of its spine); segments that do not overlap share a track
 # line, and the nets in `quiet` take the lines next to the row first, so that their drops are short.
-set quiet {a1 a2 db1 db2 dm z y a ag rg ad fbp fbn p n zref vc ta tb}
+set quiet {a1 a2 db1 db2 fbo z y a fba fby ad fbp fbn p n zref fbv ta tb}
 set nrows [llength $rowx]
 proc rowkind {placed} {
     set k ""
