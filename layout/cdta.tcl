@@ -94,8 +94,8 @@ set devices {
     {xd.MPN2   p  2     0.13 1  1  hn     wt     hm}
     {xd.MPI    p  2     0.13 1  1  holdb  hn     vdd}
     {xd.MPO    p  1     0.13 1  1  hold   holdb  vdd}
-    {xd.RV1    r  1     34   1  6  rs     vg}
-    {xd.RV2    r  1     36.2 1  5  vg     vss}
+    {xd.RV1    r  1     51   1  4  rs     vg}
+    {xd.RV2    r  1     45.25 1 4  vg     vss}
     {xd.RCP    r  1     20   1  1  fbp    cpp}
     {xd.RCN    r  1     20   1  1  fbn    cpn}
     {xd.CCP    c  10    10   1  1  cpp    vss}
@@ -206,38 +206,37 @@ set devices {
 # or later, so that a column lines up over rows. Matched groups with two or more units each are in common-centroid
 # order (ABBA, mirror-symmetric, or the least centroid error a row allows); single-finger pairs sit side by side.
 set rows {
-    {xd.RV1 xd.RV1 xd.RV1 xd.RCP}
-    {xd.RV1 xd.RV1 xd.RV1 xd.RCN}
-    {xd.RV2 xd.RV2 xd.RV2 xg.RZK}
-    {xd.RV2 xd.RV2 xg.RZ xg.RZ}
-    {xd.CCP^ xd.CCN^ xd.CDG^ xd.CY^ xd.CW^ xd.CSA^ xg.CFF^ d xg.MCZ d xg.MSK d}
+    {xd.RV1 xd.RV1 xd.RCP}
+    {xd.RV1 xd.RV1 xd.RCN}
+    {xd.RV2 xd.RV2 xg.RZ}
+    {xd.RV2 xd.RV2 xg.RZ}
+    {xd.CCP^ xd.CCN^ xd.CDG^ xd.CY^ xd.CW^ xd.CSA^ d xg.MCZ d xg.MSK d xg.RZK}
     {d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d
      d xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP
      xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB d}
-    {d xd.MSW3 xd.MSW4 xd.MSW5 xd.MSW6 xd.MSW12 xd.MSW7 xd.MSW15 xd.MSW9 xd.MSW8 xd.MSW14 xd.MSW13 xd.MSW16
+    {d xd.MSW3 xd.MSW4 xd.MSW5 xd.MSW6 xd.MSW12 xd.MSW7 xd.MSW15 xd.MSW9 xd.MSW8 xd.MSW14 xd.MSW16
      xd.MSW17 xd.MSW18 xd.MSW19 xd.MSW21 xd.MNW2 xd.MNN2 xd.MNN1 xd.MNI xd.MNO xd.MNW1 xd.MSK3 xd.MSK1 xd.MSK4
-     xd.MSK10 d d xg.MDN1 xg.MDN2 xg.MDT3 xg.MDT2 xg.MDT14 xg.MDN3 xg.MDT1 xg.MDN4 xg.MDN5 xg.MDT4 xg.MDT17
+     xd.MSK10 d d xg.MDN1 xg.MDN2 xg.MDT3 xg.MDT2 xg.MDT14 xg.MDN3 xg.MDN4 xg.MDN5 xg.MDT4 xg.MDT17
      xg.MDT18 xg.MDT6 xg.MDT7 xg.MDT13 xg.MDT8 xg.MDT15 xg.MDT16 xg.MDN6 xg.MDT5 xg.MDT10 xg.MDT11 xg.MDT12
-     xg.MDT9 xg.MDN7 xg.MKN xg.MSN1 d}
+     xg.MDT9 xg.MDN7 xg.MKN d}
     {d xg.MNBR xg.MNR xg.MNBR d xg.MNPC xg.MZD xg.MVB xg.MVC d xd.MRS xd.MNRD xd.MNRO d xd.MFA d
      d xg.MXD xg.MO3 xg.MOR xg.MX1 xg.MX2 xg.MX3 xg.MO xg.MX1 xg.MX2 xg.MX3 xg.MX1 xg.MX2 xg.MX3
      xg.MX3 xg.MX2 xg.MX1 xg.MX3 xg.MX2 xg.MX1 xg.MO xg.MX3 xg.MX2 xg.MX1 xg.MOR xg.MO3 xg.MXD d}
     {top d xd.MKA2 xd.MCGP xd.MCGN xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 xd.MCGN xd.MCGP xd.MKA2 d
-     d xd.MSP xd.MCP1 xd.MSP d d xd.MSN xd.MZN xd.MZN xd.MSN d d xd.MZA xd.MA xd.MZA d xd.MK d
+     d xd.MSP xd.MCP1 xd.MSP d d xd.MSN xd.MZN xd.MZN xd.MSN d d xd.MZA xd.MA xd.MZA d
      d xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXDK^ d
      xg.MOC3 xg.MOC xg.MOCR xg.MOCR xg.MOC xg.MOC3 d}
-    {d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MRR xg.MR1 xg.MR2 xg.MR2 xg.MR1 xg.MRR d xg.MB3 xg.MB1 xg.MB2 xg.MB2
-     xg.MB1 xg.MB3 d xg.MC xg.MCR d}
-    {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPZRK^ xd.MPZRK^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^
-     xd.MPZRK^ xd.MPZRK^ d}
-    {d xd.MPCP^ xd.MPCN^ xd.MPCN^ xd.MPCP^ xd.MPCP^ xd.MPCN^ d xd.MPR^ xd.MPD^ xd.MPT^ xd.MPVR^ xd.MPW^ xd.MPRK^
-     xd.MPRK^ xd.MPRK^ xd.MPRK^ d xd.MSW1^ xd.MSW2^ xd.MSW10^ xd.MSW20^ xd.MSW22^ xd.MSW23^ xd.MSK2^ xd.MSK5^
-     xd.MPN1^ xd.MPN2^ xd.MPI^ xd.MPO^ d}
-    {d xg.MPA1^ xg.MPA2^ xg.MPA2^ xg.MPA1^ d xg.MPF3^ xg.MPRR^ xg.MPF1^ xg.MPR1^ xg.MPZ^ xg.MPBR^ xg.MPZ^ xg.MPR2^
-     xg.MPF2^ d xg.MKP^ xg.MPK^ xg.MSP1^ xg.MDP1^ xg.MDP2^ xg.MDP3^ d}
+    {@30 d xd.MK xd.MSW13 xg.MDT1 xg.MSN1 d xg.CFF^ @80 d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MRR xg.MR1 xg.MR2
+     xg.MR2 xg.MR1 xg.MRR d xg.MB3^ xg.MB1^ xg.MB2^ xg.MB2^ xg.MB1^ xg.MB3^ d xg.MC xg.MCR d}
+    {d xg.MSP1^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d d xg.MPA1^ xg.MPA2^ xg.MPA2^ xg.MPA1^ d xg.MPF3^
+     xg.MPRR^ xg.MPF1^ xg.MPR1^ xg.MPZ^ xg.MPBR^ xg.MPZ^ xg.MPR2^ xg.MPF2^ d}
+    {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPCP^ xd.MPCN^ xd.MPCN^ xd.MPCP^ xd.MPCP^ xd.MPCN^ d xd.MPR^
+     xd.MPD^ xd.MPT^ xd.MPVR^ xd.MPW^ xd.MPRK^ xd.MPRK^ xd.MPRK^ xd.MPRK^ d xd.MPZRK^ xd.MPZRK^ xd.MPZRK^
+     xd.MPZRK^ d}
     {d xg.MPVC xg.MPBP xg.MPBP xg.MPB1 xg.MPB2 xg.MPB3 xg.MPB1 xg.MPB2 xg.MPB3 xg.MPB1 xg.MPB2 xg.MPB3 xg.MPB1
      xg.MPB2 xg.MPB3 xg.MPB3 xg.MPB2 xg.MPB1 xg.MPB3 xg.MPB2 xg.MPB1 xg.MPB3 xg.MPB2 xg.MPB1 xg.MPB3 xg.MPB2
-     xg.MPB1 xg.MPBP xg.MPBP xg.MPVC d}
+     xg.MPB1 xg.MPBP xg.MPBP xg.MPVC d d xg.MDP1 xg.MDP2 xg.MDP3 xd.MSW1 xd.MSW2 xd.MSW10 xd.MSW20 xd.MSW22
+     xd.MSW23 xd.MSK2 xd.MSK5 xd.MPN1 xd.MPN2 xd.MPI xd.MPO xg.MKP xg.MPK d}
     {d xg.MPXD xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1
      xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1
      xg.MPX2 xg.MPX3 xg.MPXD xg.MPXD d}
