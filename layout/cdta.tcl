@@ -206,19 +206,20 @@ set devices {
 # or later, so that a column lines up over rows. Matched groups with two or more units each are in common-centroid
 # order (ABBA, mirror-symmetric, or the least centroid error a row allows); single-finger pairs sit side by side.
 set rows {
-    {xd.RV1 xd.RV1 xd.RCP}
-    {xd.RV1 xd.RV1 xd.RCN}
+    {xd.RV1 xd.RV1}
+    {xd.RV1 xd.RV1 xg.RZK}
     {xd.RV2 xd.RV2 xg.RZ}
     {xd.RV2 xd.RV2 xg.RZ}
-    {xd.CCP^ xd.CCN^ xd.CDG^ xd.CY^ xd.CW^ xd.CSA^ d xg.MCZ d xg.MSK d xg.RZK}
+    {xd.RCP xd.CCP^ xd.CCN^ xd.RCN xd.CDG^ xd.CY^ xd.CW^ xd.CSA^ xg.MCZ xg.MSK}
     {d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d
      d xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP
      xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB d}
-    {d xd.MSW3 xd.MSW4 xd.MSW5 xd.MSW6 xd.MSW12 xd.MSW7 xd.MSW15 xd.MSW9 xd.MSW8 xd.MSW14 xd.MSW16
-     xd.MSW17 xd.MSW18 xd.MSW19 xd.MSW21 xd.MNW2 xd.MNN2 xd.MNN1 xd.MNI xd.MNO xd.MNW1 xd.MSK3 xd.MSK1 xd.MSK4
-     xd.MSK10 d d xg.MDN1 xg.MDN2 xg.MDT3 xg.MDT2 xg.MDT14 xg.MDN3 xg.MDN4 xg.MDN5 xg.MDT4 xg.MDT17
-     xg.MDT18 xg.MDT6 xg.MDT7 xg.MDT13 xg.MDT8 xg.MDT15 xg.MDT16 xg.MDN6 xg.MDT5 xg.MDT10 xg.MDT11 xg.MDT12
-     xg.MDT9 xg.MDN7 xg.MKN d}
+    {@6 d xd.MSW15 @10 xg.MDN2 @14 xd.MSW3 @17 xd.MSW16 @19 xd.MSW12 @23 xd.MSW21 @25 xd.MSW19 @27 xd.MSW14 @28
+     xd.MSW17 @29 xd.MSK4 @30 xd.MSW5 @32 xd.MSW8 @32 xd.MSW7 @33 xd.MSW4 @33 xd.MSK3 @38 xg.MDT3 @41 xg.MDN1 @41
+     xd.MSK1 @43 xd.MSW9 @44 xd.MSW6 @45 xd.MSW18 @59 xd.MSK10 @62 xg.MDN7 @63 xg.MDT10 @65 xg.MDT9 @65 xg.MDT11
+     @68 xg.MDT12 @68 xd.MNW2 @68 xd.MNW1 @73 xg.MDN6 @74 xg.MDT5 @80 xg.MDT14 @82 xg.MDT8 @84 xg.MDT2 @85 xg.MDN5
+     @86 xg.MDN3 @87 xg.MDT15 @88 xg.MDT16 @89 xd.MNO @93 xd.MNI @94 xg.MDT13 @94 xg.MDN4 @95 xg.MDT7 @97 xg.MDT6
+     @98 xg.MDT17 @98 xd.MNN2 @98 xd.MNN1 @104 xg.MKN @119 xg.MDT4 @121 xg.MDT18 d}
     {d xg.MNBR xg.MNR xg.MNBR d xg.MNPC xg.MZD xg.MVB xg.MVC d xd.MRS xd.MNRD xd.MNRO d xd.MFA d
      d xg.MXD xg.MO3 xg.MOR xg.MX1 xg.MX2 xg.MX3 xg.MO xg.MX1 xg.MX2 xg.MX3 xg.MX1 xg.MX2 xg.MX3
      xg.MX3 xg.MX2 xg.MX1 xg.MX3 xg.MX2 xg.MX1 xg.MO xg.MX3 xg.MX2 xg.MX1 xg.MOR xg.MO3 xg.MXD d}
