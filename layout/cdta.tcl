@@ -217,26 +217,26 @@ set rows {
     {@6 d xd.MSW15 @10 xg.MDN2 @14 xd.MSW3 @17 xd.MSW16 @19 xd.MSW12 @23 xd.MSW21 @25 xd.MSW19 @27 xd.MSW14 @28
      xd.MSW17 @29 xd.MSK4 @30 xd.MSW5 @32 xd.MSW8 @32 xd.MSW7 @33 xd.MSW4 @33 xd.MSK3 @38 xg.MDT3 @41 xg.MDN1 @41
      xd.MSK1 @43 xd.MSW9 @44 xd.MSW6 @45 xd.MSW18 @59 xd.MSK10 @62 xg.MDN7 @63 xg.MDT10 @65 xg.MDT9 @65 xg.MDT11
-     @68 xg.MDT12 @68 xd.MNW2 @68 xd.MNW1 @73 xg.MDN6 @74 xg.MDT5 @80 xg.MDT14 @82 xg.MDT8 @84 xg.MDT2 @85 xg.MDN5
-     @86 xg.MDN3 @87 xg.MDT15 @88 xg.MDT16 @89 xd.MNO @93 xd.MNI @94 xg.MDT13 @94 xg.MDN4 @95 xg.MDT7 @97 xg.MDT6
+     @68 xg.MDT12 @68 xd.MNW2 @68 xd.MNW1  @74 xg.MDT5 @80 xg.MDT14 @82 xg.MDT8 @84 xg.MDT2 
+      @87 xg.MDT15 @88 xg.MDT16 @89 xd.MNO @93 xd.MNI    
      @98 xg.MDT17 @98 xd.MNN2 @98 xd.MNN1 @104 xg.MKN @119 xg.MDT4 @121 xg.MDT18 d}
     {d xg.MNBR xg.MNR xg.MNBR d xg.MNPC xg.MZD xg.MVB xg.MVC d xd.MRS xd.MNRD xd.MNRO d xd.MFA d
-     d xg.MXD xg.MO3 xg.MOR xg.MX1 xg.MX2 xg.MX3 xg.MO xg.MX1 xg.MX2 xg.MX3 xg.MX1 xg.MX2 xg.MX3
-     xg.MX3 xg.MX2 xg.MX1 xg.MX3 xg.MX2 xg.MX1 xg.MO xg.MX3 xg.MX2 xg.MX1 xg.MOR xg.MO3 xg.MXD d}
+     d xg.MXD^ xg.MO3^ xg.MOR^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MO^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX1^ xg.MX2^ xg.MX3^
+     xg.MX3^ xg.MX2^ xg.MX1^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MO^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MOR^ xg.MO3^ xg.MXD^ d xg.MC xg.MCR d}
     {top d xd.MKA2 xd.MCGP xd.MCGN xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 xd.MCGN xd.MCGP xd.MKA2 d
      d xd.MSP xd.MCP1 xd.MSP d d xd.MSN xd.MZN xd.MZN xd.MSN d d xd.MZA xd.MA xd.MZA d
-     d xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXDK^ d
-     xg.MOC3 xg.MOC xg.MOCR xg.MOCR xg.MOC xg.MOC3 d}
-    {@30 d xd.MK xd.MSW13 xg.MDT1 xg.MSN1 d xg.CFF^ @80 d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MRR xg.MR1 xg.MR2
-     xg.MR2 xg.MR1 xg.MRR d xg.MB3^ xg.MB1^ xg.MB2^ xg.MB2^ xg.MB1^ xg.MB3^ d xg.MC xg.MCR d}
-    {d xg.MSP1^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d d xg.MPA1^ xg.MPA2^ xg.MPA2^ xg.MPA1^ d xg.MPF3^
-     xg.MPRR^ xg.MPF1^ xg.MPR1^ xg.MPZ^ xg.MPBR^ xg.MPZ^ xg.MPR2^ xg.MPF2^ d}
+     d xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXDK^ d}
+    {d xg.MOC3^ xg.MOC^ xg.MOCR^ xg.MOCR^ xg.MOC^ xg.MOC3^ d xg.MDT6 xg.MDT7 xg.MDT13 xg.MDN6^ d xg.MB3^ xg.MB1^ xg.MB2^
+     xg.MB2^ xg.MB1^ xg.MB3^ d xg.MRR xg.MR1 xg.MR2 xg.MR2 xg.MR1 xg.MRR d xg.MDN4 xg.MDN5 xg.MDN3 d xg.MA1^ xg.MA2^
+     xg.MA2^ xg.MA1^ d xg.MSN1 xg.MDT1 xd.MSW13 xd.MK d xg.CFF^}
+    {d xg.MPF3^ xg.MPRR^ xg.MPF1^ xg.MPR1^ xg.MPZ^ xg.MPBR^ xg.MPZ^ xg.MPR2^ xg.MPF2^ d xg.MPA1^ xg.MPA2^ xg.MPA2^
+     xg.MPA1^ d xg.MSP1^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d}
     {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPCP^ xd.MPCN^ xd.MPCN^ xd.MPCP^ xd.MPCP^ xd.MPCN^ d xd.MPR^
      xd.MPD^ xd.MPT^ xd.MPVR^ xd.MPW^ xd.MPRK^ xd.MPRK^ xd.MPRK^ xd.MPRK^ d xd.MPZRK^ xd.MPZRK^ xd.MPZRK^
      xd.MPZRK^ d}
-    {d xg.MPVC xg.MPBP xg.MPBP xg.MPB1 xg.MPB2 xg.MPB3 xg.MPB1 xg.MPB2 xg.MPB3 xg.MPB1 xg.MPB2 xg.MPB3 xg.MPB1
-     xg.MPB2 xg.MPB3 xg.MPB3 xg.MPB2 xg.MPB1 xg.MPB3 xg.MPB2 xg.MPB1 xg.MPB3 xg.MPB2 xg.MPB1 xg.MPB3 xg.MPB2
-     xg.MPB1 xg.MPBP xg.MPBP xg.MPVC d d xg.MDP1 xg.MDP2 xg.MDP3 xd.MSW1 xd.MSW2 xd.MSW10 xd.MSW20 xd.MSW22
+    {d xg.MPVC^ xg.MPBP^ xg.MPBP^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^
+     xg.MPB2^ xg.MPB3^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^
+     xg.MPB1^ xg.MPBP^ xg.MPBP^ xg.MPVC^ d d xg.MDP1 xg.MDP2 xg.MDP3 xd.MSW1 xd.MSW2 xd.MSW10 xd.MSW20 xd.MSW22
      xd.MSW23 xd.MSK2 xd.MSK5 xd.MPN1 xd.MPN2 xd.MPI xd.MPO xg.MKP xg.MPK d}
     {d xg.MPXD xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1
      xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1
@@ -513,7 +513,7 @@ foreach list $rowunits {
 # from row k-1, its upper half (3k+1) those that go down from row k; row k itself is index 3k+2. In a half, a net
 # has one track segment over the span of its drops (and of its spine); segments that do not overlap share a track
 # line, and the nets in `quiet` take the lines next to the row first, so that their drops are short.
-set quiet {a1 a2 db1 db2 fbo z y a fba fby ad fbp fbn p n zref fbv ta tb}
+set quiet {a1 db1 db3 db2 a2 fbo z y a fba fby ad fbp fbn p n zref fbv ta tb}
 set nrows [llength $rowx]
 proc rowkind {placed} {
     set k ""
