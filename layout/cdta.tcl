@@ -14,8 +14,11 @@
 # ---- Device table: one line a device, names as in the schematic (xd = cds, xg = lgm, as in cdta.sch) ----
 # kind n/p: w = one finger's width, which must be the schematic's finger width (w / ng: a narrower drawn finger is
 #   another device, though LVS, which adds widths, would pass it), l, nf fingers per unit, units = drawn copies
-#   (nf units = the schematic's ng m), nets drain gate source (bodies: vss for n, vdd for p).
-# kind r (rppd): w, l of one segment, units = segments in series (total l = l units), nets end_a end_b.
+#   (nf units = the schematic's ng m; lgm's matched units, drawn there as instances A, B, ... or 1, 2, ..., are
+#   one line), nets drain gate source (bodies: vss for n, vdd for p). Nets as cdta.sch names them: the loop breaks
+#   joined (fbp, fbn, fby, fba, fbo, fbv), lgm's kick pin on cds's hold; inner nets by their block's names.
+# kind r (rppd): w, l of one segment, units = segments in series (total l = l units; a chain may run on over
+#   rows), nets end_a end_b.
 # kind c (cap_cmim): w, l, units 1, nets top bottom (the top plate first, as in the schematic).
 # When a device changes, edit its line; when one is added, add a line and place its units in a row below.
 set devices {
@@ -211,33 +214,32 @@ set rows {
     {xd.RV2 xd.RV2 xg.RZ}
     {xd.RV2 xd.RV2 xg.RZ}
     {xd.RCP xd.CCP^ xd.CCN^ xd.RCN xd.CDG^ xd.CY^ xd.CW^ xd.CSA^ xg.MCZ xg.MSK}
-    {d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d
-     d xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP
-     xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB d}
+    {d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d d
+     xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MNP xg.MTB xg.MNBB
+     xg.MT3 xg.MTA xg.MTB xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB d}
     {@6 d xd.MSW15 @10 xg.MDN2 @14 xd.MSW3 @17 xd.MSW16 @19 xd.MSW12 @23 xd.MSW21 @25 xd.MSW19 @27 xd.MSW14 @28
      xd.MSW17 @29 xd.MSK4 @30 xd.MSW5 @32 xd.MSW8 @32 xd.MSW7 @33 xd.MSW4 @33 xd.MSK3 @38 xg.MDT3 @41 xg.MDN1 @41
      xd.MSK1 @43 xd.MSW9 @44 xd.MSW6 @45 xd.MSW18 @59 xd.MSK10 @62 xg.MDN7 @63 xg.MDT10 @65 xg.MDT9 @65 xg.MDT11
-     @68 xg.MDT12 @68 xd.MNW2 @68 xd.MNW1  @74 xg.MDT5 @80 xg.MDT14 @82 xg.MDT8 @84 xg.MDT2 
-      @87 xg.MDT15 @88 xg.MDT16 @89 xd.MNO @93 xd.MNI    
-     @98 xg.MDT17 @98 xd.MNN2 @98 xd.MNN1 @104 xg.MKN @119 xg.MDT4 @121 xg.MDT18 d}
-    {d xg.MNBR xg.MNR xg.MNBR d xg.MNPC xg.MZD xg.MVB xg.MVC d xd.MRS xd.MNRD xd.MNRO d xd.MFA d
-     d xg.MXD^ xg.MO3^ xg.MOR^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MO^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX1^ xg.MX2^ xg.MX3^
-     xg.MX3^ xg.MX2^ xg.MX1^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MO^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MOR^ xg.MO3^ xg.MXD^ d xg.MC xg.MCR d}
+     @68 xg.MDT12 @68 xd.MNW2 @68 xd.MNW1 @74 xg.MDT5 @80 xg.MDT14 @82 xg.MDT8 @84 xg.MDT2 @87 xg.MDT15 @88
+     xg.MDT16 @89 xd.MNO @93 xd.MNI @98 xg.MDT17 @98 xd.MNN2 @98 xd.MNN1 @104 xg.MKN @119 xg.MDT4 @121 xg.MDT18 d}
+    {d xg.MNBR xg.MNR xg.MNBR d xg.MNPC xg.MZD xg.MVB xg.MVC d xd.MRS xd.MNRD xd.MNRO d xd.MFA d d xg.MXD^ xg.MO3^
+     xg.MOR^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MO^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX3^ xg.MX2^
+     xg.MX1^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MO^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MOR^ xg.MO3^ xg.MXD^ d xg.MC xg.MCR d}
     {top d xd.MKA2 xd.MCGP xd.MCGN xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 xd.MCGN xd.MCGP xd.MKA2 d
-     d xd.MSP xd.MCP1 xd.MSP d d xd.MSN xd.MZN xd.MZN xd.MSN d d xd.MZA xd.MA xd.MZA d
-     d xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXDK^ d}
-    {d xg.MOC3^ xg.MOC^ xg.MOCR^ xg.MOCR^ xg.MOC^ xg.MOC3^ d xg.MDT6 xg.MDT7 xg.MDT13 xg.MDN6^ d xg.MB3^ xg.MB1^ xg.MB2^
-     xg.MB2^ xg.MB1^ xg.MB3^ d xg.MRR xg.MR1 xg.MR2 xg.MR2 xg.MR1 xg.MRR d xg.MDN4 xg.MDN5 xg.MDN3 d xg.MA1^ xg.MA2^
-     xg.MA2^ xg.MA1^ d xg.MSN1 xg.MDT1 xd.MSW13 xd.MK d xg.CFF^}
+     d xd.MSP xd.MCP1 xd.MSP d d xd.MSN xd.MZN xd.MZN xd.MSN d d xd.MZA xd.MA xd.MZA d d xg.MXK1^ xg.MXK2^
+     xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXDK^ d}
+    {d xg.MOC3^ xg.MOC^ xg.MOCR^ xg.MOCR^ xg.MOC^ xg.MOC3^ d xg.MDT6 xg.MDT7 xg.MDT13 xg.MDN6^ d xg.MB3^ xg.MB1^
+     xg.MB2^ xg.MB2^ xg.MB1^ xg.MB3^ d xg.MRR xg.MR1 xg.MR2 xg.MR2 xg.MR1 xg.MRR d xg.MDN4 xg.MDN5 xg.MDN3 d
+     xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MSN1 xg.MDT1 xd.MSW13 xd.MK d xg.CFF^}
     {d xg.MPF3^ xg.MPRR^ xg.MPF1^ xg.MPR1^ xg.MPZ^ xg.MPBR^ xg.MPZ^ xg.MPR2^ xg.MPF2^ d xg.MPA1^ xg.MPA2^ xg.MPA2^
      xg.MPA1^ d xg.MSP1^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d}
     {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPCP^ xd.MPCN^ xd.MPCN^ xd.MPCP^ xd.MPCP^ xd.MPCN^ d xd.MPR^
      xd.MPD^ xd.MPT^ xd.MPVR^ xd.MPW^ xd.MPRK^ xd.MPRK^ xd.MPRK^ xd.MPRK^ d xd.MPZRK^ xd.MPZRK^ xd.MPZRK^
      xd.MPZRK^ d}
-    {d xg.MPVC^ xg.MPBP^ xg.MPBP^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^
-     xg.MPB2^ xg.MPB3^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^
-     xg.MPB1^ xg.MPBP^ xg.MPBP^ xg.MPVC^ d d xg.MDP1 xg.MDP2 xg.MDP3 xd.MSW1 xd.MSW2 xd.MSW10 xd.MSW20 xd.MSW22
-     xd.MSW23 xd.MSK2 xd.MSK5 xd.MPN1 xd.MPN2 xd.MPI xd.MPO xg.MKP xg.MPK d}
+    {d xg.MPVC^ xg.MPBP^ xg.MPBP^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^ xg.MPB2^ xg.MPB3^
+     xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^ xg.MPB1^
+     xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPBP^ xg.MPBP^ xg.MPVC^ d d xg.MDP1 xg.MDP2 xg.MDP3 xd.MSW1 xd.MSW2 xd.MSW10
+     xd.MSW20 xd.MSW22 xd.MSW23 xd.MSK2 xd.MSK5 xd.MPN1 xd.MPN2 xd.MPI xd.MPO xg.MKP xg.MPK d}
     {d xg.MPXD xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1
      xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1
      xg.MPX2 xg.MPX3 xg.MPXD xg.MPXD d}

@@ -164,20 +164,29 @@ its extraction in both of the filter's instances.
   a net in more than one channel half is joined by one Metal4 spine. Segments that do not overlap share a track
   line. Caps (MIM, Metal5 and TopMetal1) and rppd resistors are units of their rows.
 - The device table holds one line a device, as in the schematic: finger width (the schematic's w / ng), l,
-  fingers per unit, units, nets. A drawn finger narrower than the schematic's is another device (narrow-width
-  effects) although LVS, which adds widths, passes it: MA1 split into two 1 um fingers moved z's rest by 50 mV and
-  Gm by 9%. So a pair is common-centroid (ABBA, or mirror-symmetric) only where the schematic gives it two or more
-  fingers or copies; single-finger pairs (MA1/MA2, MR1/MR2, MB1/MB2, MA, MPZR, MPRY/MPRV, MNRD/MNRO, MOC/MOC2, MO)
-  are drawn side by side between dummies.
-- Wiring that the filter feels: the lgm nodes a1, a2, db1, db2, dm and the cds nodes a, ag, y, rg, fbp, fbn add lag
-  to the integrators. These nets take the track lines next to their rows with extra spacing, the lgm core's NMOS and
-  PMOS are aligned in one column next to z's channel, and z's terminals all drop into that channel.
+  fingers per unit, units, nets (lgm's matched instances A, B, ... are one line with their units). A drawn finger
+  narrower than the schematic's is another device (narrow-width effects) although LVS, which adds widths, passes
+  it: MA1 split into two 1 um fingers moved z's rest by 50 mV and Gm by 9%. So a group is common-centroid only
+  along the fingers or copies that the schematic gives it: ABBA for MSP/MCP1/MSP, MSN/MZN, MZA/MA/MZA, MA1/MA2,
+  MR1/MR2 (with the replica MRR at the ends), MB1/MB2 (MB3 at the ends), MOC/MOCR (MOC3 at the ends); mirror
+  symmetric for MPZ/MPZR, the cascodes MKA2/MCGP/MCGN about MD, the ib mirror (MB0, MB1, MB2, MB1K, MB2K), the ibb
+  mirror (MNBB, MTA, MTB, MT3, MNP), the vbp mirror (MPB1..3, MPBP, MPVC) and the x-copy mirror (MO, MX1..3, with
+  MOR, MO3, MXD at the ends); the least centroid error a row allows for the odd counts (MPCP/MPCN, MXK1..3/MOK,
+  MPX1..3). Single-finger pairs (MPRY/MPRV, MNRD/MNRO) sit side by side between dummies.
+- Wiring that the filter feels: lgm's a1, a2, db1, db2, fbo and cds's a, fba, y, fby, fbp, fbn add lag to the
+  integrators, and z's own capacitance takes current from the integrating unit. z's devices are one column (MK,
+  its power-down ties, MSN1 and CFF under the MPZ mirror, MSP1 beside it), all dropping into one channel; lgm's
+  core (MA, MR, MB, the output diodes MOC and its quiet power-down ties) sits under its loads (MPA, MPR, MPF), with
+  the vbp mirror one row up; the quiet nets take the lines next to their rows, in the order a1, db1, db3, db2, a2
+  so that antiphase nets (a1 and a2, db1 and db2) are never neighbours. The power-down ties and the wake hold's
+  logic are one row away from the quiet core, each tie under its net's spine.
 
-- Results (tt unless said; the CDTA's own configuration, and `signoff sim` of the filter's mid bench): cell
-  121 x 169 um (20,446 um2), DRC clean, LVS match. z carries 28.7 fF of wiring capacitance (the sum of its
-  coupling elements in the extraction). cdta_ac: p-to-z current gain -1.26 dB (schematic -0.99), its lag at 12 MHz
-  4.2 deg (2.7); at ss_cold -1.20 dB, 3.4 deg (-0.96, 1.9); at ff_hot -1.52 dB, 5.1 deg (-1.21, 3.3). The filter's mid
-  Q on the extraction is 2.36 (schematic 1.96), f0 12.29 MHz (12.63); ss_cold 2.19 (1.81), 12.99 MHz (13.32); ff_hot
-  2.34 (1.98), 10.67 MHz (10.99). Under mismatch (30 samples, tt) Q spans 1.84 to 3.17 and 15 samples pass 2.5: the
-  added lag is not yet compensated (a lead resistor of about 1.6 kohm in place of 1.2 gave Q 2.07 at tt in one
-  trial run; not adopted).
+- Results for the merged circuit (`signoff run -j 1 signoff/cdta.toml`, and `signoff sim signoff/mekora.toml mid
+  --corner C --samples 0` on the extraction, `--schematic` for the figures in brackets): cell 135.4 x 203.8 um
+  (27,704 um2 with its ring), 288 devices, DRC clean, LVS match, the planted MZN fault caught. z carries 36.7 fF of
+  wiring capacitance (the sum of its coupling elements in the extraction). cdta_ac: p-to-z current gain -1.45 dB
+  (schematic -1.23), its lag at 12 MHz 2.5 deg (0.8); ss_cold -1.47 dB, 1.8 deg (-1.27, 0.2); ff_hot -1.64 dB,
+  3.5 deg (-1.39, 1.5). Gm at z 182 uS (184); ss_cold 202 (205); ff_hot 156 (158). z-to-x lag at 12 MHz on cdta_ac
+  at tt 6.3 deg, 2.0 with the wiring capacitance struck out. The filter's mid Q on the extraction at tt is 2.66
+  (schematic 1.78), f0 12.91 MHz (13.30): above the row's 2.5; the lag that lgm's a1, a2, db1 and fbo wiring adds
+  is what is left (doc/failures.md, "Layout").

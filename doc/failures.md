@@ -223,6 +223,23 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   so one operating point serves. Later, with the final wiring, that one operating point fell back too (gmin and
   source stepping failed; the transient result left z 9 mV off): a nodeset near the rest levels and rshunt 1e9 in
   the CDTA's own configuration (1e10 in the project's) converge directly at every corner.
+- Redraw for the merged cds and lgm, first pass (the old rows with every new device added): SIGNOFF PASS, but
+  cdta_pz_gain -1.98 dB at ff_hot against the -2.0 limit (schematic -1.39), -1.77 at tt (-1.23) and at ss_cold
+  (-1.27). z carried 63.6 fF of wiring: its terminals were in six rows (CFF in the cap row, z's power-down ties and
+  MSN1 in the tie row, MSP1 in the top PMOS row) on one Metal4 spine through nine channels. Fix: z's devices in one
+  column under the MPZ mirror: 39 fF, -1.53 / -1.54 / -1.73 dB.
+- The power-down tie row's channel held 26 track lines (11 um): each tie's segment ran from the tie to its net's
+  spine, often across the cell. Fix: each tie placed under its net's spine: 5 lines, the cell 213 to 202 um tall.
+- The filter's mid bench on that extraction (tt): Q 3.28 (schematic 1.78; row 1.5 to 2.5), f0 12.74 MHz (13.30).
+  cdta_ac's z-to-x lag at 12 MHz was 8.2 deg, 2.0 with all wiring capacitance struck out; striking one net's at a
+  time (a scratch copy of cdta_ac on the extraction, tt): db1 2.4 deg, a2 2.1, a1 1.9, db2 1.6, fbo 0.6. Causes:
+  db1 and db2, in antiphase, on neighbouring lines along the 70 um vbp mirror (17 fF between them); lgm's quiet
+  power-down ties in the tie row, three rows below its core; the vbp mirror's drains two channels above. Fix: the
+  output diodes (MOC, MOCR, MOC3) and the quiet ties in lgm's core row, the vbp mirror and the x-copy rows flipped
+  toward the core, the quiet lines in the order a1, db1, db3, db2, a2 (neighbours in phase or still): z-to-x lag
+  6.3 deg, mid Q 2.66 at tt. Still above 2.5: open.
+- Tried: a track line of its own for every quiet net (no sharing): the cell 11 um taller, mid Q 2.69 at tt and
+  cdta_pz_gain -1.50 dB (no better). Not used.
 ## Wake-up (design review of the first cut, R9)
 
 Figures from scratch decks equal to `benches/wake.sp`'s wake run (en rises at 200 ns, mid code, 10 MHz 10 uA
