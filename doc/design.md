@@ -189,4 +189,5 @@ its extraction in both of the filter's instances.
   3.5 deg (-1.39, 1.5). Gm at z 182 uS (184); ss_cold 202 (205); ff_hot 156 (158). z-to-x lag at 12 MHz on cdta_ac
   at tt 6.3 deg, 2.0 with the wiring capacitance struck out. The filter's mid Q on the extraction at tt is 2.66
   (schematic 1.78), f0 12.91 MHz (13.30): above the row's 2.5; the lag that lgm's a1, a2, db1 and fbo wiring adds
-  is what is left (doc/failures.md, "Layout").
+  is what is left, and the mid run at ss_cold on the extraction did not converge directly (the failure notes,
+  "Layout").

@@ -240,6 +240,13 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   6.3 deg, mid Q 2.66 at tt. Still above 2.5: open.
 - Tried: a track line of its own for every quiet net (no sharing): the cell 11 um taller, mid Q 2.69 at tt and
   cdta_pz_gain -1.50 dB (no better). Not used.
+- Tried: lgm's cascodes and x-copy mirror moved to the left ends of their rows, under its output diodes, and cds's
+  core to the right: z-to-x lag 6.23 deg (6.32), but p-to-z lag 3.22 deg (2.54) and cdta_pz_gain -1.47 dB (-1.45)
+  at tt, as cds's core moved away from its PMOS. Not used.
+- The filter's mid bench on the final extraction at ss_cold (`signoff sim signoff/mekora.toml mid --corner ss_cold
+  --samples 0`, rshunt 1e10): gmin and source stepping failed and ngspice fell to its transient operating point,
+  unfinished after 9 minutes of CPU (tt ran in 68 s); the run was stopped. Open: the filter's configuration may need
+  the CDTA configuration's nodeset and rshunt 1e9 for the extracted CDTA.
 ## Wake-up (design review of the first cut, R9)
 
 Figures from scratch decks equal to `benches/wake.sp`'s wake run (en rises at 200 ns, mid code, 10 MHz 10 uA
