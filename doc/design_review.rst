@@ -99,6 +99,57 @@ and ``signoff sim signoff/mekora.toml BENCH --corner C --samples 0`` for the blo
   following IBB (a square-root law would give about 7% on the tune line, a test in tests/test_meas.py checks that
   figure).
 
+Review of the first cut: R6 to R13
+----------------------------------
+
+Each entry names the test or run that covers the finding and its result, on the schematic unless it says
+otherwise. "Block runs" are ``signoff sim signoff/mekora.toml BENCH --corner C --samples 0 --schematic``; the
+crossings are the same on ``benches/crossings.toml``.
+
+R6, fast transistors against high R and C
+  Covered by: ``vg`` from a replica of the shunt (MRS) through a divider in ``cds``; ``tune`` and ``cds_op`` at the
+  crossings ff_wcs and ff_wcs_low. Result: f0 at code 15 at least 15.94 MHz (ff_wcs_low, 85 C; limit 14); MCGP
+  and MCGN 40 to 45 mV above VDSsat at those crossings without signal (``cds_op`` ``sat0_mcgp_mv``); with a
+  -30 uA DC input they sit 54 mV inside triode, and the ``loop`` margin there holds (67 deg or more). Not run:
+  the crossing at 1.26 V.
+
+R7, Gm and Q spread with mismatch
+  Covered by: project row ``q_mid_sigma`` (``mid.q``, 30 samples, sigma, at most 0.10) and the locked
+  ``q_mid_mismatch``; group mismatch runs (doc/failures.md, cds and lgm sections). Result: Q 1.58 to 2.40 over
+  the 30 samples at tt (locked row met), sigma 0.161: ``q_mid_sigma`` open (signoff/pending). The z offset of
+  ``cds`` (4.6 uA sigma) is the larger share; three attempts at it are recorded.
+
+R8, Q at code 15 against the passive corner
+  Not attempted yet (signoff/pending).
+
+R9, the kick's release
+  Covered by: project rows ``wake_iret_peak`` (at most 20 uA) and ``glitch_settle`` (at most 500 ns); ``cds``'s
+  self-timed hold. Result: see the run below; met at tt (17.1 uA, settling 173 ns), missed at ss_cold and
+  ff_hot (signoff/pending).
+
+R10, the signal range against the code
+  Covered by: ``compress`` bench (printed, no bar): input at f0 for 1 dB compression of the band-pass and the DC
+  input range at codes 0, 8 and 15. Result at tt (first cut): 4.0 / 20.0 / 16.7 uA and 4 / 26.5 / 40 uA or more.
+
+R11, smaller points
+  Covered by: power-down ties on every floating node (cds MSW12 to MSW23, lgm MDT1 to MDT18, tdac MPU, CDTA1's p
+  on the top level); ``lgm_gm`` prints zref at codes 0, 1, 8 and 15. Result: zref 0.59 to 0.73 V at every
+  corner, crossing and code (window 0.55 to 0.79 V); ``lgm_linearity`` met (1.78% worst, ff_hot). ``rshunt``
+  could not be dropped: without it the enabled operating point fails at ss_cold (signoff/pending).
+
+R12, an out-of-band tone
+  Covered by: ``blocker`` bench and project row ``blocker_gain_shift`` (at most 1 dB). Result: 0.80 (tt), 0.98
+  (ss_cold), 0.40 (ff_hot) dB before the wake-up changes; see the run below.
+
+R13, what sets the input noise (stretch row)
+  Covered by: ``noise`` (row ``noise_in``, stretch). Result: missed, listed (signoff/pending); not worked on.
+
+Local loops (the review's note)
+  Covered by: ``cds_loops`` (y regulation and a-node follower loops, row ``cds_local_loops_pm``) and
+  ``lgm_loops`` (output mirror and vc loops, row ``lgm_local_loops_pm``), each a probe at a loop break at every
+  corner; ``cds_start`` ramps the supply over 20 us. Result: cds 52 to 56 deg, lgm 82.6 to 84.9 deg (45 deg
+  rows), start-up within 1 uV of the operating point at the three corners.
+
 Second review of the plan: the two cases
 ----------------------------------------
 

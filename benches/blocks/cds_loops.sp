@@ -12,6 +12,8 @@
 * with a blocker (ip - in = +45 uA: MK at 20 uA; -45 uA: MK at 110 uA).
 * The phase margin is taken at every unity crossing of |T| (falling or rising); a loop with none is reported in
 * words and gets no number. Prints pm_y_deg, pm_a_deg (worst over the cases) and pm_deg (worst of both).
+.include build/xschem/cds.spice
+.include build/xschem/lgm.spice
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 1k

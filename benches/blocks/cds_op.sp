@@ -5,6 +5,7 @@
 * Devices: MCGP, MCGN (the common gates of p and n), MKA2 (cascode of MA and MCP1), MK (the z cascode); MSP (the
 * p shunt, whose copies see the same VDS, so it may leave saturation) is printed for reference.
 * Prints vg_v and, for each device, sat0_DEV_mv (at 0 uA) and sat_DEV_mv (the worst of the three currents).
+.include build/xschem/cds.spice
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 ren en_s en 1k

@@ -7,6 +7,7 @@
 *    20 us; en follows vdd through 1 kohm, enb stays low, no kick; n has 100 fF of x drain.
 * At 30 us each level is compared with the operating point. Prints vg_op_v, vg_start_v (vg at 30 us) and
 * start_err_mv, the largest |difference| over the six levels; each level's pair is echoed.
+.include build/xschem/cds.spice
 .param vretp=0.25
 vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
 ren vdd en 1k

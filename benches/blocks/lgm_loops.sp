@@ -15,6 +15,7 @@ lgm_loops: phase margin of the local feedback loops of lgm at codes 0, 8 and 15
 * Bias: ibb = 4, 12, 19 uA (codes 0, 8, 15), ibr = 7 uA; z at zref (from an operating point of each run); x1..x3
 * at 0.25 V (a virtual ground, the least headroom). Prints pm_o_deg, pm_v_deg (worst over the codes), pm_deg (worst
 * of both) and ugf_mhz of the worst case; a loop with no unity crossing is reported in words and gets no number.
+.include build/xschem/lgm.spice
 vvdd vdd 0 {vdd}
 vens ens 0 {vdd}
 ren ens en 1k
