@@ -32,6 +32,12 @@ C1 is one 1 pF `cap_cmim` unit and C2 four of them, each unit with a 1.2 kohm le
 
 ## Results
 
+The table below is the first cut's run. The circuit has changed since (the review of the first cut, R6 to R12:
+doc/design_review.rst gives the block and filter figures of the new circuit, each with its run), and a whole
+`signoff run signoff/mekora.toml` on it has not finished: with cds's wake hold the filter's operating point needs a
+transient start (signoff/pending, wake_hold_convergence). The drawn CDTA passes its own sign-off
+(`signoff run signoff/cdta.toml`: DRC, LVS, the p-to-z gain row, the planted layout fault).
+
 All figures below come from one run, `signoff run signoff/mekora.toml` (signoff 1.6c) on 2026-12-23, on the
 **schematic**: every leaf block is simulated from its xschem netlist with the kit's junction areas and estimated
 wire loads; no block is drawn or extracted yet, so the rows the specification states on extracted transistors are

@@ -189,6 +189,15 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   op) although a power-up transient settles cleanly: nodes held only by switched-off devices leave the Jacobian
   near singular. Fix: `rshunt=1e10` in the configuration's options (1e11 still failed 5 of 16 codes).
 
+- Dropping `rshunt` (design review of the first cut, R11), three attempts: (1) shunts on the kick nodes only: the
+  operating point at ff, -20 C still failed at codes 3 and 5 after the input's rest was set; (2) a nodeset of
+  0.6 V on z1 and z2: the same; (3) every node that floats in power-down tied to a rail (cds, lgm, tdac, CDTA1's
+  p): the three locked corners passed on the first joined circuit, but on the final one the enabled operating
+  point fails at ss_cold (mid, wake, hd3, power, noise, blocker, glitch: gmin and source stepping fail, then
+  'timestep too small'), and with 10 Gohm tune at tt, -20 C falls back to a transient start at code 4 that ran
+  for more than 10 minutes. Kept at 1 Gohm, as the CDTA's configuration (its effect on the figures against no
+  rshunt was not measured on the final circuit).
+
 ## Layout
 
 - LVS: 85 NMOS in the layout against 70, and 75 nets against 55: the kit's MOS generator labels only some source
@@ -301,3 +310,8 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   carries the tone and CDTA1's x1 in the 2 kohm, and the loop's engagement at the release pushes `in` up.
   Not used. Open for R9: a dg pre-charge within about 20 mV at every corner (the follower is 0.19 V off at
   ff_hot and ss_cold), or a frozen p loop with x1 held off as well.
+- With the hold in both cds, Newton no longer finds the filter's enabled operating point: gmin and source
+  stepping fail and ngspice starts from a transient at tt too (tune at tt, -20 C and 27 C; mid at ss_cold;
+  `signoff run signoff/mekora.toml` did not finish in 20 minutes). The same filter with cds before the hold
+  (tune at tt, three temperatures) converges directly. A nodeset of the timer wt at vdd and hn, holdb, hold at
+  their enabled levels in the filter fixture did not help: not kept. Open (signoff/pending, wake_hold_convergence).
