@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from .data import DataError, emit, read_wrdata
+from .harmonics import tone_spectrum
 from .response import peak
 
 RECORDS = ("alone", "2f0", "4f0")
@@ -24,14 +25,7 @@ RECORDS = ("alone", "2f0", "4f0")
 
 def tone_amplitude(t, x, freq, periods):
     """Amplitude of the tone at `freq` over the last `periods` whole periods of the record x(t)."""
-    t = np.asarray(t, float)
-    x = np.asarray(x, float)
-    span = periods / freq
-    if t[-1] - t[0] < span * (1 - 1e-9):
-        raise DataError(f"record shorter than {periods} periods")
-    n = 256 * periods
-    tu = t[-1] - span + np.arange(n) * span / n
-    spec = np.fft.rfft(np.interp(tu, t, x))
+    spec, n = tone_spectrum(t, x, freq, periods)
     return 2 * abs(spec[periods]) / n
 
 
