@@ -314,4 +314,8 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   stepping fail and ngspice starts from a transient at tt too (tune at tt, -20 C and 27 C; mid at ss_cold;
   `signoff run signoff/mekora.toml` did not finish in 20 minutes). The same filter with cds before the hold
   (tune at tt, three temperatures) converges directly. A nodeset of the timer wt at vdd and hn, holdb, hold at
-  their enabled levels in the filter fixture did not help: not kept. Open (signoff/pending, wake_hold_convergence).
+  their enabled levels in the filter fixture did not help: not kept. Cut-and-try on the mid bench's operating
+  point at tt (scratch copies of its netlist): with MPW's gate on vss instead of pg (the timer pulled up hard,
+  hold held low) dynamic gmin stepping completes; with a weak always-on pull-up beside MPW (0.15u/10u) it still
+  fails; with lgm's kick pin back on kick it still fails. So the loop through the timer (pg sets MPW, wt sets
+  hold, hold boosts pg) is what Newton cannot settle. Open (signoff/pending, wake_hold_convergence).
