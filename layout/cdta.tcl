@@ -79,7 +79,7 @@ set devices {
     {xd.MPT    p  4.5   1    1  1  tl     pg     vdd}
     {xd.MPVR   p  4.5   1    1  1  rs     pg     vdd}
     {xd.MPRK   p  3     1    1  4  kr     pg     vdd}
-    {xd.MPW    p  1     1    1  1  wt     pg     vdd}
+    {xd.MPW    p  1     2    1  1  wt     enb    vdd}
     {xd.MPZR   p  12    4.5  1  1  pz     pz     vdd}
     {xd.MPZ    p  5     4.5  3  4  z      pz     vdd}
     {xd.MPZRK  p  12    4.5  1  4  kzr    kzg    vdd}

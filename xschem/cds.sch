@@ -434,12 +434,12 @@ C {lab_pin.sym} 2280 2720 0 0 {name=lmsw22g lab=hold}
 C {lab_pin.sym} 2320 2690 0 0 {name=lmsw22s lab=vdd}
 C {lab_pin.sym} 2320 2720 0 0 {name=lmsw22b lab=vdd}
 T {MSW22: kick diode's gate kzg to vdd (off) whenever hold is low, in power-down too} 2240 2770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2980 0 0 {name=MPW w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2980 0 0 {name=MPW w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 3010 0 0 {name=lmpwd lab=wt}
-C {lab_pin.sym} 180 2980 0 0 {name=lmpwg lab=pg}
+C {lab_pin.sym} 180 2980 0 0 {name=lmpwg lab=enb}
 C {lab_pin.sym} 220 2950 0 0 {name=lmpws lab=vdd}
 C {lab_pin.sym} 220 2980 0 0 {name=lmpwb lab=vdd}
-T {MPW: wake timer: a third of MPR, about 3 uA once pg carries its current; no current, no ready} 140 3030 0 0 0.2 0.2 {}
+T {MPW: wake timer: about 4 uA from the enable alone (gate on enb: with its gate on pg, the loop pg - wt - hold - pg boost left the operating point unsolved); ends hold about 45 ns after the kick at tt} 140 3030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 620 2980 0 0 {name=CW model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 620 2950 0 0 {name=lcwa lab=wt}
 C {lab_pin.sym} 620 3010 0 0 {name=lcwb lab=vss}

@@ -318,4 +318,6 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   point at tt (scratch copies of its netlist): with MPW's gate on vss instead of pg (the timer pulled up hard,
   hold held low) dynamic gmin stepping completes; with a weak always-on pull-up beside MPW (0.15u/10u) it still
   fails; with lgm's kick pin back on kick it still fails. So the loop through the timer (pg sets MPW, wt sets
-  hold, hold boosts pg) is what Newton cannot settle. Open (signoff/pending, wake_hold_convergence).
+  hold, hold boosts pg) is what Newton cannot settle. Fix: MPW's gate on enb, L = 2 um (about 4 uA from the
+  enable alone, hold ends about 45 ns after the kick at tt): the timer no longer waits for the bias, but every
+  tune run at the three corners and both temperature ends solves its operating point directly.
