@@ -116,7 +116,8 @@ R6, fast transistors against high R and C
 R7, Gm and Q spread with mismatch
   Covered by: project row ``q_mid_sigma`` (``mid.q``, 30 samples, sigma, at most 0.10) and the locked
   ``q_mid_mismatch``; group mismatch runs (doc/failures.md, cds and lgm sections). Result: Q 1.58 to 2.40 over
-  the 30 samples at tt (locked row met), sigma 0.161: ``q_mid_sigma`` open (signoff/pending). The z offset of
+  the 30 samples at tt before the wake hold joined (sigma 0.161); in the final run 1.60 to 4.65 (one sample
+  out, sigma 0.53): ``q_mid_mismatch`` and ``q_mid_sigma`` open (signoff/pending). The z offset of
   ``cds`` (4.6 uA sigma) is the larger share; three attempts at it are recorded.
 
 R8, Q at code 15 against the passive corner
@@ -124,8 +125,9 @@ R8, Q at code 15 against the passive corner
 
 R9, the kick's release
   Covered by: project rows ``wake_iret_peak`` (at most 20 uA) and ``glitch_settle`` (at most 500 ns); ``cds``'s
-  self-timed hold. Result: see the run below; met at tt (17.1 uA, settling 173 ns), missed at ss_cold and
-  ff_hot (signoff/pending).
+  self-timed hold. Result (``signoff run signoff/mekora.toml``, 2026-12-23, schematic): ``wake_iret_peak`` 16.9
+  uA at tt, 62.9 uA worst (ss_cold): missed at ss_cold and ff_hot (signoff/pending); ``glitch_settle`` and
+  ``wake_settle`` met.
 
 R10, the signal range against the code
   Covered by: ``compress`` bench (printed, no bar): input at f0 for 1 dB compression of the band-pass and the DC
@@ -139,7 +141,8 @@ R11, smaller points
 
 R12, an out-of-band tone
   Covered by: ``blocker`` bench and project row ``blocker_gain_shift`` (at most 1 dB). Result: 0.80 (tt), 0.98
-  (ss_cold), 0.40 (ff_hot) dB before the wake-up changes; see the run below.
+  (ss_cold), 0.40 (ff_hot) dB in block runs before the wake-up changes; met in ``signoff run
+  signoff/mekora.toml`` on 2026-12-23 at the three corners.
 
 R13, what sets the input noise (stretch row)
   Covered by: ``noise`` (row ``noise_in``, stretch). Result: missed, listed (signoff/pending); not worked on.
