@@ -9,7 +9,7 @@ T {v(p) = v(n) = vg; iz = ip - in (out of z into the integrating capacitor); ix 
 T {fbp and fbn close the two virtual-ground loops of cds, fby its y regulation loop and fba its a-node follower loop: the loop benches break them here to probe the loop gain.} -200 -280 0 0 0.2 0.2 {}
 T {fbo and fbv close lgm's output-mirror loop and its vc self-cascode loop: the lgm_loops bench breaks them the same way.} -200 -240 0 0 0.2 0.2 {}
 T {hold: cds's wake hold (kick, then its wake timer) drives lgm's kick pin, so z is released with cds's bias up.} -200 -220 0 0 0.2 0.2 {}
-T {z carries no estimated wire load: the cell is drawn, and its extraction carries the real one.} -200 -260 0 0 0.2 0.2 {}
+T {z carries no estimated wire load: the drawn cell's extraction carries the real one (the filter's runs on this schematic lack it).} -200 -260 0 0 0.2 0.2 {}
 C {cds.sym} 0 0 0 0 {name=xd}
 C {lgm.sym} 400 0 0 0 {name=xg}
 C {lab_pin.sym} -80 -130 0 0 {name=l1 lab=p}

@@ -9,7 +9,7 @@ lgm_loops: phase margin of the local feedback loops of lgm at codes 0, 8 and 15
 * The loops: fbo_d -> MO gates -> so -> MOK source -> fbo_d (MO pulls so down, MOK's drain follows: negative, two
 * nodes, the fbo gate line and so); fbv_d -> MVB gate -> vm -> MVC source -> fbv_d (the self-cascode, negative).
 * No other node of lgm closes a loop: MR1A-2B, MC, MNBB, MNBR, MPBP, MPBR, MOCA-B, MOCRA-B and MORA-B are plain diodes (one
-* node each, its own gate); zref is a current into a resistor (RZ), no longer a replica that feeds itself; the
+* node each, its own gate); zref is MZD's Vgs plus a fixed current from ibr into RZ, no replica that feeds itself; the
 * pairs and the x copies drive forward only. No level biases itself: every bias is a diode or a resistor fed from
 * ibb or ibr, so there is no start-up state to show (an unpowered ibb or ibr leaves every branch off).
 * Bias: ibb = 4, 12, 19 uA (codes 0, 8, 15), ibr = 7 uA; z at zref (from an operating point of each run); x1..x3
