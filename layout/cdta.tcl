@@ -172,12 +172,12 @@ set devices {
     {xg.MKN    n  0.5   0.13 1  1  kickb  hold   vss}
     {xg.MSN1   n  2     0.13 1  1  z      hold   zref}
     {xg.MSK    n  20    0.13 1  1  zk     hold   vss}
-    {xg.MPBP   p  1     0.5  1  4  vbp    vbp    vdd}
+    {xg.MPBP   p  1     0.5  2  2  vbp    vbp    vdd}
     {xg.MPA1   p  1.03  0.5  1  2  a1     vbp    vdd}
     {xg.MPA2   p  1.03  0.5  1  2  a2     vbp    vdd}
-    {xg.MPB1   p  1     0.5  1  8  db1    vbp    vdd}
-    {xg.MPB2   p  1     0.5  1  8  db2    vbp    vdd}
-    {xg.MPB3   p  1     0.5  1  8  db3    vbp    vdd}
+    {xg.MPB1   p  1     0.5  2  4  db1    vbp    vdd}
+    {xg.MPB2   p  1     0.5  2  4  db2    vbp    vdd}
+    {xg.MPB3   p  1     0.5  2  4  db3    vbp    vdd}
     {xg.MPVC   p  1     0.5  1  2  fbv    vbp    vdd}
     {xg.MPX1   p  1.97  1    1  9  x1     vbx    vdd}
     {xg.MPX2   p  1.97  1    1  9  x2     vbx    vdd}
@@ -210,36 +210,36 @@ set devices {
 # order (ABBA, mirror-symmetric, or the least centroid error a row allows); single-finger pairs sit side by side.
 set rows {
     {xd.RV1 xd.RV1}
-    {xd.RV1 xd.RV1 xg.RZK}
+    {xd.RV1 xd.RV1}
     {xd.RV2 xd.RV2 xg.RZ}
     {xd.RV2 xd.RV2 xg.RZ}
-    {xd.RCP xd.CCP^ xd.CCN^ xd.RCN xd.CDG^ xd.CY^ xd.CW^ xd.CSA^ xg.MCZ xg.MSK}
-    {d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d d
-     xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MNP xg.MTB xg.MNBB
-     xg.MT3 xg.MTA xg.MTB xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB d}
-    {@6 d xd.MSW15 @10 xg.MDN2 @14 xd.MSW3 @17 xd.MSW16 @19 xd.MSW12 @23 xd.MSW21 @25 xd.MSW19 @27 xd.MSW14 @28
-     xd.MSW17 @29 xd.MSK4 @30 xd.MSW5 @32 xd.MSW8 @32 xd.MSW7 @33 xd.MSW4 @33 xd.MSK3 @38 xg.MDT3 @41 xg.MDN1 @41
-     xd.MSK1 @43 xd.MSW9 @44 xd.MSW6 @45 xd.MSW18 @59 xd.MSK10 @62 xg.MDN7 @63 xg.MDT10 @65 xg.MDT9 @65 xg.MDT11
-     @68 xg.MDT12 @68 xd.MNW2 @68 xd.MNW1 @74 xg.MDT5 @80 xg.MDT14 @82 xg.MDT8 @84 xg.MDT2 @87 xg.MDT15 @88
-     xg.MDT16 @89 xd.MNO @93 xd.MNI @98 xg.MDT17 @98 xd.MNN2 @98 xd.MNN1 @104 xg.MKN @119 xg.MDT4 @121 xg.MDT18 d}
-    {d xg.MNBR xg.MNR xg.MNBR d xg.MNPC xg.MZD xg.MVB xg.MVC d xd.MRS xd.MNRD xd.MNRO d xd.MFA d d xg.MXD^ xg.MO3^
-     xg.MOR^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MO^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX3^ xg.MX2^
-     xg.MX1^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MO^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MOR^ xg.MO3^ xg.MXD^ d xg.MC xg.MCR d}
-    {top d xd.MKA2 xd.MCGP xd.MCGN xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 xd.MCGN xd.MCGP xd.MKA2 d
-     d xd.MSP xd.MCP1 xd.MSP d d xd.MSN xd.MZN xd.MZN xd.MSN d d xd.MZA xd.MA xd.MZA d d xg.MXK1^ xg.MXK2^
-     xg.MXK3^ xg.MXK2^ xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ xg.MXDK^ d}
-    {d xg.MOC3^ xg.MOC^ xg.MOCR^ xg.MOCR^ xg.MOC^ xg.MOC3^ d xg.MDT6 xg.MDT7 xg.MDT13 xg.MDN6^ d xg.MB3^ xg.MB1^
-     xg.MB2^ xg.MB2^ xg.MB1^ xg.MB3^ d xg.MRR xg.MR1 xg.MR2 xg.MR2 xg.MR1 xg.MRR d xg.MDN4 xg.MDN5 xg.MDN3 d
-     xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MSN1 xg.MDT1 xd.MSW13 xd.MK d xg.CFF^}
-    {d xg.MPF3^ xg.MPRR^ xg.MPF1^ xg.MPR1^ xg.MPZ^ xg.MPBR^ xg.MPZ^ xg.MPR2^ xg.MPF2^ d xg.MPA1^ xg.MPA2^ xg.MPA2^
-     xg.MPA1^ d xg.MSP1^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d}
-    {d xd.MPA^ d xd.MPRY^ xd.MPRV^ d xd.MPY^ d xd.MPCP^ xd.MPCN^ xd.MPCN^ xd.MPCP^ xd.MPCP^ xd.MPCN^ d xd.MPR^
-     xd.MPD^ xd.MPT^ xd.MPVR^ xd.MPW^ xd.MPRK^ xd.MPRK^ xd.MPRK^ xd.MPRK^ d xd.MPZRK^ xd.MPZRK^ xd.MPZRK^
-     xd.MPZRK^ d}
-    {d xg.MPVC^ xg.MPBP^ xg.MPBP^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB1^ xg.MPB2^ xg.MPB3^
-     xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB3^ xg.MPB2^ xg.MPB1^
-     xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPBP^ xg.MPBP^ xg.MPVC^ d d xg.MDP1 xg.MDP2 xg.MDP3 xd.MSW1 xd.MSW2 xd.MSW10
-     xd.MSW20 xd.MSW22 xd.MSW23 xd.MSK2 xd.MSK5 xd.MPN1 xd.MPN2 xd.MPI xd.MPO xg.MKP xg.MPK d}
+    {xd.CW^ xd.CSA^ @40 xg.MSK @55 xd.CCP^ xd.CCN^ xd.CDG^}
+    {d xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MNP xg.MTB xg.MNBB
+     xg.MT3 xg.MTA xg.MTB xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB d
+     d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d}
+    {@32 d xg.MDT5 @34 xd.MSK3 @36 xg.MDT12 @38 xg.MDT10 @38 xg.MDT8 @39 xg.MDT11 @39 xd.MNO @40 xg.MDT15 @40 xg.MDN1
+     @41 xg.MDT3 @41 xg.MDT16 @43 xg.MDT17 @44 xd.MSW18 @46 xg.MDT4 @46 xg.MDT14 @47 xg.MDT18 @52 xg.MDT2 @53 xg.MDN7
+     @54 xg.MKN @58 xd.MSW9 @59 xd.MSK10 @60 xd.MSW19 @62 xd.MSW21 @64 xg.MDT9 @66 xd.MSK1 @70 xd.MNW1 @70 xd.MNW2 @71
+     xd.MSW3 @72 xd.MSW16 @73 xd.MSK4 @76 xd.MSW4 @89 xd.MNI @91 xd.MSW14 @92 xd.MSW7 @93 xd.MNN1 @93 xd.MNN2 @94
+     xd.MSW12 @95 xd.MSW17 @100 xd.MSW15 @111 xg.MDN2 d}
+    {top d xg.MDN6 xg.MXD^ xg.MO3^ xg.MOR^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MO^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX1^ xg.MX2^ xg.MX3^
+     xg.MX3^ xg.MX2^ xg.MX1^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MO^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MOR^ xg.MO3^ xg.MXD^ d
+     xg.MC xg.MCR d xg.MVB xg.MVC d xd.RCP xd.RCN d xd.MFA d xg.MNBR xg.MNR xg.MNBR d}
+    {top d xg.MOC3^ xg.MOC^ xg.MOCR^ xg.MOCR^ xg.MOC^ xg.MOC3^ d xg.MXDK^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^
+     xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ d xg.CFF^ xg.MCZ^ xg.RZK d xd.MK d xd.CY^
+     xd.MSW8 xd.MNRO xd.MNRD xd.MRS d xd.MZA xd.MA xd.MZA d}
+    {d xg.MDT6^ xg.MDT7^ xg.MDT13^ d xg.MB3^ xg.MB1^ xg.MB2^ xg.MB2^ xg.MB1^ xg.MB3^ d xg.MRR^ xg.MR1^ xg.MR2^ xg.MR2^
+     xg.MR1^ xg.MRR^ d xg.MDN4^ xg.MDN5^ d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MDN3 xg.MZD^ xg.MNPC^ d xg.MSN1 xg.MDT1 xd.MSW13
+     d xd.MKA2 xd.MCGP xd.MCGN xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 xd.MCGN xd.MCGP xd.MKA2 d
+     xd.MSW5 xd.MSW6 d xd.MSP^ xd.MCP1^ xd.MSP^ d d xd.MSN^ xd.MZN^ xd.MZN^ xd.MSN^ d}
+    {d xg.MPF3^ xg.MPF1^ xg.MPZ^ xg.MPR1^ xg.MPA1^ xg.MPA2^ xg.MPBR^ xg.MPA2^ xg.MPA1^ xg.MPR2^ xg.MPZ^ xg.MPF2^
+     xg.MPRR^ d xg.MSP1^ xg.MPK^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d}
+    {d xg.MPVC^ xg.MPBP^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^
+     xg.MPB2^ xg.MPB1^ xg.MPBP^ xg.MPVC^ d
+     d xd.MPCP^ xd.MPCN^ xd.MPCN^ xd.MPCP^ xd.MPCP^ xd.MPCN^ d xd.MPY^ d xd.MPRY^ xd.MPRV^ d xd.MPA^ d}
+    {d xg.MDP1 xg.MDP2 xg.MDP3 xd.MSW1 xd.MSW2 xd.MSW10 xd.MSW20 xd.MSW22 xd.MSW23 xd.MSK2 xd.MSK5 xd.MPN1 xd.MPN2
+     xd.MPI xd.MPO xg.MKP d @64 d xd.MPR^ xd.MPD^ xd.MPT^ xd.MPVR^ xd.MPW^ xd.MPRK^ xd.MPRK^ xd.MPRK^ xd.MPRK^ d
+     xd.MPZRK^ xd.MPZRK^ xd.MPZRK^ xd.MPZRK^ d}
     {d xg.MPXD xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1
      xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1 xg.MPX2 xg.MPX3 xg.MPX3 xg.MPX2 xg.MPX1 xg.MPX1
      xg.MPX2 xg.MPX3 xg.MPXD xg.MPXD d}
@@ -596,6 +596,21 @@ proc fits {segs a b} {
     foreach e $segs {if {$a - [lindex $e 1] < [i 0.52] && [lindex $e 0] - $b < [i 0.52]} {return 0}}
     return 1
 }
+# Nets in antiphase (pair A's drains a1 and a2, pair B's db1 and db2): a segment of one never takes the line next
+# to an overlapping segment of the other, so that the Miller-doubled coupling between them stays off the channels.
+set antiphase {a1 a2 a2 a1 db1 db2 db2 db1}
+proc apart {ends j a b net} {
+    global antiphase
+    if {![dict exists $antiphase $net]} {return 1}
+    set other [dict get $antiphase $net]
+    foreach k [list [expr {$j - 1}] [expr {$j + 1}]] {
+        if {$k < 0 || $k >= [llength $ends]} continue
+        foreach e [lindex $ends $k] {
+            if {[lindex $e 2] eq $other && $a <= [lindex $e 1] && [lindex $e 0] <= $b} {return 0}
+        }
+    }
+    return 1
+}
 # Pack each half's segments onto lines (at least 0.4 between a segment's end vias, 0.52 between segments).
 array set line {}
 array set nlines {}
@@ -614,10 +629,15 @@ for {set hf 0} {$hf <= 3 * $nrows + 1} {incr hf} {
     foreach sg [lsort -index 0 -integer [lsort -index 1 -integer $segs]] {lassign $sg q a net
         set b [lindex $span($hf,$net) 1]
         set j 0
-        while {$j < [llength $ends] && ![fits [lindex $ends $j] $a $b]} {incr j}
+        # the first line where it fits, apart from its antiphase partner (a new line too: an empty line between)
+        while {$j < [llength $ends] ? !([fits [lindex $ends $j] $a $b] && [apart $ends $j $a $b $net])
+               : ![apart $ends $j $a $b $net]} {
+            if {$j == [llength $ends]} {lappend ends {}}
+            incr j
+        }
         set line($hf,$net) $j
         if {$j == [llength $ends]} {lappend ends {}}
-        lset ends $j [concat [lindex $ends $j] [list [list $a $b]]]
+        lset ends $j [concat [lindex $ends $j] [list [list $a $b $net]]]
     }
     set nlines($hf) [llength $ends]
 }
