@@ -211,27 +211,27 @@ set devices {
 set rows {
     {xd.RV1 xd.RV1}
     {xd.RV1 xd.RV1}
-    {xd.RV2 xd.RV2 xg.RZ}
-    {xd.RV2 xd.RV2 xg.RZ}
+    {xd.RV2 xg.RZ xd.RV2}
+    {xd.RV2 xg.RZ xd.RV2}
     {xd.CW^ xd.CSA^ @40 xg.MSK @55 xd.CCP^ xd.CCN^ xd.CDG^}
     {d xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MNP xg.MTB xg.MNBB
      xg.MT3 xg.MTA xg.MTB xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB d
-     d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d}
-    {@32 d xg.MDT5 @34 xd.MSK3 @36 xg.MDT12 @38 xg.MDT10 @38 xg.MDT8 @39 xg.MDT11 @39 xd.MNO @40 xg.MDT15 @40 xg.MDN1
-     @41 xg.MDT3 @41 xg.MDT16 @43 xg.MDT17 @44 xd.MSW18 @46 xg.MDT4 @46 xg.MDT14 @47 xg.MDT18 @52 xg.MDT2 @53 xg.MDN7
-     @54 xg.MKN @58 xd.MSW9 @59 xd.MSK10 @60 xd.MSW19 @62 xd.MSW21 @64 xg.MDT9 @66 xd.MSK1 @70 xd.MNW1 @70 xd.MNW2 @71
-     xd.MSW3 @72 xd.MSW16 @73 xd.MSK4 @76 xd.MSW4 @89 xd.MNI @91 xd.MSW14 @92 xd.MSW7 @93 xd.MNN1 @93 xd.MNN2 @94
-     xd.MSW12 @95 xd.MSW17 @100 xd.MSW15 @111 xg.MDN2 d}
+     d xg.MNBR xg.MNR xg.MNBR d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d}
+    {@32 d xg.MDT5 @34 xd.MSK3 @35 xg.MDT12 @36 xg.MDT10 @37 xg.MDT14 @38 xg.MDT8 @39 xg.MDT18 @39 xg.MDT15 @40
+     xg.MDT11 @41 xg.MDT4 @41 xg.MDT16 @41 xd.MNI @42 xd.MNO @42 xd.MNN1 @42 xd.MNN2 @43 xg.MDT17 @48 xg.MDT3 @49
+     xg.MDT2 @51 xg.MDN7 @53 xg.MDN1 @57 xd.MSW18 @57 xg.MKN @58 xd.MNW1 @58 xd.MNW2 @59 xd.MSK10 @67 xg.MDN2 @70
+     xd.MSK1 @71 xg.MDT9 @74 xd.MSW9 @77 xd.MSW19 @79 xd.MSW4 @80 xd.MSW16 @85 xd.MSW3 @87 xd.MSK4 @88 xd.MSW21 @90
+     xd.MSW14 @92 xd.MSW7 @94 xd.MSW12 @99 xd.MSW15 @111 xd.MSW17 d}
     {top d xg.MDN6 xg.MXD^ xg.MO3^ xg.MOR^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MO^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX1^ xg.MX2^ xg.MX3^
      xg.MX3^ xg.MX2^ xg.MX1^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MO^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MOR^ xg.MO3^ xg.MXD^ d
-     xg.MC xg.MCR d xg.MVB xg.MVC d xd.RCP xd.RCN d xd.MFA d xg.MNBR xg.MNR xg.MNBR d}
+     xg.MC xg.MCR d xg.MVB xg.MVC d xg.MCZ^ xg.RZK d xd.MFA d xd.RCP xd.RCN}
     {top d xg.MOC3^ xg.MOC^ xg.MOCR^ xg.MOCR^ xg.MOC^ xg.MOC3^ d xg.MXDK^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^
-     xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ d xg.CFF^ xg.MCZ^ xg.RZK d xd.MK d xd.CY^
-     xd.MSW8 xd.MNRO xd.MNRD xd.MRS d xd.MZA xd.MA xd.MZA d}
-    {d xg.MDT6^ xg.MDT7^ xg.MDT13^ d xg.MB3^ xg.MB1^ xg.MB2^ xg.MB2^ xg.MB1^ xg.MB3^ d xg.MRR^ xg.MR1^ xg.MR2^ xg.MR2^
-     xg.MR1^ xg.MRR^ d xg.MDN4^ xg.MDN5^ d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MDN3 xg.MZD^ xg.MNPC^ d xg.MSN1 xg.MDT1 xd.MSW13
+     xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ d xg.CFF^ xg.MZD^ xg.MNPC^
      d xd.MKA2 xd.MCGP xd.MCGN xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 xd.MCGN xd.MCGP xd.MKA2 d
-     xd.MSW5 xd.MSW6 d xd.MSP^ xd.MCP1^ xd.MSP^ d d xd.MSN^ xd.MZN^ xd.MZN^ xd.MSN^ d}
+     xd.MK d xd.CY^ xd.MSW8 xd.MNRO xd.MNRD xd.MRS d xd.MZA xd.MA xd.MZA d}
+    {d xg.MDT6^ xg.MDT7^ xg.MDT13^ d xg.MB3^ xg.MB1^ xg.MB2^ xg.MB2^ xg.MB1^ xg.MB3^ d xg.MRR^ xg.MR1^ xg.MR2^ xg.MR2^
+     xg.MR1^ xg.MRR^ d xg.MDN4^ xg.MDN5^ d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MDN3 d xg.MSN1 xg.MDT1 xd.MSW13
+     @62 xd.MSW5 xd.MSW6 d xd.MSP^ xd.MCP1^ xd.MSP^ d d xd.MSN^ xd.MZN^ xd.MZN^ xd.MSN^ d}
     {d xg.MPF3^ xg.MPF1^ xg.MPZ^ xg.MPR1^ xg.MPA1^ xg.MPA2^ xg.MPBR^ xg.MPA2^ xg.MPA1^ xg.MPR2^ xg.MPZ^ xg.MPF2^
      xg.MPRR^ d xg.MSP1^ xg.MPK^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d}
     {d xg.MPVC^ xg.MPBP^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^
@@ -554,7 +554,7 @@ foreach key [array names span] {
 }
 
 # Spines: a net in more than one half gets one Metal4 spine, at a free x near the middle of its drops (a quiet
-# net's spine keeps two pitches from the others).
+# net's spine keeps four pitches from the others).
 set spines {}
 # the caps' via stacks block Metal4 in their rows
 for {set r 0} {$r < $nrows} {incr r} {
@@ -587,7 +587,7 @@ foreach net $order {
         }
     }
     if {$best eq ""} {error "no room for the spine of $net"}
-    lappend spines [list $best [lindex $hs 0] [lindex $hs end] $net [expr {$net in $quiet ? 2 * $TP : $TP}]]
+    lappend spines [list $best [lindex $hs 0] [lindex $hs end] $net [expr {$net in $quiet ? 4 * $TP : $TP}]]
     set spine($net) $best
     foreach hf $hs {grow $hf,$net $best}
 }
