@@ -217,21 +217,21 @@ set rows {
     {d xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MTB xg.MTA xg.MT3 xg.MNBB xg.MTB xg.MNP xg.MNP xg.MTB xg.MNBB
      xg.MT3 xg.MTA xg.MTB xg.MNP xg.MTB xg.MNBB xg.MT3 xg.MTA xg.MTB d
      d xg.MNBR xg.MNR xg.MNBR d xd.MSS xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MB1 xd.MB0 xd.MB2 xd.MB1K xd.MB2K xd.MB2K xd.MB1K xd.MVS d}
-    {@32 d xg.MDT5 @34 xd.MSK3 @35 xg.MDT12 @36 xg.MDT10 @37 xg.MDT14 @38 xg.MDT8 @39 xg.MDT18 @39 xg.MDT15 @40
-     xg.MDT11 @41 xg.MDT4 @41 xg.MDT16 @41 xd.MNI @42 xd.MNO @42 xd.MNN1 @42 xd.MNN2 @43 xg.MDT17 @48 xg.MDT3 @49
-     xg.MDT2 @51 xg.MDN7 @53 xg.MDN1 @57 xd.MSW18 @57 xg.MKN @58 xd.MNW1 @58 xd.MNW2 @59 xd.MSK10 @67 xg.MDN2 @70
-     xd.MSK1 @71 xg.MDT9 @74 xd.MSW9 @77 xd.MSW19 @79 xd.MSW4 @80 xd.MSW16 @85 xd.MSW3 @87 xd.MSK4 @88 xd.MSW21 @90
-     xd.MSW14 @92 xd.MSW7 @94 xd.MSW12 @99 xd.MSW15 @111 xd.MSW17 d}
+    {@32 d xg.MDT5 @34 xd.MSK3 @35 xg.MDT12 @36 xg.MDT10 @38 xg.MDT14 @38 xg.MDT8 @39 xg.MDT18 @39 xg.MDT4 @40
+     xg.MDT15 @40 xg.MDT11 @41 xg.MDT16 @42 xd.MNI @42 xd.MNO @42 xd.MNN1 @42 xd.MNN2 @43 xg.MDT17 @49 xg.MDT2 @51
+     xg.MDN7 @53 xg.MDN1 @57 xg.MKN @57 xg.MDT3 @58 xd.MNW1 @58 xd.MNW2 @59 xd.MSW18 @64 xd.MSK10 @66 xg.MDN2 @70
+     xd.MSK1 @71 xg.MDT9 @73 xd.MSW9 @76 xd.MSW19 @78 xd.MSW4 @80 xd.MSW16 @85 xd.MSW3 @87 xd.MSK4 @87 xd.MSW21 @89
+     xd.MSW14 @91 xd.MSW7 @93 xd.MSW12 @99 xd.MSW15 @111 xd.MSW17 d}
     {top d xg.MDN6 xg.MXD^ xg.MO3^ xg.MOR^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MO^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX1^ xg.MX2^ xg.MX3^
      xg.MX3^ xg.MX2^ xg.MX1^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MO^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MOR^ xg.MO3^ xg.MXD^ d
-     xg.MC xg.MCR d xg.MVB xg.MVC d xg.MCZ^ xg.RZK d xd.MFA d xd.RCP xd.RCN}
+     xg.MC xg.MCR d xg.MVB xg.MVC d xg.MCZ^ xg.RZK d xd.MFA d}
     {top d xg.MOC3^ xg.MOC^ xg.MOCR^ xg.MOCR^ xg.MOC^ xg.MOC3^ d xg.MXDK^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^
      xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ d xg.CFF^ xg.MZD^ xg.MNPC^
      d xd.MKA2 xd.MCGP xd.MCGN xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 xd.MCGN xd.MCGP xd.MKA2 d
      xd.MK d xd.CY^ xd.MSW8 xd.MNRO xd.MNRD xd.MRS d xd.MZA xd.MA xd.MZA d}
     {d xg.MDT6^ xg.MDT7^ xg.MDT13^ d xg.MB3^ xg.MB1^ xg.MB2^ xg.MB2^ xg.MB1^ xg.MB3^ d xg.MRR^ xg.MR1^ xg.MR2^ xg.MR2^
      xg.MR1^ xg.MRR^ d xg.MDN4^ xg.MDN5^ d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MDN3 d xg.MSN1 xg.MDT1 xd.MSW13
-     @62 xd.MSW5 xd.MSW6 d xd.MSP^ xd.MCP1^ xd.MSP^ d d xd.MSN^ xd.MZN^ xd.MZN^ xd.MSN^ d}
+     @62 xd.MSW5 xd.MSW6 d xd.MSP^ xd.MCP1^ xd.MSP^ d d xd.MSN^ xd.MZN^ xd.MZN^ xd.MSN^ d xd.RCP xd.RCN}
     {d xg.MPF3^ xg.MPF1^ xg.MPZ^ xg.MPR1^ xg.MPA1^ xg.MPA2^ xg.MPBR^ xg.MPA2^ xg.MPA1^ xg.MPR2^ xg.MPZ^ xg.MPF2^
      xg.MPRR^ d xg.MSP1^ xg.MPK^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d}
     {d xg.MPVC^ xg.MPBP^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^
@@ -515,7 +515,7 @@ foreach list $rowunits {
 # from row k-1, its upper half (3k+1) those that go down from row k; row k itself is index 3k+2. In a half, a net
 # has one track segment over the span of its drops (and of its spine); segments that do not overlap share a track
 # line, and the nets in `quiet` take the lines next to the row first, so that their drops are short.
-set quiet {a1 db1 db3 db2 a2 fbo z y a fba fby ad fbp fbn p n zref fbv ta tb}
+set quiet {a1 db1 a2 fbo db3 fby fbp fbn z db2 y a fba ad p n zref fbv ta tb}
 set nrows [llength $rowx]
 proc rowkind {placed} {
     set k ""
