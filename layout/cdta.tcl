@@ -596,9 +596,10 @@ proc fits {segs a b} {
     foreach e $segs {if {$a - [lindex $e 1] < [i 0.52] && [lindex $e 0] - $b < [i 0.52]} {return 0}}
     return 1
 }
-# Nets in antiphase (pair A's drains a1 and a2, pair B's db1 and db2): a segment of one never takes the line next
-# to an overlapping segment of the other, so that the Miller-doubled coupling between them stays off the channels.
-set antiphase {a1 a2 a2 a1 db1 db2 db2 db1}
+# Pairs kept a line apart: a segment of one never takes the line next to an overlapping segment of the other.
+# Pair A's drains a1 and a2 and pair B's db1 and db2 swing in antiphase (their coupling is Miller-doubled); cds's
+# fbp and fbn close its two input loops.
+set antiphase {a1 a2 a2 a1 db1 db2 db2 db1 fbp fbn fbn fbp}
 proc apart {ends j a b net} {
     global antiphase
     if {![dict exists $antiphase $net]} {return 1}
@@ -655,10 +656,23 @@ proc unit_y {r bb} {
 }
 # y of every line and row, bottom up; line 0 of a half is the one next to its row. A line that holds a quiet net
 # keeps half a pitch more from its neighbours (less coupling).
+# The nets whose wiring moves the filter's Q most (a1, a2, db1, fbo: from the runs that struck out one net's wiring
+# at a time) keep a whole pitch more from their neighbours.
+set keen {a1 a2 db1 fbo}
 proc quietline {hf j} {
-    global line quiet
-    foreach key [array names line "$hf,*"] {if {$line($key) == $j && [lindex [split $key ,] 1] in $quiet} {return 1}}
-    return 0
+    global line quiet keen
+    set r 0
+    foreach key [array names line "$hf,*"] {
+        if {$line($key) != $j} continue
+        set net [lindex [split $key ,] 1]
+        if {$net in $keen} {return 2}
+        if {$net in $quiet} {set r 1}
+    }
+    return $r
+}
+proc extra {hf j k} {
+    global TP
+    return [expr {max([quietline $hf $j], [quietline $hf $k]) * $TP / 2}]
 }
 set y $RM
 for {set k 0} {$k <= $nrows} {incr k} {
@@ -666,7 +680,7 @@ for {set k 0} {$k <= $nrows} {incr k} {
     set lo [expr {3 * $k}]; set hi [expr {$lo + 1}]
     for {set j 0} {$j < $nlines($lo)} {incr j} {
         set ly($lo,$j) [expr {$y + $TW / 2}]
-        set y [expr {$y + $TP + ([quietline $lo $j] || [quietline $lo [expr {$j+1}]] ? $TP / 2 : 0)}]
+        set y [expr {$y + $TP + [extra $lo $j [expr {$j+1}]]}]
     }
     # the gap holds a tap bar, or else only the n-well's ring or nothing
     set mid [expr {($k > 0 && $k < [lindex $pr 0]) || ($k > [lindex $pr 0] && $k <= [lindex $pr end]) ? $MID : [i 0.8]}]
@@ -674,7 +688,7 @@ for {set k 0} {$k <= $nrows} {incr k} {
     set y [expr {$y + $mid}]
     for {set j [expr {$nlines($hi) - 1}]} {$j >= 0} {incr j -1} {
         set ly($hi,$j) [expr {$y + $TW / 2}]
-        set y [expr {$y + $TP + ([quietline $hi $j] || [quietline $hi [expr {$j-1}]] ? $TP / 2 : 0)}]
+        set y [expr {$y + $TP + [extra $hi $j [expr {$j-1}]]}]
     }
     set y [expr {$y + $CGAP}]
     if {$k < $nrows} {set rbase($k) $y; set y [expr {$y + $rtop($k)}]}
