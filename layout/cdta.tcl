@@ -345,9 +345,28 @@ proc unit {kind w l nf flip} {
             foreach r $rects {lassign $r ly a b cc d
                 if {$ly eq $dc} {set x [expr {($a + $cc) / 2}]; set e [expr {$flip ? $b : $d}]
                     dict set ends $x [expr {[dict exists $ends $x] ? ($flip ? min($e, [dict get $ends $x]) : max($e, [dict get $ends $x])) : $e}]}}
+            # a drain stripe also carries a Metal1 strap to its nearest gate contact, drawn only where the unit is
+            # diode-connected (unit_extras): it spans the stripe's Metal1 and the contact, across the gap between
+            set pcs {}
+            foreach r $rects {lassign $r ly a b cc d; if {$ly eq "polycont"} {lappend pcs [list $a $b $cc $d]}}
             set k 0
             foreach x [lsort -integer [dict keys $ends]] {
-                lappend terms [list [expr {$k % 2 ? "S" : "D"}] $x [expr {[dict get $ends $x] + $sg * [i 0.15]}] $up]
+                set t [list [expr {$k % 2 ? "S" : "D"}] $x [expr {[dict get $ends $x] + $sg * [i 0.15]}] $up]
+                if {$k % 2 == 0 && [llength $pcs]} {
+                    set sx0 1e9; set sx1 -1e9; set sy0 1e9; set sy1 -1e9
+                    foreach r $rects {lassign $r ly a b cc d
+                        if {$ly eq $dc && ($a + $cc) / 2 == $x} {
+                            set sx0 [expr {min($sx0,$a)}]; set sx1 [expr {max($sx1,$cc)}]
+                            set sy0 [expr {min($sy0,$b)}]; set sy1 [expr {max($sy1,$d)}]}}
+                    set pc [lindex [lsort -real -index 0 [lmap q $pcs {list [expr {abs(([lindex $q 0] + [lindex $q 2]) / 2 - $x)}] {*}$q}]] 0]
+                    lassign $pc - pa pb pcc pd
+                    set m [i 0.05]
+                    if {($pa + $pcc) / 2 > $x} {set xa [expr {$sx0 - $m}]; set xb [expr {$pa + 2 * $m}]
+                    } else {set xa [expr {$pcc - 2 * $m}]; set xb [expr {$sx1 + $m}]}
+                    if {$flip} {set ya [expr {$sy1 - 2 * $m}]; set yb $pd} else {set ya $pb; set yb [expr {$sy0 + 2 * $m}]}
+                    lappend t [list $xa $ya $xb $yb]
+                }
+                lappend terms $t
                 incr k
             }
             # one gate drop, from the middle finger's contact (the gate bar joins the others)
@@ -387,12 +406,18 @@ proc unit {kind w l nf flip} {
 
 # Draw what a placed unit needs beyond the kit cell: a Metal1 pad and Via1 on each MOS terminal, the stacks of a
 # cap. Metal pads on stacks are 0.3 x 0.5 (least area 0.144 um2).
-proc unit_extras {kind x y terms} {
+proc unit_extras {kind x y terms {diode 0}} {
     global VS
     set s [expr {$VS / 2}]
-    foreach t $terms {lassign $t role tx ty dir
+    foreach t $terms {lassign $t role tx ty dir strap
         set X [expr {$x + $tx}]; set Y [expr {$y + $ty}]
         set sg [expr {$dir eq "up" ? 1 : -1}]
+        if {$diode && $role eq "D"} {
+            # a diode's drain: strapped to its gate contact in Metal1, no drop of its own
+            lassign $strap a b c d
+            rect m1 [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]
+            continue
+        }
         if {$kind eq "n" || $kind eq "p"} {
             # the pad reaches back to its contact: 0.25 for a stripe, 0.36 for a gate contact
             set back [expr {$role eq "G" ? [i 0.36] : [i 0.25]}]
@@ -498,11 +523,14 @@ foreach list $rowunits {
             set nseg [lindex $dev($name) 4]
         } else {set seg 0; set nseg 1}
         set tl {}
+        # a diode-connected MOS unit (drain on its gate's net; not a dummy) drops its gate only
+        set diode [expr {$kind in {n p} && $name ne "dummy" && [lindex $nets 0] eq [lindex $nets 1]}]
         foreach t $terms {lassign $t role tx ty dir
+            if {$diode && $role eq "D"} continue
             set net [termnet $kind $role $nets $seg $nseg $name]
             lappend tl [list $net [expr {$ox + $tx}] $ty $dir]
         }
-        lappend placed [list $name $kind $cell $bb $terms $orient $ox $tl]
+        lappend placed [list $name $kind $cell $bb $terms $orient $ox $tl $diode]
         set x [expr {$x + $bx1 - $bx0 + ($kind eq "r" ? [i 1.0] : $GAP)}]
     }
     set width [expr {max($width, $x - $GAP)}]
@@ -701,11 +729,11 @@ set h [expr {$TW / 2}]
 for {set r 0} {$r < $nrows} {incr r} {
     set n 0
     foreach u [lindex $rowx $r] {
-        lassign $u name kind cell bb terms orient ox tl
+        lassign $u name kind cell bb terms orient ox tl diode
         set oy [unit_y $r $bb]
         getcell $cell $orient child 0 0 parent $ox $oy
         identify [string map {. _} "${name}_r${r}_$n"]
-        unit_extras $kind $ox $oy $terms
+        unit_extras $kind $ox $oy $terms $diode
         foreach t $tl {lassign $t net x ty dir
             set y0 [expr {$oy + $ty}]
             set yt $trk([expr {$dir eq "up" ? 3 * ($r + 1) : 3 * $r + 1}],$net)
