@@ -503,6 +503,10 @@ proc termnet {kind role nets seg nseg name} {
 }
 
 # ---- Place rows in x, and gather each row's terminals ----
+# Diodes whose drain is strapped to the gate: lgm's squaring diodes (a1, a2, ar) and output diodes (db1, db2, db3),
+# so that each of those nets needs no track on the diode's drain side. The other diodes keep both drops: the wiring
+# of f3, dm2, pz and dg lowers the filter's Q (it offsets the lag of the nets above) and is kept.
+set strapped {a1 a2 ar db1 db2 db3}
 set rowx {}
 set width 0
 set r 0
@@ -523,8 +527,8 @@ foreach list $rowunits {
             set nseg [lindex $dev($name) 4]
         } else {set seg 0; set nseg 1}
         set tl {}
-        # a diode-connected MOS unit (drain on its gate's net; not a dummy) drops its gate only
-        set diode [expr {$kind in {n p} && $name ne "dummy" && [lindex $nets 0] eq [lindex $nets 1]}]
+        # a diode-connected MOS unit of lgm's core (drain on its gate's net, one of `strapped`) drops its gate only
+        set diode [expr {$kind in {n p} && [lindex $nets 0] eq [lindex $nets 1] && [lindex $nets 0] in $strapped}]
         foreach t $terms {lassign $t role tx ty dir
             if {$diode && $role eq "D"} continue
             set net [termnet $kind $role $nets $seg $nseg $name]
