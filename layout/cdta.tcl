@@ -175,9 +175,9 @@ set devices {
     {xg.MPBP   p  1     0.5  2  2  vbp    vbp    vdd}
     {xg.MPA1   p  1.03  0.5  1  2  a1     vbp    vdd}
     {xg.MPA2   p  1.03  0.5  1  2  a2     vbp    vdd}
-    {xg.MPB1   p  1     0.5  2  4  db1    vbp    vdd}
-    {xg.MPB2   p  1     0.5  2  4  db2    vbp    vdd}
-    {xg.MPB3   p  1     0.5  2  4  db3    vbp    vdd}
+    {xg.MPB1   p  1     0.5  4  2  db1    vbp    vdd}
+    {xg.MPB2   p  1     0.5  4  2  db2    vbp    vdd}
+    {xg.MPB3   p  1     0.5  4  2  db3    vbp    vdd}
     {xg.MPVC   p  1     0.5  1  2  fbv    vbp    vdd}
     {xg.MPX1   p  1.97  1    1  9  x1     vbx    vdd}
     {xg.MPX2   p  1.97  1    1  9  x2     vbx    vdd}
@@ -234,8 +234,7 @@ set rows {
      @62 xd.MSW5 xd.MSW6 d xd.MSP^ xd.MCP1^ xd.MSP^ d d xd.MSN^ xd.MZN^ xd.MZN^ xd.MSN^ d xd.RCP xd.RCN}
     {d xg.MPF3^ xg.MPF1^ xg.MPZ^ xg.MPR1^ xg.MPA1^ xg.MPA2^ xg.MPBR^ xg.MPA2^ xg.MPA1^ xg.MPR2^ xg.MPZ^ xg.MPF2^
      xg.MPRR^ d xg.MSP1^ xg.MPK^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d}
-    {d xg.MPVC^ xg.MPBP^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPB3^
-     xg.MPB2^ xg.MPB1^ xg.MPBP^ xg.MPVC^ d
+    {d xg.MPVC^ xg.MPBP^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPBP^ xg.MPVC^ d
      d xd.MPCP^ xd.MPCN^ xd.MPCN^ xd.MPCP^ xd.MPCP^ xd.MPCN^ d xd.MPY^ d xd.MPRY^ xd.MPRV^ d xd.MPA^ d}
     {d xg.MDP1 xg.MDP2 xg.MDP3 xd.MSW1 xd.MSW2 xd.MSW10 xd.MSW20 xd.MSW22 xd.MSW23 xd.MSK2 xd.MSK5 xd.MPN1 xd.MPN2
      xd.MPI xd.MPO xg.MKP d @64 d xd.MPR^ xd.MPD^ xd.MPT^ xd.MPVR^ xd.MPW^ xd.MPRK^ xd.MPRK^ xd.MPRK^ xd.MPRK^ d
