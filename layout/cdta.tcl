@@ -7,7 +7,11 @@
 # or drain stripe drops in Metal2 to a Metal3 track segment of its net in the channel above its row, each gate to
 # the channel below (a flipped unit the other way round). A net in more than one channel half is joined by one
 # Metal4 spine. Segments and spines are only as long as their terminals need; segments that do not overlap share
-# a track line, and the nets that the filter feels (`quiet`) take the lines next to their rows. A p-tap ring
+# a track line, and the nets that the filter feels (`quiet`) take the lines next to their rows; lgm's squaring and
+# output diodes strap drain to gate in Metal1 and drop their gate only. Floorplan: lgm's core (pairs, diodes, the
+# output cascode, the lead capacitor) on the left over its NMOS and PMOS rows, cds's input loops (cascodes MCGP/MCGN,
+# MSP/MSN, RCP/RCN, MPCP/MPCN) to its right, z's devices between; the core row holds only short units, so that the
+# spines crossing it are short. A p-tap ring
 # encloses the cell with a p-tap bar across each NMOS channel, and the PMOS rows sit in one n-well inside its
 # n-tap ring with n-tap bars across its channels, so every device is within the latch-up distance of a tap.
 
@@ -15,7 +19,8 @@
 # kind n/p: w = one finger's width, which must be the schematic's finger width (w / ng: a narrower drawn finger is
 #   another device, though LVS, which adds widths, would pass it), l, nf fingers per unit, units = drawn copies
 #   (nf units = the schematic's ng m; lgm's matched units, drawn there as instances A, B, ... or 1, 2, ..., are
-#   one line), nets drain gate source (bodies: vss for n, vdd for p). Nets as cdta.sch names them: the loop breaks
+#   one line; the vbp mirror's eight 1 um instances a line are drawn as two units of four fingers, each finger still
+#   a device of its own in the extraction), nets drain gate source (bodies: vss for n, vdd for p). Nets as cdta.sch names them: the loop breaks
 #   joined (fbp, fbn, fby, fba, fbo, fbv), lgm's kick pin on cds's hold; inner nets by their block's names.
 # kind r (rppd): w, l of one segment, units = segments in series (total l = l units; a chain may run on over
 #   rows), nets end_a end_b.
@@ -686,7 +691,7 @@ proc unit_y {r bb} {
     return [expr {$rbase($r) - [lindex $bb 1]}]
 }
 # y of every line and row, bottom up; line 0 of a half is the one next to its row. A line that holds a quiet net
-# keeps half a pitch more from its neighbours (less coupling).
+# keeps half a pitch more from its neighbours (less coupling), one of `keen` a whole pitch.
 # The nets whose wiring moves the filter's Q most (a1, a2, db1, fbo: from the runs that struck out one net's wiring
 # at a time) keep a whole pitch more from their neighbours.
 set keen {a1 a2 db1 fbo}
