@@ -173,21 +173,25 @@ its extraction in both of the filter's instances.
   mirror (MNBB, MTA, MTB, MT3, MNP), the vbp mirror (MPB1..3, MPBP, MPVC) and the x-copy mirror (MO, MX1..3, with
   MOR, MO3, MXD at the ends); the least centroid error a row allows for the odd counts (MPCP/MPCN, MXK1..3/MOK,
   MPX1..3). Single-finger pairs (MPRY/MPRV, MNRD/MNRO) sit side by side between dummies.
-- Wiring that the filter feels: lgm's a1, a2, db1, db2, fbo and cds's a, fba, y, fby, fbp, fbn add lag to the
-  integrators, and z's own capacitance takes current from the integrating unit. z's devices are one column (MK,
-  its power-down ties, MSN1 and CFF under the MPZ mirror, MSP1 beside it), all dropping into one channel; lgm's
-  core (MA, MR, MB, the output diodes MOC and its quiet power-down ties) sits under its loads (MPA, MPR, MPF), with
-  the vbp mirror one row up; the quiet nets take the lines next to their rows, in the order a1, db1, db3, db2, a2
-  so that antiphase nets (a1 and a2, db1 and db2) are never neighbours. The power-down ties and the wake hold's
-  logic are one row away from the quiet core, each tie under its net's spine.
+- Wiring that the filter feels: lgm's a1, a2, db1, fbo (most), db3, and cds's fbp, fby, fbn add lag to the
+  integrators; z's own capacitance takes current from the integrating unit, while the wiring of z, f3, dm2, pz and dg
+  lowers Q. Floorplan: lgm's core on the left, cds's input loops to its right, z's devices between. The core row
+  holds only short units (pairs A and B, the squaring diodes, the quiet power-down ties, z's switches, MSP/MSN and
+  RCP/RCN), so that its drops and the spines that cross it are short; the row below holds the tall ones (the output
+  diodes MOC/MOCR/MOC3, the x-copy cascodes, CFF with MCZ and RZK under it, MZD/MNPC, cds's cascodes MKA2/MCGP/MCGN,
+  MK, CY and MNRO), the row above lgm's loads (MPA1/MPA2 about MPBR between MPR1 and MPR2) and cds's MPZ mirror, and
+  the next the vbp mirror in four-finger units (db1's in the middle) beside MPCP/MPCN. lgm's squaring and output
+  diodes strap drain to gate in Metal1 and drop only their gate. Antiphase pairs (a1/a2, db1/db2) and fbp/fbn never
+  take neighbouring lines; a1, a2, db1 and fbo keep a whole pitch from their neighbours, other quiet nets half a pitch,
+  quiet spines four pitches. The power-down ties and the wake hold's logic are rows away from the core, each tie under
+  its net's spine.
 
-- Results for the merged circuit (`signoff run -j 1 signoff/cdta.toml`, and `signoff sim signoff/mekora.toml mid
-  --corner C --samples 0` on the extraction, `--schematic` for the figures in brackets): cell 135.4 x 203.8 um
-  (27,704 um2 with its ring), 288 devices, DRC clean, LVS match, the planted MZN fault caught. z carries 36.7 fF of
-  wiring capacitance (the sum of its coupling elements in the extraction). cdta_ac: p-to-z current gain -1.45 dB
-  (schematic -1.23), its lag at 12 MHz 2.5 deg (0.8); ss_cold -1.47 dB, 1.8 deg (-1.27, 0.2); ff_hot -1.64 dB,
-  3.5 deg (-1.39, 1.5). Gm at z 182 uS (184); ss_cold 202 (205); ff_hot 156 (158). z-to-x lag at 12 MHz on cdta_ac
-  at tt 6.3 deg, 2.0 with the wiring capacitance struck out. The filter's mid Q on the extraction at tt is 2.66
-  (schematic 1.78), f0 12.91 MHz (13.30): above the row's 2.5; the lag that lgm's a1, a2, db1 and fbo wiring adds
-  is what is left, and the mid run at ss_cold on the extraction did not converge directly (the failure notes,
-  "Layout").
+- Results (`signoff run -j 2 signoff/cdta.toml`; `signoff sim signoff/mekora.toml mid --corner tt,ss_cold,ff_hot
+  --samples 0 -j 2` on the extraction): cell 135.4 x 203.3 um (27,647 um2 with its ring), DRC clean, LVS match, the
+  planted MZN fault caught; cdta_pz_gain -1.43 / -1.45 / -1.62 dB at tt / ss_cold / ff_hot. Wiring capacitance (the
+  sum of each net's coupling elements in the extraction, fF; the first floorplan of the merged circuit in brackets):
+  a2 25.6 (41.6), a1 11.0 (26.2), db1 17.2 (30.3), fbo 19.1 (33.9), fbp 22.4 (44.2), fby 12.4 (40.2), db3 24.0 (55.6),
+  fbn 28.1 (42.2), zref 37.5 (88.3); z 31.7 (36.6), f3 61.3 (77.9), dm2 54.0 (66.5), pz 125.7 (128.1), dg 62.4 (81.0).
+  The filter's mid Q with the 2.8 um lead: 2.05 / 2.21 / 2.33 at ss_cold / tt / ff_hot (2.65 at tt before; schematic
+  1.68 / 1.78 / 1.87); all extracted wiring struck out, 1.71 at tt. A 4.3 um lead centres it (scratch copies of the
+  tt run with the lead edited): 1.79 / 1.95 / 2.11, where the first floorplan needed 6 um for 1.76 / 1.97 / 2.20.

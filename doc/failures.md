@@ -256,6 +256,37 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   --samples 0`, rshunt 1e10): gmin and source stepping failed and ngspice fell to its transient operating point,
   unfinished after 9 minutes of CPU (tt ran in 68 s); the run was stopped. Open: the filter's configuration may need
   the CDTA configuration's nodeset and rshunt 1e9 for the extracted CDTA.
+- The wiring lag on the extraction (`signoff sim signoff/mekora.toml mid --samples 0` on the drawn CDTA, 2.8 um
+  lead): mid Q at tt 2.65 against 1.78 on the schematic; a 6 um lead brought it to 1.97, but the lead follows the
+  rppd corner, so Q spread 1.76 / 1.97 / 2.20 over ss_cold / tt / ff_hot (schematic 1.68 / 1.78 / 1.87). Striking
+  out one net's extracted wiring at a time (tt, 6 um lead) named the nets: lgm's a2, a1, db1, fbo, db3, zref and cds's
+  fbp, fby, fbn. Causes: lgm's core row also held the 10.9 um output diodes, the 13.6 um lead capacitor CFF and MK,
+  so the short pairs and diodes dropped 5 to 7 um to the channel above and every spine crossed that height; the
+  output diodes' drains and gates took both channels; the vbp mirror sat two rows up, 60 um wide; cds's fbp/fbn ran
+  from RCP/RCN in the cap row to MPCP/MPCN four rows up; MCZ, RZK, MPK and MNPC put zref on a 181 um spine; CY and
+  MNRO left fby on a spine from the cap row; a1 took the line next to a2 wherever no other quiet net filled the gap.
+  Fix (layout/cdta.tcl): the core row holds only short units (pairs, squaring diodes, ties, z's switches, MSP/MSN,
+  RCP/RCN) and the output diodes, CFF, MK, CY, MZD/MNPC and cds's cascodes sit in the row below; lgm's squaring and
+  output diodes strap drain to gate in Metal1 and drop their gate only; the vbp mirror in four-finger units (db1's
+  in the middle) in the row above the loads, whose order puts MPA1/MPA2 about MPBR between MPR1 and MPR2; MCZ and RZK
+  under CFF; antiphase pairs (a1/a2, db1/db2) and fbp/fbn never on neighbouring lines; a1, a2, db1 and fbo a whole
+  pitch from their neighbours, other quiet spines four pitches; power-down ties under the new spines. Wiring
+  capacitance (fF, before / after): a2 41.6 / 25.6, a1 26.2 / 11.0, db1 30.3 / 17.2, fbo 33.9 / 19.1, fbp 44.2 / 22.4,
+  fby 40.2 / 12.4, db3 55.6 / 24.0, fbn 42.2 / 28.1, zref 88.3 / 37.5. Mid Q with the 2.8 um lead 2.05 / 2.21 / 2.33
+  (ss_cold / tt / ff_hot); a 4.3 um lead centres it: 1.79 / 1.95 / 2.11. Still short of halving: a2 (it carries CFF's
+  bottom plate: a2 to vss 8.3 fF against a1's 3.4), db1, fbo, fbn; a2, db1, a1 and fbo still move
+  Q at tt by 0.17, 0.15, 0.10 and 0.09 when struck out, and pair B's and A's tails tb and ta by 0.05 and 0.04.
+- Tried: every diode strapped (the replicas MO3/MOR, MPZR, MD too): f3 and dm2 fell from 61 / 54 to 39 / 34 fF and
+  mid Q at tt rose from 2.21 to 2.29, as their wiring lowers Q. Kept to lgm's squaring and output diodes.
+- Tried: Metal4 kept out from under CFF's whole bottom plate (the spines of ta, tb, fbv, zref and the hold lines had
+  crossed it): a2 25.6 to 21.1 fF, but mid Q at tt rose from 2.21 to 2.26 (a2's coupling to the tails had been
+  lowering it). Not used.
+- Tried: the x-copy row with its bottoms level instead of its tops: fbo 19.1 to 26.6 fF, Q 2.24. Pair A unflipped
+  (all of a1's and a2's drops into one channel): a2 24.9 to 26.2 fF. The bias diodes (vbp, vbpr) strapped too: Q
+  2.211 against 2.208. Not used.
+- The mid run at ss_cold on the extraction now converges directly with the project's rshunt 1e9 (about 30 s for the
+  three corners with `-j 2`), which closes the open point above.
+
 ## Wake-up (design review of the first cut, R9)
 
 Figures from scratch decks equal to `benches/wake.sp`'s wake run (en rises at 200 ns, mid code, 10 MHz 10 uA
