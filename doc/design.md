@@ -180,7 +180,8 @@ its extraction in both of the filter's instances.
   RCP/RCN), so that its drops and the spines that cross it are short; the row below holds the tall ones (the output
   diodes MOC/MOCR/MOC3, the x-copy cascodes, CFF with MCZ and RZK under it, MZD/MNPC, cds's cascodes MKA2/MCGP/MCGN,
   MK, CY and MNRO), the row above lgm's loads (MPA1/MPA2 about MPBR between MPR1 and MPR2) and cds's MPZ mirror, and
-  the next the vbp mirror in four-finger units (db1's in the middle) beside MPCP/MPCN. lgm's squaring and output
+  the next the vbp mirror in four-finger units beside MPCP/MPCN. In pair B, the output diodes and the vbp mirror
+  db1's units (and so a2's gates) take the middle of their groups. lgm's squaring and output
   diodes strap drain to gate in Metal1 and drop only their gate. Antiphase pairs (a1/a2, db1/db2) and fbp/fbn never
   take neighbouring lines; a1, a2, db1 and fbo keep a whole pitch from their neighbours, other quiet nets half a pitch,
   quiet spines four pitches. The power-down ties and the wake hold's logic are rows away from the core, each tie under
@@ -190,8 +191,10 @@ its extraction in both of the filter's instances.
   --samples 0 -j 2` on the extraction): cell 135.4 x 203.3 um (27,647 um2 with its ring), DRC clean, LVS match, the
   planted MZN fault caught; cdta_pz_gain -1.43 / -1.45 / -1.62 dB at tt / ss_cold / ff_hot. Wiring capacitance (the
   sum of each net's coupling elements in the extraction, fF; the first floorplan of the merged circuit in brackets):
-  a2 25.6 (41.6), a1 11.0 (26.2), db1 17.2 (30.3), fbo 19.1 (33.9), fbp 22.4 (44.2), fby 12.4 (40.2), db3 24.0 (55.6),
-  fbn 28.1 (42.2), zref 37.5 (88.3); z 31.7 (36.6), f3 61.3 (77.9), dm2 54.0 (66.5), pz 125.7 (128.1), dg 62.4 (81.0).
-  The filter's mid Q with the 2.8 um lead: 2.05 / 2.21 / 2.33 at ss_cold / tt / ff_hot (2.65 at tt before; schematic
-  1.68 / 1.78 / 1.87); all extracted wiring struck out, 1.71 at tt. A 4.3 um lead centres it (scratch copies of the
-  tt run with the lead edited): 1.79 / 1.95 / 2.11, where the first floorplan needed 6 um for 1.76 / 1.97 / 2.20.
+  a2 25.2 (41.6), a1 11.3 (26.2), db1 16.4 (30.3), fbo 18.6 (33.9), fbp 22.4 (44.2), fby 12.4 (40.2), db3 24.5 (55.6),
+  fbn 28.1 (42.2), zref 37.4 (88.3); z 31.7 (36.6), f3 61.3 (77.9), dm2 54.7 (66.5), pz 125.7 (128.1), dg 62.4 (81.0).
+  The filter's mid Q with the 2.8 um lead: 2.02 / 2.17 / 2.29 at ss_cold / tt / ff_hot (2.65 at tt before; schematic
+  1.68 / 1.78 / 1.87); all extracted wiring struck out, 1.71 at tt. A 4.1 um lead centres it (scratch copies of the
+  run folders' run.sp with the lead edited): 1.79 / 1.95 / 2.10, where the first floorplan needed 6 um for
+  1.76 / 1.97 / 2.20. Struck out one at a time (tt, 2.8 um lead), a2's wiring still moves Q by 0.17, db1's by 0.12,
+  a1's by 0.10, fbo's by 0.08, pair B's and A's tails tb and ta by 0.05 and 0.04.

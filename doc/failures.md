@@ -268,15 +268,17 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   Fix (layout/cdta.tcl): the core row holds only short units (pairs, squaring diodes, ties, z's switches, MSP/MSN,
   RCP/RCN) and the output diodes, CFF, MK, CY, MZD/MNPC and cds's cascodes sit in the row below; lgm's squaring and
   output diodes strap drain to gate in Metal1 and drop their gate only; the vbp mirror in four-finger units (db1's
-  in the middle) in the row above the loads, whose order puts MPA1/MPA2 about MPBR between MPR1 and MPR2; MCZ and RZK
+  in the middle, as in pair B and the output diodes) in the row above the loads, whose order puts MPA1/MPA2 about
+  MPBR between MPR1 and MPR2; MCZ and RZK
   under CFF; antiphase pairs (a1/a2, db1/db2) and fbp/fbn never on neighbouring lines; a1, a2, db1 and fbo a whole
   pitch from their neighbours, other quiet spines four pitches; power-down ties under the new spines. Wiring
-  capacitance (fF, before / after): a2 41.6 / 25.6, a1 26.2 / 11.0, db1 30.3 / 17.2, fbo 33.9 / 19.1, fbp 44.2 / 22.4,
-  fby 40.2 / 12.4, db3 55.6 / 24.0, fbn 42.2 / 28.1, zref 88.3 / 37.5. Mid Q with the 2.8 um lead 2.05 / 2.21 / 2.33
-  (ss_cold / tt / ff_hot); a 4.3 um lead centres it: 1.79 / 1.95 / 2.11. Still short of halving: a2 (it carries CFF's
-  bottom plate: a2 to vss 8.3 fF against a1's 3.4), db1, fbo, fbn; a2, db1, a1 and fbo still move
-  Q at tt by 0.17, 0.15, 0.10 and 0.09 when struck out, and pair B's and A's tails tb and ta by 0.05 and 0.04.
-- Tried: every diode strapped (the replicas MO3/MOR, MPZR, MD too): f3 and dm2 fell from 61 / 54 to 39 / 34 fF and
+  capacitance (fF, before / after): a2 41.6 / 25.2, a1 26.2 / 11.3, db1 30.3 / 16.4, fbo 33.9 / 18.6, fbp 44.2 / 22.4,
+  fby 40.2 / 12.4, db3 55.6 / 24.5, fbn 42.2 / 28.1, zref 88.3 / 37.4. Mid Q with the 2.8 um lead 2.02 / 2.17 / 2.29
+  (ss_cold / tt / ff_hot); a 4.1 um lead centres it: 1.79 / 1.95 / 2.10. Still short of halving: a2 (it carries CFF's
+  bottom plate: a2 to vss 8.2 fF against a1's 3.5), db1, fbo, fbn; a2, db1, a1 and fbo still move
+  Q at tt by 0.17, 0.12, 0.10 and 0.08 when struck out, and pair B's and A's tails tb and ta by 0.05 and 0.04.
+- Tried (the three notes below ran on the layout before the pair B and output-diode reorder, mid Q 2.21 at tt):
+  every diode strapped (the replicas MO3/MOR, MPZR, MD too): f3 and dm2 fell from 61 / 54 to 39 / 34 fF and
   mid Q at tt rose from 2.21 to 2.29, as their wiring lowers Q. Kept to lgm's squaring and output diodes.
 - Tried: Metal4 kept out from under CFF's whole bottom plate (the spines of ta, tb, fbv, zref and the hold lines had
   crossed it): a2 25.6 to 21.1 fF, but mid Q at tt rose from 2.21 to 2.26 (a2's coupling to the tails had been
