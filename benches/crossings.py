@@ -2,6 +2,7 @@
 import argparse
 import datetime
 import shlex
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 from pathlib import Path
@@ -19,17 +20,20 @@ CORNERS = {
 BENCHES = ["tdac_dc", "enable_kick", "cds_dc", "lgm_gm", "loop", "mid", "tune"]
 
 
-def run(bench, corner):
-    """One signoff sim; returns the command, its summary line and the rows' status lines from its table."""
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+def run(bench, corner, cores=1):
+    """One signoff sim in a folder of its own; returns the command, its summary line and the rows' status lines."""
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(cores),
+           "--out", f"build/crossings/{corner}/{bench}"]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     out = proc.stdout.splitlines()
-    summary = [line for line in out if line.startswith(f"{bench} {corner}:")]
+    summary = [line for line in out if line.startswith(f"{bench} {corner}")]
     rows = [line for line in out if line.startswith("row ")]
     if proc.returncode != 0 or not summary:
         tail = " / ".join((proc.stdout + proc.stderr).strip().splitlines()[-3:])
         return shlex.join(cmd), f"no figures: the run failed (exit {proc.returncode}): {tail}", rows, False
-    return shlex.join(cmd), summary[0].split(":", 1)[1].strip(), rows, True
+    # one summary line a run of the bench (tune: the corner's own temperature, -20 C and 85 C)
+    figures = "; ".join(f"{line.split(':', 1)[0][len(bench) + 1:]}: {line.split(':', 1)[1].strip()}" for line in summary)
+    return shlex.join(cmd), figures, rows, True
 
 
 def verdict(rows, ran):
@@ -46,6 +50,8 @@ def main(argv=None):
     ap.add_argument("--out", default="doc/crossings.md")
     ap.add_argument("--benches", nargs="*", default=BENCHES)
     ap.add_argument("--corners", nargs="*", default=list(CORNERS))
+    ap.add_argument("--jobs", type=int, default=3, help="signoff runs at once")
+    ap.add_argument("--cores", type=int, default=2, help="cores given to each run")
     args = ap.parse_args(argv)
     lines = [
         "# Crossings",
@@ -59,13 +65,19 @@ def main(argv=None):
         "| crossing | bench | figures | rows | command |",
         "|---|---|---|---|---|",
     ]
+    cases = [(corner, bench) for corner in args.corners for bench in args.benches]
+
+    def one(case):
+        corner, bench = case
+        print(f"crossings: {bench} at {corner}", flush=True)
+        return run(bench, corner, args.cores)
+
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(one, cases))
     failed = 0
-    for corner in args.corners:
-        for bench in args.benches:
-            print(f"crossings: {bench} at {corner}", flush=True)
-            cmd, figures, rows, ran = run(bench, corner)
-            failed += not ran
-            lines.append(f"| {corner}: {CORNERS[corner]} | `{bench}` | {figures} | {verdict(rows, ran)} | `{cmd}` |")
+    for (corner, bench), (cmd, figures, rows, ran) in zip(cases, results):
+        failed += not ran
+        lines.append(f"| {corner}: {CORNERS[corner]} | `{bench}` | {figures} | {verdict(rows, ran)} | `{cmd}` |")
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"crossings: wrote {args.out}; {failed} run(s) failed")
     return 1 if failed else 0
