@@ -109,9 +109,9 @@ crossings are the same on ``benches/crossings.toml``.
 R6, fast transistors against high R and C
   Covered by: ``vg`` from a replica of the shunt (MRS) through a divider in ``cds``; ``tune`` and ``cds_op`` at the
   crossings ff_wcs and ff_wcs_low. Result: f0 at code 15 at least 15.94 MHz (ff_wcs_low, 85 C; limit 14); MCGP
-  and MCGN 40 to 45 mV above VDSsat at those crossings without signal (``cds_op`` ``sat0_mcgp_mv``); with a
-  -30 uA DC input they sit 54 mV inside triode, and the ``loop`` margin there holds (67 deg or more). Not run:
-  the crossing at 1.26 V.
+  and MCGN 111 to 115 mV above VDSsat at those crossings without signal (``cds_op`` ``sat0_mcgp_mv``) and 12 mV
+  above with a -30 uA DC input (``sat_mcgp_mv``; 54 mV inside triode before the 60 mV level shift RLP/RLN between
+  the common gates' drains and the shunt gates, doc/failures.md). Not run: the crossing at 1.26 V.
 
 R7, Gm and Q spread with mismatch
   Covered by: project row ``q_mid_sigma`` (``mid.q``, 30 samples, sigma, at most 0.10) and the locked

@@ -48,9 +48,14 @@ PMOS keep at least 0.2 V across them at 1.14 V.
 - `p`, `n`: held at `vg`, 0.20 to 0.30 V, by local feedback in `cds`; they take DC currents of -30 to +30 uA
   and signal currents of about 30 uA peak (50 uA with a 30 uA tone at 2 f0). `vg` follows the shunts' VGS (0.47 of a
   replica's, through a divider): 0.24 V at ff, 85 C to 0.30 V at ss, -20 C, within 8 mV over the resistor
-  corners, so the common gates keep VDS above VDSsat at ff and hot (design review of the first cut, R6); the x
+  corners, so the common gates keep VDS above VDSsat at ff and hot (design review of the first cut, R6), with
+  -30 uA too since a 60 mV level shift (RLP/RLN, 5 uA in 12.6 kohm) sits between their drains and the shunt gates; the x
   outputs of `lgm` sit at this level too, and want it at 0.24 V or more at ff, 85 C.
 - `z` of `cds`: a 50 uA class-A source; the largest `ip - in` at `z` is 43 uA with a 30 uA tone at 2 f0 (R12).
+- `y` of `cds` (the z cascode MK's source): held at `n` by the PMOS pair MPRY/MPRV, whose output drives MK's gate.
+  The pair's tail (tl = y + VSG) and its output (rg = y + VGS(MK)) share vdd - y - VGS(MK): 0.42 V at ss, -20 C,
+  1.14 V, for two VDSsat of about 0.37 V, so MK is wide (24u, low VGS) and the pair at W/L 8 splits that room
+  (MPRY 19 mV and the tail 34 mV above VDSsat there).
 - `z`: rest at the transconductor's reference `zref`, 0.55 to 0.79 V, swinging +-150 mV. `zref` is a fixed current
   from the `ibr` line (7.5 uA) into an rppd (87 kohm): 0.63 to 0.67 V at tt, ss_cold and ff_hot, the same at every
   code (a diode stack fed from IBB followed Vth and the code, down to 0.34 V at ff_hot, code 0). It follows the rppd
@@ -140,6 +145,10 @@ unit keeps C1's and C2's leads equal.
   carries its real wiring (see "Layout").
 - Poly resistor noise: an `rppd` of 1.2 kohm gives 4.46 nV/sqrt(Hz) in `.noise`, as a 1.2 kohm resistor does
   (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` divider are counted in the noise figure.
+- Local loops of `cds`: the two virtual-ground loops (`loop`, locked row) and the y regulation and a-node follower
+  loops, each probed at its pin pair by double injection in `cds_loops` (row `cds_local_loops_pm`, 45 deg), at
+  -30/0/+30 uA into p and n and with MK at 20 and 110 uA; the other nodes of `cds` are diodes, mirrors or the
+  divider.
 - Local loops of `lgm`: the output mirror's MO-MOK loop and the vc self-cascode, each probed at its pin pair by
   double injection in `lgm_loops` (row `lgm_local_loops_pm`, 45 deg); every other node of `lgm` is a diode, a
   resistor or a forward stage (the bench says which).

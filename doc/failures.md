@@ -81,6 +81,44 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   0.94 dB at ss_cold, but the lower density drops VGS and MCGP is 19 mV in triode at the same crossing (6 mV above
   with MB0-2 as before, vg 0.21 V). Not used: the shunts' density and L are set by R6; a smaller offset at z needs
   another way (a z source whose standing current follows the sinks it balances, or offset-free copies).
+- The y amplifier had no headroom at ss_cold (operating point, ss, -20 C, 1.14 V, z at 0.7 V): MPRY's VDS 0.180 V
+  against VDSsat 0.183 V and the tail MPT's 0.209 against 0.222 V, since rg = y + VGS(MK) (0.75 V) and
+  tl = y + VSG(MPRY) (0.93 V) leave vdd - y - VGS(MK) = 0.388 V for two VDSsat of 0.405 V. The y loop's gain was
+  17.1 dB at rest and 8.6 dB with MK at 110 uA (`cds_loops`, ss_cold), and y sat 7.9 mV under n. Tried: the pair at
+  16u/1u alone lowered VSG more than VDSsat and put MPRY 22 to 37 mV into triode at tt, ss_cold, ff_hot and
+  ff_wcs_low: not used. MK at 30u gained 6 mV over 24u: not used. Fix: MK 24u/0.5u (VGS 38 to 52 mV lower) and the
+  pair at 8u/1u: MPRY 19 to 46 mV and MPT 34 to 222 mV above VDSsat at those four corners; loop gain 22.5 dB at
+  ss_cold (15.9 dB with MK at 110 uA), crossing 85 MHz; y within 4.5 mV of n; MCP1 and MZN trimmed back (1.56u to
+  1.542u, 3.024u to 3.008u) since y no longer sits under n. Cost: Cz of cds 67 to 78-80 fF (88 fF at ff and
+  1.14 V), f0 at code 8, tt 12.825 to 12.687 MHz, Q 1.753 to 1.743 (`mid`); gained: Rz 496 / 417 / 562 to
+  525 / 441 / 601 kohm at tt / ss_cold / ff_hot, the y margin 62.5 to 64.5 down to 55.5 to 57.7 deg (row 45),
+  and the out-of-band tone's gain shift 0.80 / 0.98 / 0.40 to 0.69 / 0.86 / 0.31 dB (`blocker`, tt / ss_cold /
+  ff_hot).
+- The out-of-band row misses at two crossings (`signoff sim benches/crossings.toml blocker --corner C --samples 0
+  --schematic`): 1.74 dB at ss_bcs (1.94 before the y change) and 1.25 dB at ss_cold_low (1.40); row 1 dB. With
+  the level shift below (Q up by about 1%) 1.84 and 1.32 dB. Scratch
+  decks of the same run on the cds before the y change, with 0 V ammeters in cds and at every x pin (ss_bcs, mid code, 5 uA at f0 = 15.2 MHz,
+  30 uA at 2 f0): with the tone at 2 f0 every current of the loop rises by about 2 dB at f0, a Q change. cds's own
+  transfer at f0, iz / (ip - in) of CDTA2, goes from 0.999 at -2.73 deg to 0.946 at -3.47 deg: a lag of 0.74 deg
+  (MA cut off, MK down to 2 uA, y swinging 0.23 to 0.32 V at the peaks). CDTA1's lgm lags far more: its x1 (into
+  in) from +175.2 to +170.5 deg against z1, its x2 (lp) from +175.8 to +173.3 deg; CDTA2's x outputs move 0.5 to
+  0.9 deg. Tried in cds at ss_cold or ss_bcs (shift with the tone at 2 f0): p range widened (I0 of the p side
+  55 uA, IA 60 uA), 0.98 to 0.90 dB at ss_cold; MPZ at 60 uA, 0.85 dB (and less Rz); the y amplifier at twice its
+  current, 0.93 dB; p side at I0 = IA = 70 uA, ss_bcs 1.94 to 2.05 dB although cds's own transfer held 0.978 at
+  +0.34 deg; vg 27 mV higher (x1 of CDTA1 at 0.32 V), 2.03 dB. None used: what is left is in lgm's x outputs, not
+  in cds (not rerun on the merged circuit).
+- At ff, -30 uA DC into p and n, MCGP and MCGN were still in triode (`signoff sim benches/crossings.toml cds_op
+  --corner C --samples 0 --schematic`, VDS - VDSsat): -46 mV at ff_hot, -50 to -55 mV at ff_hot_low, ff_wcs and
+  ff_wcs_low (+40 to +50 mV at 0 uA). MSP at 15 uA has a VGS about 95 mV under its value at 45 uA, and MCGP's
+  drain sat on it. Fix: a level shift between MCGP's drain and the shunt gates, RLP/RLN (12.6 kohm rppd) with a
+  5 uA sink each (MLP/MLN), bypassed by about 100 fF (CLP/CLN) so that it adds no pole to the loops, and MPCP/MPCN
+  at 50 uA so the common gates keep 45 uA: MCGP +10 to +12 mV at -30 uA and +108 to +115 mV at 0 uA at the four
+  fast corners. At 10 kohm it was -5 mV at ff_hot. The common gates' larger VDS lowered their VGS by DIBL and lifted
+  p 2.5 to 9 mV above vg: MD went from 4u to 4.25u (4.5u put p 3.8 mV under vg at ss_cold). The sinks' output
+  conductance took 0.5% off both gains: MCP1 1.55u, MZN 3.023u. Cost: 9.4 uA a cds (power at code 15, tt, 1.653 to
+  1.677 mW), p lag +0.1 deg (4.46 deg at tt); Q at code 8 rose 1.743 / 1.548 / 2.022 to 1.772 / 1.569 / 2.063 (tt /
+  ss_cold / ff_hot), the out-of-band shift at ss_cold 0.86 to 0.91 dB. MSP itself is 5 to 15 mV inside triode at
+  +30 uA at ff (its drain is p, at vg), as before: its copies see the same VDS, so the gains hold.
 
 ## Linear transconductor
 
