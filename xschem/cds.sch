@@ -25,19 +25,19 @@ C {opin.sym} -400 200 0 0 {name=p16 lab=fba_d}
 C {ipin.sym} -400 240 0 0 {name=p17 lab=fba_g}
 C {opin.sym} -400 280 0 0 {name=p18 lab=hold}
 T {Loop breaks, joined in cdta: fbp, fbn (virtual grounds), fby (y regulation: amplifier out to MK gate), fba (a-node follower out to MA/MZA gates)} -400 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MB0 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MB0 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=vss}
 T {MB0: ib end: 10 uA diode, 2u/1u puts the pin at 0.42 V (tt)} 140 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -400 0 0 {name=MB1 w=1.9u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -400 0 0 {name=MB1 w=3.8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -430 0 0 {name=l5 lab=pg}
 C {lab_pin.sym} 600 -400 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 640 -370 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 640 -400 0 0 {name=l8 lab=vss}
 T {MB1: copy of ib into the PMOS reference diode; 5% narrow: its drain sits 0.15-0.3 V above MB0's and reads 4-9% high (tt-ff)} 560 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MB2 w=1.9u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MB2 w=3.8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -430 0 0 {name=l9 lab=pz}
 C {lab_pin.sym} 1020 -400 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 1060 -370 0 0 {name=l11 lab=vss}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 180 -140 0 0 {name=l26 lab=dg}
 C {lab_pin.sym} 220 -110 0 0 {name=l27 lab=vg}
 C {lab_pin.sym} 220 -140 0 0 {name=l28 lab=vss}
 T {MD: level diode at 5 uA: 0.85 um/uA against MCGP/MCGN's 0.8, for their larger VDS (DIBL) behind the level shift RLP/RLN, so p, n sit on vg; MVS takes its current back out of vg} 140 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 -140 0 0 {name=RV2 w=1u l=181u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -140 0 0 {name=RV2 w=1u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -170 0 0 {name=l29 lab=vg}
 C {lab_pin.sym} 620 -110 0 0 {name=l30 lab=vss}
 T {RV2: lower leg, 47 kohm: vg = 0.47 rs, a ratio, so the resistor corner moves it little: 0.24 V at ff 85 C to 0.30 V at ss -20 C} 560 -90 0 0 0.2 0.2 {}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1440 -140 0 0 {name=l36 lab=dg}
 C {lab_pin.sym} 1480 -110 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 1480 -140 0 0 {name=l38 lab=vss}
 T {MCGP: p common gate: 36u for a VDSsat of 0.15 V at ff 85 C (its drain is VGS(MSP) + 60 mV (RLP) - vg above its source)} 1400 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -140 0 0 {name=MSP w=3u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -140 0 0 {name=MSP w=8u l=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 -170 0 0 {name=l39 lab=p}
 C {lab_pin.sym} 1860 -140 0 0 {name=l40 lab=sp}
 C {lab_pin.sym} 1900 -110 0 0 {name=l41 lab=vss}
@@ -93,11 +93,11 @@ C {sg13g2_pr/rppd.sym} 2300 -140 0 0 {name=RCP w=1u l=20u model=rppd body=vss sp
 C {lab_pin.sym} 2300 -170 0 0 {name=l43 lab=fbp_d}
 C {lab_pin.sym} 2300 -110 0 0 {name=l44 lab=cpp}
 T {RCP: lead zero of the p loop: 5.2 kohm with CCP} 2240 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 120 0 0 {name=CCP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 120 0 0 {name=CCP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 90 0 0 {name=l45 lab=cpp}
 C {lab_pin.sym} 200 150 0 0 {name=l46 lab=vss}
 T {CCP: p loop compensation, about 150 fF at fbp_d} 140 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 0 {name=MCP1 w=1.55u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 0 {name=MCP1 w=4.11u l=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 90 0 0 {name=l47 lab=ad}
 C {lab_pin.sym} 600 120 0 0 {name=l48 lab=sp}
 C {lab_pin.sym} 640 150 0 0 {name=l49 lab=vss}
@@ -115,13 +115,13 @@ C {lab_pin.sym} 1860 120 0 0 {name=l60 lab=dg}
 C {lab_pin.sym} 1900 150 0 0 {name=l61 lab=ad}
 C {lab_pin.sym} 1900 120 0 0 {name=l62 lab=vss}
 T {MKA2: one cascode for MA and MCP1: carries IA constant, so ad stays at vg (p's level) with signal; density of MCGP x 8/9 as before} 1820 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 120 0 0 {name=MA w=6u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 120 0 0 {name=MA w=6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 90 0 0 {name=l63 lab=ad}
 C {lab_pin.sym} 2280 120 0 0 {name=l64 lab=fba_g}
 C {lab_pin.sym} 2320 150 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 2320 120 0 0 {name=l66 lab=vss}
 T {MA: inverting diode of the p path, IA - (I0+ip)/2; its gate ag is a follower below a} 2240 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=MZA w=12u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=MZA w=12u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=l67 lab=y}
 C {lab_pin.sym} 180 380 0 0 {name=l68 lab=fba_g}
 C {lab_pin.sym} 220 410 0 0 {name=l69 lab=vss}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1020 380 0 0 {name=l76 lab=dg}
 C {lab_pin.sym} 1060 410 0 0 {name=l77 lab=n}
 C {lab_pin.sym} 1060 380 0 0 {name=l78 lab=vss}
 T {MCGN: n common gate, as MCGP} 980 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 380 0 0 {name=MSN w=3u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 380 0 0 {name=MSN w=8u l=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 350 0 0 {name=l79 lab=n}
 C {lab_pin.sym} 1440 380 0 0 {name=l80 lab=sn}
 C {lab_pin.sym} 1480 410 0 0 {name=l81 lab=vss}
@@ -149,11 +149,11 @@ C {sg13g2_pr/rppd.sym} 1880 380 0 0 {name=RCN w=1u l=20u model=rppd body=vss spi
 C {lab_pin.sym} 1880 350 0 0 {name=l83 lab=fbn_d}
 C {lab_pin.sym} 1880 410 0 0 {name=l84 lab=cpn}
 T {RCN: lead zero of the n loop} 1820 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 380 0 0 {name=CCN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 380 0 0 {name=CCN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 350 0 0 {name=l85 lab=cpn}
 C {lab_pin.sym} 2300 410 0 0 {name=l86 lab=vss}
 T {CCN: n loop compensation} 2240 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MZN w=3.023u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MZN w=8.061u l=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 610 0 0 {name=l87 lab=y}
 C {lab_pin.sym} 180 640 0 0 {name=l88 lab=sn}
 C {lab_pin.sym} 220 670 0 0 {name=l89 lab=vss}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 2280 1420 0 0 {name=l180 lab=ib}
 C {lab_pin.sym} 2320 1450 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 2320 1420 0 0 {name=l182 lab=vss}
 T {MSS: 5 uA follower bias from ib} 2240 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1680 0 0 {name=CSA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1680 0 0 {name=CSA model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1650 0 0 {name=l183 lab=a}
 C {lab_pin.sym} 200 1710 0 0 {name=l184 lab=fba_d}
 T {CSA: 96 fF across MFA: damps the a-node loop (27 deg of margin with 37 fF; a 16 dB peak with none)} 140 1730 0 0 0.2 0.2 {}
@@ -323,13 +323,13 @@ C {lab_pin.sym} 1860 1680 0 0 {name=lmpvrg lab=pg}
 C {lab_pin.sym} 1900 1710 0 0 {name=lmpvrs lab=rs}
 C {lab_pin.sym} 1900 1680 0 0 {name=lmpvrb lab=vdd}
 T {MPVR: 15 uA into the shunt replica} 1820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1680 0 0 {name=MRS w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1680 0 0 {name=MRS w=1.6u l=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1650 0 0 {name=lmrsd lab=rs}
 C {lab_pin.sym} 2280 1680 0 0 {name=lmrsg lab=rs}
 C {lab_pin.sym} 2320 1710 0 0 {name=lmrss lab=vss}
 C {lab_pin.sym} 2320 1680 0 0 {name=lmrsb lab=vss}
 T {MRS: replica of MSP (L=0.3u), 1.3 x its density at 10 uA: rs follows the shunt's VGS over process and temperature} 2240 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RV1 w=1u l=204u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RV1 w=1u l=209u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1910 0 0 {name=lrv1a lab=rs}
 C {lab_pin.sym} 200 1970 0 0 {name=lrv1b lab=vg}
 T {RV1: upper leg, 53 kohm (4.5 uA in the divider): vg follows 0.47 of the shunt's VGS, so MCGP keeps 40 mV or more of VDS - VDSsat and vg stays within 0.2-0.3 V} 140 1990 0 0 0.2 0.2 {}
@@ -516,11 +516,11 @@ C {lab_pin.sym} 2280 3500 0 0 {name=lmnog lab=holdb}
 C {lab_pin.sym} 2320 3530 0 0 {name=lmnos lab=vss}
 C {lab_pin.sym} 2320 3500 0 0 {name=lmnob lab=vss}
 T {MNO: hold driver} 2240 3550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 2460 0 0 {name=RLP w=1u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 2460 0 0 {name=RLP w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 2430 0 0 {name=lRLPa lab=fbp_g}
 C {lab_pin.sym} 620 2490 0 0 {name=lRLPb lab=sp}
 T {RLP: level shift, 12.6 kohm with MLP 5 uA: MCGP drain 60 mV above the shunt gates (MCGP was 46 to 55 mV in triode at ff with -30 uA into p)} 560 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 2460 0 0 {name=RLN w=1u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 2460 0 0 {name=RLN w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 2430 0 0 {name=lRLNa lab=fbn_g}
 C {lab_pin.sym} 1040 2490 0 0 {name=lRLNb lab=sn}
 T {RLN: the same for the n side (MCGN)} 980 2510 0 0 0.2 0.2 {}
@@ -536,11 +536,11 @@ C {lab_pin.sym} 1860 2460 0 0 {name=lMLNg lab=ib}
 C {lab_pin.sym} 1900 2490 0 0 {name=lMLNs lab=vss}
 C {lab_pin.sym} 1900 2460 0 0 {name=lMLNb lab=vss}
 T {MLN: the same for RLN} 1820 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 2460 0 0 {name=CLP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 2460 0 0 {name=CLP model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 2430 0 0 {name=lCLPa lab=fbp_g}
 C {lab_pin.sym} 2300 2490 0 0 {name=lCLPb lab=sp}
 T {CLP: about 100 fF across RLP: the shift is DC only, no pole in the p loop} 2240 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2720 2460 0 0 {name=CLN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2720 2460 0 0 {name=CLN model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 2720 2430 0 0 {name=lCLNa lab=fbn_g}
 C {lab_pin.sym} 2720 2490 0 0 {name=lCLNb lab=sn}
 T {CLN: about 100 fF across RLN (the n loop crosses near 1 GHz)} 2660 2510 0 0 0.2 0.2 {}
