@@ -30,19 +30,19 @@ C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=vss}
-T {MB0: ib end: 10 uA diode, 2u/1u puts the pin at 0.42 V (tt)} 140 -350 0 0 0.2 0.2 {}
+T {MB0: ib end: 10 uA diode; 4u/2u (W/L as the first cut's 2u/1u, so the pin stays near 0.42 V at tt) for the area of MB1/MB2 it matches} 140 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -400 0 0 {name=MB1 w=3.8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -430 0 0 {name=l5 lab=pg}
 C {lab_pin.sym} 600 -400 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 640 -370 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 640 -400 0 0 {name=l8 lab=vss}
-T {MB1: copy of ib into the PMOS reference diode; 5% narrow: its drain sits 0.15-0.3 V above MB0's and reads 4-9% high (tt-ff)} 560 -350 0 0 0.2 0.2 {}
+T {MB1: copy of ib into the PMOS reference diode; 5% narrow: its drain sits 0.15-0.3 V above MB0's and reads 4-9% high (tt-ff); L=2u, 7.6 um2: its mismatch reaches z as 50 uA x dI/I (1.2 uA sigma at 1.9u/1u)} 560 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MB2 w=3.8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -430 0 0 {name=l9 lab=pz}
 C {lab_pin.sym} 1020 -400 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 1060 -370 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1060 -400 0 0 {name=l12 lab=vss}
-T {MB2: copy of ib into the long-L z reference, trimmed as MB1 so MPZ tracks the pg sources} 980 -350 0 0 0.2 0.2 {}
+T {MB2: copy of ib into the long-L z reference, trimmed as MB1 so MPZ tracks the pg sources; 3.8u/2u as MB1 (z offset share 1.2 uA sigma at 1.9u/1u)} 980 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -400 0 0 {name=MPR w=3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -370 0 0 {name=l13 lab=pg}
 C {lab_pin.sym} 1440 -400 0 0 {name=l14 lab=pg}
@@ -70,7 +70,7 @@ T {MD: level diode at 5 uA: 0.85 um/uA against MCGP/MCGN's 0.8, for their larger
 C {sg13g2_pr/rppd.sym} 620 -140 0 0 {name=RV2 w=1u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -170 0 0 {name=l29 lab=vg}
 C {lab_pin.sym} 620 -110 0 0 {name=l30 lab=vss}
-T {RV2: lower leg, 47 kohm: vg = 0.47 rs, a ratio, so the resistor corner moves it little: 0.24 V at ff 85 C to 0.30 V at ss -20 C} 560 -90 0 0 0.2 0.2 {}
+T {RV2: lower leg, 46 kohm: vg = 0.457 rs, a ratio, so the resistor corner moves it little} 560 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -140 0 0 {name=MPCP w=30u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -110 0 0 {name=l31 lab=fbp_d}
 C {lab_pin.sym} 1020 -140 0 0 {name=l32 lab=pg}
@@ -82,13 +82,13 @@ C {lab_pin.sym} 1480 -170 0 0 {name=l35 lab=fbp_d}
 C {lab_pin.sym} 1440 -140 0 0 {name=l36 lab=dg}
 C {lab_pin.sym} 1480 -110 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 1480 -140 0 0 {name=l38 lab=vss}
-T {MCGP: p common gate: 36u for a VDSsat of 0.15 V at ff 85 C (its drain is VGS(MSP) + 60 mV (RLP) - vg above its source)} 1400 -90 0 0 0.2 0.2 {}
+T {MCGP: p common gate: 36u for a VDSsat of 0.15 V at ff 85 C (its drain is VGS(MSP) + 157 mV (RLP) - vg above its source)} 1400 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -140 0 0 {name=MSP w=8u l=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 -170 0 0 {name=l39 lab=p}
 C {lab_pin.sym} 1860 -140 0 0 {name=l40 lab=sp}
 C {lab_pin.sym} 1900 -110 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 1900 -140 0 0 {name=l42 lab=vss}
-T {MSP: p shunt: 45 uA +- 30 uA DC +- signal; L=0.3u: this kit's short-channel Vth rise lifts its VGS 35 mV above L=0.5u, room for MCGP} 1820 -90 0 0 0.2 0.2 {}
+T {MSP: p shunt: 45 uA +- 30 uA DC +- signal; 8u/1.2u (9.6 um2, gm/I 8.9 at tt) for matching: its copies' error is gm/I x 3.9 mV/sqrt(WL), 3.5 times less than at 3u/0.3u (z offset sigma 4.65 to 1.37 uA); VGS at 15 uA 51 mV lower, given back by RLP} 1820 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 -140 0 0 {name=RCP w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -170 0 0 {name=l43 lab=fbp_d}
 C {lab_pin.sym} 2300 -110 0 0 {name=l44 lab=cpp}
@@ -96,13 +96,13 @@ T {RCP: lead zero of the p loop: 5.2 kohm with CCP} 2240 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 120 0 0 {name=CCP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 90 0 0 {name=l45 lab=cpp}
 C {lab_pin.sym} 200 150 0 0 {name=l46 lab=vss}
-T {CCP: p loop compensation, about 150 fF at fbp_d} 140 170 0 0 0.2 0.2 {}
+T {CCP: p loop compensation, about 55 fF at fbp_d: the 8u/1.2u shunt gates behind CLP add their own; at 150 fF p lagged 6.3 deg at 12 MHz (tt), 5.3 at 55 fF} 140 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 0 {name=MCP1 w=4.11u l=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 90 0 0 {name=l47 lab=ad}
 C {lab_pin.sym} 600 120 0 0 {name=l48 lab=sp}
 C {lab_pin.sym} 640 150 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 640 120 0 0 {name=l50 lab=vss}
-T {MCP1: half copy of MSP into ad (+2.8%: ad sits a few mV from p; p gain 0.993 to 1.004 over the corners and crossings)} 560 170 0 0 0.2 0.2 {}
+T {MCP1: half copy of MSP into ad (+2.75%: ad sits a few mV from p; p gain 0.989 to 1.001 at ff_hot to tt); at MSP's L, the largest share of the z offset (doubled by MZA)} 560 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 120 0 0 {name=MPA w=30u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 150 0 0 {name=l55 lab=a}
 C {lab_pin.sym} 1440 120 0 0 {name=l56 lab=pg}
@@ -120,13 +120,13 @@ C {lab_pin.sym} 2320 90 0 0 {name=l63 lab=ad}
 C {lab_pin.sym} 2280 120 0 0 {name=l64 lab=fba_g}
 C {lab_pin.sym} 2320 150 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 2320 120 0 0 {name=l66 lab=vss}
-T {MA: inverting diode of the p path, IA - (I0+ip)/2; its gate ag is a follower below a} 2240 170 0 0 0.2 0.2 {}
+T {MA: inverting diode of the p path, IA - (I0+ip)/2; its gate ag is a follower below a; L=1u (2x area, lower gm/I) for the z offset, CSA holds the a-node loop} 2240 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=MZA w=12u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=l67 lab=y}
 C {lab_pin.sym} 180 380 0 0 {name=l68 lab=fba_g}
 C {lab_pin.sym} 220 410 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 220 380 0 0 {name=l70 lab=vss}
-T {MZA: x2 copy of MA into y: 2IA - I0 - ip} 140 430 0 0 0.2 0.2 {}
+T {MZA: x2 copy of MA into y: 2IA - I0 - ip; L=1u as MA} 140 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 380 0 0 {name=MPCN w=30u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 410 0 0 {name=l71 lab=fbn_d}
 C {lab_pin.sym} 600 380 0 0 {name=l72 lab=pg}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1480 350 0 0 {name=l79 lab=n}
 C {lab_pin.sym} 1440 380 0 0 {name=l80 lab=sn}
 C {lab_pin.sym} 1480 410 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1480 380 0 0 {name=l82 lab=vss}
-T {MSN: n shunt, as MSP} 1400 430 0 0 0.2 0.2 {}
+T {MSN: n shunt, as MSP (8u/1.2u)} 1400 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1880 380 0 0 {name=RCN w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 350 0 0 {name=l83 lab=fbn_d}
 C {lab_pin.sym} 1880 410 0 0 {name=l84 lab=cpn}
@@ -152,13 +152,13 @@ T {RCN: lead zero of the n loop} 1820 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 380 0 0 {name=CCN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 350 0 0 {name=l85 lab=cpn}
 C {lab_pin.sym} 2300 410 0 0 {name=l86 lab=vss}
-T {CCN: n loop compensation} 2240 430 0 0 0.2 0.2 {}
+T {CCN: n loop compensation, as CCP} 2240 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MZN w=8.061u l=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 610 0 0 {name=l87 lab=y}
 C {lab_pin.sym} 180 640 0 0 {name=l88 lab=sn}
 C {lab_pin.sym} 220 670 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 220 640 0 0 {name=l90 lab=vss}
-T {MZN: 1:1 copy of MSN into y: I0 + in (+0.3%: n gain 0.996 to 1.004 over the corners and crossings)} 140 690 0 0 0.2 0.2 {}
+T {MZN: 1:1 copy of MSN into y: I0 + in (+0.76%: n gain -0.999 to -1.003 over tt, ss_cold, ff_hot)} 140 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 640 0 0 {name=MPY w=14.4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 670 0 0 {name=l91 lab=y}
 C {lab_pin.sym} 600 640 0 0 {name=l92 lab=pg}
@@ -300,7 +300,7 @@ T {MSS: 5 uA follower bias from ib} 2240 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1680 0 0 {name=CSA model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1650 0 0 {name=l183 lab=a}
 C {lab_pin.sym} 200 1710 0 0 {name=l184 lab=fba_d}
-T {CSA: 96 fF across MFA: damps the a-node loop (27 deg of margin with 37 fF; a 16 dB peak with none)} 140 1730 0 0 0.2 0.2 {}
+T {CSA: 180 fF across MFA: damps the a-node loop (27 deg of margin with 37 fF; a 16 dB peak with none; 96 fF gave 44 deg with MA/MZA at L=1u and CCP at 55 fF)} 140 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1680 0 0 {name=MSW9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1650 0 0 {name=l185 lab=fba_d}
 C {lab_pin.sym} 600 1680 0 0 {name=l186 lab=enb}
@@ -328,11 +328,11 @@ C {lab_pin.sym} 2320 1650 0 0 {name=lmrsd lab=rs}
 C {lab_pin.sym} 2280 1680 0 0 {name=lmrsg lab=rs}
 C {lab_pin.sym} 2320 1710 0 0 {name=lmrss lab=vss}
 C {lab_pin.sym} 2320 1680 0 0 {name=lmrsb lab=vss}
-T {MRS: replica of MSP (L=0.3u), 1.3 x its density at 10 uA: rs follows the shunt's VGS over process and temperature} 2240 1730 0 0 0.2 0.2 {}
+T {MRS: replica of MSP (1.6u/1.2u, a fifth of its W at its L): rs follows the shunt's VGS over process and temperature} 2240 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RV1 w=1u l=209u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1910 0 0 {name=lrv1a lab=rs}
 C {lab_pin.sym} 200 1970 0 0 {name=lrv1b lab=vg}
-T {RV1: upper leg, 53 kohm (4.5 uA in the divider): vg follows 0.47 of the shunt's VGS, so MCGP keeps 40 mV or more of VDS - VDSsat and vg stays within 0.2-0.3 V} 140 1990 0 0 0.2 0.2 {}
+T {RV1: upper leg, 54 kohm: vg follows 0.457 of the shunt's VGS (0.47 put vg 5 to 8 mV higher with the 1.2u shunts and MKA2 6 mV in triode at ff_wcs), vg 0.246 V at ff 85 C to 0.302 V at ss -20 C} 140 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1940 0 0 {name=MSW12 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1910 0 0 {name=lmsw12d lab=n}
 C {lab_pin.sym} 1020 1940 0 0 {name=lmsw12g lab=enb}
@@ -519,7 +519,7 @@ T {MNO: hold driver} 2240 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 2460 0 0 {name=RLP w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 2430 0 0 {name=lRLPa lab=fbp_g}
 C {lab_pin.sym} 620 2490 0 0 {name=lRLPb lab=sp}
-T {RLP: level shift, 12.6 kohm with MLP 5 uA: MCGP drain 60 mV above the shunt gates (MCGP was 46 to 55 mV in triode at ff with -30 uA into p)} 560 2510 0 0 0.2 0.2 {}
+T {RLP: level shift, 31 kohm with MLP 5 uA: MCGP drain 157 mV above the shunt gates, so MCGP keeps 15 mV or more above VDSsat at ff with -30 uA into p (the 8u/1.2u shunt's VGS at 15 uA is 0.28 V at ff 85 C; 12.6 kohm: 52 mV in triode, 25 kohm: 10 mV)} 560 2510 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 2460 0 0 {name=RLN w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 2430 0 0 {name=lRLNa lab=fbn_g}
 C {lab_pin.sym} 1040 2490 0 0 {name=lRLNb lab=sn}
@@ -539,8 +539,8 @@ T {MLN: the same for RLN} 1820 2510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 2460 0 0 {name=CLP model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 2430 0 0 {name=lCLPa lab=fbp_g}
 C {lab_pin.sym} 2300 2490 0 0 {name=lCLPb lab=sp}
-T {CLP: about 100 fF across RLP: the shift is DC only, no pole in the p loop} 2240 2510 0 0 0.2 0.2 {}
+T {CLP: about 216 fF across RLP, twice the shunt gates' capacitance: the shift is DC only, no pole in the p loop} 2240 2510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2720 2460 0 0 {name=CLN model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 2720 2430 0 0 {name=lCLNa lab=fbn_g}
 C {lab_pin.sym} 2720 2490 0 0 {name=lCLNb lab=sn}
-T {CLN: about 100 fF across RLN (the n loop crosses near 1 GHz)} 2660 2510 0 0 0.2 0.2 {}
+T {CLN: about 216 fF across RLN} 2660 2510 0 0 0.2 0.2 {}

@@ -46,10 +46,12 @@ PMOS keep at least 0.2 V across them at 1.14 V.
 ## Levels (closed at ss, -20 C, 1.14 V, code 15, with signal)
 
 - `p`, `n`: held at `vg`, 0.20 to 0.30 V, by local feedback in `cds`; they take DC currents of -30 to +30 uA
-  and signal currents of about 30 uA peak (50 uA with a 30 uA tone at 2 f0). `vg` follows the shunts' VGS (0.47 of a
-  replica's, through a divider): 0.24 V at ff, 85 C to 0.30 V at ss, -20 C, within 8 mV over the resistor
-  corners, so the common gates keep VDS above VDSsat at ff and hot (design review of the first cut, R6), with
-  -30 uA too since a 60 mV level shift (RLP/RLN, 5 uA in 12.6 kohm) sits between their drains and the shunt gates; the x
+  and signal currents of about 30 uA peak (50 uA with a 30 uA tone at 2 f0). `vg` follows the shunts' VGS (0.457 of a
+  replica's, through a divider): 0.246 V at ff, 85 C to 0.302 V at ss, -20 C, so the common gates keep VDS above
+  VDSsat at ff and hot (design review of the first cut, R6), with -30 uA too since a 157 mV level shift (RLP/RLN,
+  5 uA in 31 kohm) sits between their drains and the shunt gates. The shunts and their copies are 8u/1.2u (the
+  half copy 4.11u) for matching (R7: z offset sigma 1.37 uA, `cds_dc`, 30 samples, tt); at +30 uA and ff they sit
+  24 to 36 mV inside triode, as their copies do; the x
   outputs of `lgm` sit at this level too, and want it at 0.24 V or more at ff, 85 C.
 - `z` of `cds`: a 50 uA class-A source; the largest `ip - in` at `z` is 43 uA with a 30 uA tone at 2 f0 (R12).
 - `y` of `cds` (the z cascode MK's source): held at `n` by the PMOS pair MPRY/MPRV, whose output drives MK's gate.

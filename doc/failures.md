@@ -119,6 +119,27 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   1.677 mW), p lag +0.1 deg (4.46 deg at tt); Q at code 8 rose 1.743 / 1.548 / 2.022 to 1.772 / 1.569 / 2.063 (tt /
   ss_cold / ff_hot), the out-of-band shift at ss_cold 0.86 to 0.91 dB. MSP itself is 5 to 15 mV inside triode at
   +30 uA at ff (its drain is p, at vg), as before: its copies see the same VDS, so the gains hold.
+- z offset of cds (R7), after the level shift joined the wake hold: `signoff sim signoff/mekora.toml cds_dc --corner
+  tt --samples 30 --schematic` gave sigma 4.65 uA (-7.0 to +11.3). One device at a time with mismatch (scratch decks,
+  `mm_ok=0` on the rest, 30 seeds): MCP1 2.86, MSP 1.87, MZN 1.82, MA 1.80, MSN 1.76, MB2 1.22, MB1 1.18, MZA 1.15,
+  MPR 0.39 uA, the rest 0.23 or less (MB0 0.02: MB1's and MB2's paths cancel it). The shunts' and MA's error is
+  gm/I x 3.9 mV/sqrt(WL) on 45 and 55 uA. Tried: (a) the shunt family at 2W, 2L (6u/0.6u), same density: 2.67 uA,
+  MCGP 52 mV in triode at ff_wcs with -30 uA (VGS 64 mV lower without the short-channel Vth rise); (b) 3u/0.9u-like
+  high-density shunts (4u/1.2u, gm/I 6.3): 1.93 uA over 100 seeds, but vg rose 30 to 45 mV, MSP 65 to 80 mV in
+  triode at +30 uA and ff, p gain 0.972 at ff_hot, MCGP 34 mV in triode: not used; (c) 6u/1.2u: p gain 0.980 to
+  0.989 at ff_hot (MSP's triode: ad holds while p moves 10 mV with ip). Used: 8u/1.2u (gm/I 8.9 at tt, 3.5 times less
+  error per device than 3u/0.3u, VDSsat at 75 uA and ff 0.287 V), replica 1.6u/1.2u, vg divider 0.47 to 0.457 (vg
+  had risen 7 to 10 mV, MKA2 6 mV in triode at ff_wcs), level shift 12.6 to 31 kohm (MCGP -10 to +15..+20 mV at
+  -30 uA at ff_wcs, ff_wcs_low, ff_hot_low), CLP/CLN 100 to 216 fF; MA/MZA at L = 1 um (L = 0.75: 1.96 uA over 100
+  seeds), MB0-2 at L = 2 um. Result: sigma 1.37 uA (-2.4 to +3.4) on the bench's 30 seeds, 1.76 uA over 100 scratch
+  seeds; p gain 0.989 / 1.001 / 0.993 and n gain -1.003 / -1.000 / -0.999 (ff_hot / tt / ss_cold); supply 287 / 302
+  / 315 uA (no added current). Costs met on the way: p lag at 12 MHz 4.46 to 6.26 deg (tt; gm/I of the shunt lower,
+  its gate capacitance ten times larger): CCP/CCN 150 to 55 fF gave 5.26 deg (input loop 66 deg at tt); that and
+  MA/MZA at L = 1 um dropped the a-node loop to 44 deg (tt): CSA 96 to 180 fF gives 54.5 deg (a follower at 10 uA,
+  MSS 2u, gave 42.5 deg: not used). Q at code 8 rose 0.2 (1.80 / 1.99 / 2.21 at ss_cold / tt / ff_hot), centred in
+  the 1.5 to 2.5 window, so the 0.76 kohm leads stay (3.4 um leads gave 1.89 at tt). With 30 samples at tt
+  (`mid`): Q 1.75 to 2.29, q_mid_mismatch met; q_mid_sigma 0.149, still over 0.10 (z1 rests 0.59 to 0.74 V: lgm's
+  share remains).
 
 ## Linear transconductor
 
