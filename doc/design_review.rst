@@ -108,7 +108,7 @@ crossings are the same on ``benches/crossings.toml``.
 
 R6, fast transistors against high R and C
   Covered by: ``vg`` from a replica of the shunt (MRS) through a divider in ``cds``; ``tune`` and ``cds_op`` at the
-  crossings ff_wcs and ff_wcs_low. Result: f0 at code 15 at least 15.94 MHz (ff_wcs_low, 85 C; limit 14); MCGP
+  crossings ff_wcs and ff_wcs_low. Result: f0 at code 15 at least 16.09 MHz (ff_wcs_low, 85 C; limit 14; ``--at temp=85``, after the z offset work); MCGP
   and MCGN 131 to 134 mV above VDSsat at those crossings without signal (``cds_op`` ``sat0_mcgp_mv``) and 20 mV
   above with a -30 uA DC input (``sat_mcgp_mv``; 54 mV inside triode before the level shift RLP/RLN between
   the common gates' drains and the shunt gates, now 157 mV, doc/failures.md). Not run: the crossing at 1.26 V.

@@ -139,7 +139,9 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   MSS 2u, gave 42.5 deg: not used). Q at code 8 rose 0.2 (1.80 / 1.99 / 2.21 at ss_cold / tt / ff_hot), centred in
   the 1.5 to 2.5 window, so the 0.76 kohm leads stay (3.4 um leads gave 1.89 at tt). With 30 samples at tt
   (`mid`): Q 1.75 to 2.29, q_mid_mismatch met; q_mid_sigma 0.149, still over 0.10 (z1 rests 0.59 to 0.74 V: lgm's
-  share remains).
+  share remains); `tune` (tt / ss_cold / ff_hot): f0 at code 0 at most 4.00 / 3.43 / 4.62 MHz, at
+  code 15 at least 17.53 / 15.51 / 19.11 MHz, line error 2.93 / 2.77 / 5.65%; at ff_wcs_low, 85 C, code 15
+  16.09 MHz; `blocker` 0.44 / 0.84 / 0.38 dB (0.71 / 0.91 / 0.24 before).
 
 ## Linear transconductor
 
