@@ -165,18 +165,18 @@ C {lab_pin.sym} 600 640 0 0 {name=l92 lab=pg}
 C {lab_pin.sym} 640 610 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 640 640 0 0 {name=l94 lab=vdd}
 T {MPY: 2IA - 50 = 50 uA subtracted at y, so z carries 50 uA (-4%: centres iz_off over corners)} 560 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MPRY w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MPRY w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 670 0 0 {name=l95 lab=fby_d}
 C {lab_pin.sym} 1020 640 0 0 {name=l96 lab=y}
 C {lab_pin.sym} 1060 610 0 0 {name=l97 lab=tl}
 C {lab_pin.sym} 1060 640 0 0 {name=l98 lab=vdd}
 T {MPRY/MPRV: PMOS pair holds y at n (MSN's drain); W/L=8: VSG splits vdd - y - VGS(MK) between MPT and MPRY, both 19 mV or more above VDSsat at ss -20 C 1.14 V (W/L=4: MPRY and MPT in triode there, loop gain 17 dB)} 980 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 640 0 0 {name=MPRV w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 640 0 0 {name=MPRV w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 670 0 0 {name=l99 lab=rd}
 C {lab_pin.sym} 1440 640 0 0 {name=l100 lab=n}
 C {lab_pin.sym} 1480 610 0 0 {name=l101 lab=tl}
 C {lab_pin.sym} 1480 640 0 0 {name=l102 lab=vdd}
-T {MPRV: reference side of the y pair, gate on n} 1400 690 0 0 0.2 0.2 {}
+T {MPRV: reference side of the y pair, gate on n; both in two 4u fingers, drawn in common-centroid order} 1400 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 640 0 0 {name=MK w=24u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 610 0 0 {name=l103 lab=z}
 C {lab_pin.sym} 1860 640 0 0 {name=l104 lab=fby_g}
