@@ -171,34 +171,53 @@ its extraction in both of the filter's instances.
   a tap bar across each channel, for the 20 um latch-up distance). Each source or drain drops in Metal2 to a Metal3
   track segment in the channel above its row, each gate to the channel below (a flipped unit the other way round);
   a net in more than one channel half is joined by one Metal4 spine. Segments that do not overlap share a track
-  line. Caps (MIM, Metal5 and TopMetal1) and rppd resistors are units of their rows.
+  line. Caps (MIM, Metal5 and TopMetal1) and rppd resistors are units of their rows; a long resistor (the level
+  shift RLP/RLN, the lead networks RCP/RCN) is drawn in upright segments side by side, neighbours joined in the
+  channel above or below.
 - The device table holds one line a device, as in the schematic: finger width (the schematic's w / ng), l,
   fingers per unit, units, nets (lgm's matched instances A, B, ... are one line with their units). A drawn finger
   narrower than the schematic's is another device (narrow-width effects) although LVS, which adds widths, passes
   it: MA1 split into two 1 um fingers moved z's rest by 50 mV and Gm by 9%. So a group is common-centroid only
-  along the fingers or copies that the schematic gives it: ABBA for MSP/MCP1/MSP, MSN/MZN, MZA/MA/MZA, MA1/MA2,
+  along the fingers or copies that the schematic gives it: ABBA for MSP/MCP1/MSP and MSN/MZN (two-finger units),
+  MPRY/MPRV (two 4 um fingers each, ng = 2 in cds.sch for it), RLP/RLN (ten 12 um segments each, PNNP, each chain
+  folded back so that both its ends sit together), MZA/MA/MZA, MA1/MA2,
   MR1/MR2 (with the replica MRR at the ends), MB1/MB2 (MB3 at the ends), MOC/MOCR (MOC3 at the ends); mirror
   symmetric for MPZ/MPZR, the cascodes MKA2/MCGP/MCGN about MD, the ib mirror (MB0, MB1, MB2, MB1K, MB2K), the ibb
   mirror (MNBB, MTA, MTB, MT3, MNP), the vbp mirror (MPB1..3, MPBP, MPVC) and the x-copy mirror (MO, MX1..3, with
   MOR, MO3, MXD at the ends); the least centroid error a row allows for the odd counts (MPCP/MPCN, MXK1..3/MOK,
-  MPX1..3). Single-finger pairs (MPRY/MPRV, MNRD/MNRO) sit side by side between dummies.
+  MPX1..3). Single-finger pairs (MLP/MLN, MNRD/MNRO) sit side by side between dummies: MLP/MLN in ABBA would need
+  0.5 um fingers (narrow-width effects against MB0, which sets their 5 uA), and their mismatch moves only the 60 mV
+  headroom of MCGP/MCGN, not p or n.
 - Wiring that the filter feels: lgm's a1, a2, db1, fbo (most), db3, and cds's fbp, fby, fbn add lag to the
-  integrators; z's own capacitance takes current from the integrating unit, while the wiring of z, f3, dm2, pz and dg
-  lowers Q. Floorplan: lgm's core on the left, cds's input loops to its right, z's devices between. The core row
-  holds only short units (pairs A and B, the squaring diodes, the quiet power-down ties, z's switches, MSP/MSN and
-  RCP/RCN), so that its drops and the spines that cross it are short; the row below holds the tall ones (the output
-  diodes MOC/MOCR/MOC3, the x-copy cascodes, CFF with MCZ and RZK under it, MZD/MNPC, cds's cascodes MKA2/MCGP/MCGN,
-  MK, CY and MNRO), the row above lgm's loads (MPA1/MPA2 about MPBR between MPR1 and MPR2) and cds's MPZ mirror, and
-  the next the vbp mirror in four-finger units beside MPCP/MPCN. In pair B, the output diodes and the vbp mirror
+  integrators, and so do the level shift's shunt-gate nets sp and sn; z's own capacitance takes current from the
+  integrating unit, while the wiring of z, f3, dm2, pz and dg lowers Q. Floorplan: lgm's core on the left, then z's
+  devices and cds's y regulation (MK, CY, MNRO/MNRD, MZA/MA/MZA; MPY, MPRY/MPRV and MPA above), then cds's input
+  loops in one column: MPCP/MPCN over MSP/MCP1, MLP/MLN and MSN/MZN in the core row, over the cascodes
+  MKA2/MCGP/MCGN, over the level shift (RLP/RLN between CLP and CLN, RLP's ends and CLP under MSP, RLN's and CLN
+  under MSN) and the lead networks RCP/RCN in the x-copy row, so that fbp, fbn, sp and sn stay in the column. The
+  core row holds only short units (pairs A and B, the squaring diodes, the quiet power-down ties, z's switches, the
+  shunts), so that its drops and the spines that cross it are short; the row below holds the tall ones (the output
+  diodes MOC/MOCR/MOC3, the x-copy cascodes, CFF with MCZ and RZK under it, MZD/MNPC, MK, CY, MNRO and cds's
+  cascodes), the row above lgm's loads (MPA1/MPA2 about MPBR between MPR1 and MPR2) and cds's MPZ mirror, and the
+  next the vbp mirror in four-finger units beside MPY, MPRY/MPRV, MPA and MPCP/MPCN. In pair B, the output diodes and the vbp mirror
   db1's units (and so a2's gates) take the middle of their groups. lgm's squaring and output
   diodes strap drain to gate in Metal1 and drop only their gate. Antiphase pairs (a1/a2, db1/db2) and fbp/fbn never
   take neighbouring lines; a1, a2, db1 and fbo keep a whole pitch from their neighbours, other quiet nets half a pitch,
   quiet spines four pitches. The power-down ties and the wake hold's logic are rows away from the core, each tie under
   its net's spine.
 
-- Results (`signoff run -j 2 signoff/cdta.toml`; `signoff sim signoff/mekora.toml mid --corner tt,ss_cold,ff_hot
-  --samples 0 -j 2` on the extraction): cell 135.4 x 203.3 um (27,647 um2 with its ring), DRC clean, LVS match, the
-  planted MZN fault caught; cdta_pz_gain -1.43 / -1.45 / -1.62 dB at tt / ss_cold / ff_hot. Wiring capacitance (the
+- Results with cds's level shift and shunt family at 8u/1.2u (`signoff run -j 2 signoff/cdta.toml`; `signoff sim
+  signoff/mekora.toml mid --corner tt,ss_cold,ff_hot --samples 0 -j 2` on the extraction, 4.1 um lead): cell 160.8 x
+  208.2 um (33,621 um2 with its ring), DRC clean, LVS match, the planted MZN fault caught; cdta_pz_gain -1.36 / -1.41
+  / -1.56 dB at tt / ss_cold / ff_hot. Wiring capacitance (fF; the cell before the level shift in brackets, where
+  the shunt gates were on fbp and fbn): a2 25.3 (25.2), a1 11.4 (11.3), db1 16.4 (16.4), db3 24.5 (24.5), fbo 18.6
+  (18.6), zref 37.5 (37.4), ta 19.3 (19.1), tb 34.5 (34.2), fbp 26.8 (22.4), sp 15.9, fbn 35.1 (28.1), sn 15.9, fby
+  15.3 (12.4); z 27.8 (31.7). The filter's mid Q 2.12 / 2.49 / 2.98 at ss_cold / tt / ff_hot, f0 13.73 / 13.89 /
+  12.91 MHz (schematic 1.64 / 1.84 / 2.10, f0 13.88 / 14.12 / 13.20 MHz): above the row's 2.5 at ff_hot, open (see
+  the failure notes, "Layout"). At tt, all extracted wiring struck out: 1.77; lgm's quiet nets (a2, a1, db1, db3,
+  fbo, zref, ta, tb) struck out: 1.94; cds's fbp, fbn, sp and sn: 2.28; fbp alone 2.38, sp alone 2.43.
+- Results before the level shift (main's cds): cell 135.4 x 203.3 um (27,647 um2 with its ring), DRC clean, LVS
+  match, the planted MZN fault caught; cdta_pz_gain -1.43 / -1.45 / -1.62 dB at tt / ss_cold / ff_hot. Wiring capacitance (the
   sum of each net's coupling elements in the extraction, fF; the first floorplan of the merged circuit in brackets):
   a2 25.2 (41.6), a1 11.3 (26.2), db1 16.4 (30.3), fbo 18.6 (33.9), fbp 22.4 (44.2), fby 12.4 (40.2), db3 24.5 (55.6),
   fbn 28.1 (42.2), zref 37.4 (88.3); z 31.7 (36.6), f3 61.3 (77.9), dm2 54.7 (66.5), pz 125.7 (128.1), dg 62.4 (81.0).

@@ -326,6 +326,28 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   2.211 against 2.208. Not used.
 - The mid run at ss_cold on the extraction now converges directly with the project's rshunt 1e9 (about 30 s for the
   three corners with `-j 2`), which closes the open point above.
+- Level shift and shunt family at 8u/1.2u drawn, first floorplan (the upright RLP/RLN block with CLP/CLN and RCP/RCN
+  in the x-copy row right of MFA, x 85 to 160 um, under nothing of cds's; cds's cascodes, shunts and MPCP/MPCN where
+  they were, x 50 to 103 um): SIGNOFF PASS, cdta_pz_gain -1.42 / -1.45 / -1.62 dB (tt / ss_cold / ff_hot), but mid Q
+  2.62 / 2.21 / 3.15 (tt / ss_cold / ff_hot; 4.1 um lead) against 1.84 / 1.64 / 2.10 on the schematic. Wiring (fF):
+  fbp 30.1, fbn 42.4, sp 22.3, sn 19.5 (fbp 22.4 and fbn 28.1 before, the shunt gates included): fbn ran 86 um along
+  the channel above the block to reach RCN and CLN, sn 52 um in the core row's channel, sp coupled 5 fF to fbn where
+  its track crossed RLN's. Striking sp, sn, fbp and fbn together (tt) gave 2.30. Fixes: each resistor's chain folded
+  back (segment order given in the rows), so both its ends sit together, RLP's at the block's left under the p
+  side, RLN's at its right; then cds's loop column (cascodes, shunts with MLP/MLN, MPCP/MPCN) moved over the block
+  (x 97 to 138 um) with MK, CY, MNRO/MNRD and MZA/MA/MZA to the cascodes' left and MPY, MPRY/MPRV and MPA to
+  MPCP's left: fbp 26.8, fbn 35.1, sp 15.9, sn 15.9 fF, z 33.8 to 27.8; mid Q 2.49 at tt. Flipping the shunts (gates
+  into the channel below, toward the level shift) moved Q by 0.005: kept.
+- Tried from that floorplan: MPCP/MPCN left of MPY and MPRY/MPRV, MZA/MA/MZA right of the cascodes (y 39.5 to 37.8,
+  n 40.2 to 32.2 fF, but fbp 32.1, fbn 42.2): mid Q 2.58 at tt; MPCP/MPCN back over the column with MPY and
+  MPRY/MPRV to their right (fby 15.3 to 20.4 fF): 2.53. Not used.
+- Open: mid Q on the extraction 2.12 / 2.49 / 2.98 at ss_cold / tt / ff_hot with main's 4.1 um lead (row 1.5 to 2.5,
+  missed at ff_hot; f0 13.73 / 13.89 / 12.91 MHz). Cause, from striking extracted wiring in scratch copies of the tt
+  run (`signoff sim signoff/mekora.toml mid --corner tt --samples 0`): all wiring out 1.77 (0.72 below, where the
+  previous circuit's wiring moved Q by 0.46 at tt with the 2.8 um lead); lgm's quiet nets a2, a1, db1, db3, fbo,
+  zref, ta, tb out 1.94 (their wiring is as before, 11 to 38 fF a net); cds's fbp, fbn, sp, sn out 2.28; y, n, p,
+  ad, a, fba, fby, z out 2.43. So the same lgm wiring now raises Q more with the new cds; what in cds makes it so is
+  not isolated. The lead (spice/, outside this block) or cds's loop has to take it back.
 
 ## Wake-up (design review of the first cut, R9)
 
