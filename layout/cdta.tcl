@@ -238,8 +238,8 @@ set rows {
     {@32 d xg.MDT5 @34 xd.MSK3 @35 xg.MDT12 @36 xg.MDT10 @38 xg.MDT14 @38 xg.MDT8 @39 xg.MDT18 @39 xg.MDT4 @40
      xg.MDT15 @40 xg.MDT11 @41 xg.MDT16 @42 xd.MNI @42 xd.MNO @42 xd.MNN1 @42 xd.MNN2 @43 xg.MDT17 @49 xg.MDT2 @51
      xg.MDN7 @53 xg.MDN1 @57 xg.MKN @57 xg.MDT3 @58 xd.MNW1 @58 xd.MNW2 @59 xd.MSW18 @64 xd.MSK10 @66 xg.MDN2 @70
-     xd.MSK1 @71 xg.MDT9 @73 xd.MSW9 @76 xd.MSW19 @78 xd.MSW4 @80 xd.MSW16 @85 xd.MSW3 @87 xd.MSK4 @87 xd.MSW21 @89
-     xd.MSW14 @91 xd.MSW7 @93 xd.MSW12 @99 xd.MSW15 @111 xd.MSW17 d}
+     xd.MSK1 @71 xg.MDT9 @73 xd.MSW9 @76 xd.MSW19 @78 xd.MSW4 @80 xd.MSW16 @81 xd.MSW7 @83 xd.MSW17 @85 xd.MSW3
+     @87 xd.MSK4 @87 xd.MSW21 @89 xd.MSW14 @104 xd.MSW15 @106 xd.MSW12 d}
     {top d xg.MDN6 xg.MXD^ xg.MO3^ xg.MOR^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MO^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX1^ xg.MX2^ xg.MX3^
      xg.MX3^ xg.MX2^ xg.MX1^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MO^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MOR^ xg.MO3^ xg.MXD^ d
      xg.MC xg.MCR d xg.MVB xg.MVC d xg.MCZ^ xg.RZK d xd.MFA d

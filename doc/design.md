@@ -208,13 +208,14 @@ its extraction in both of the filter's instances.
 
 - Results with cds's level shift and shunt family at 8u/1.2u (`signoff run -j 2 signoff/cdta.toml`; `signoff sim
   signoff/mekora.toml mid --corner tt,ss_cold,ff_hot --samples 0 -j 2` on the extraction, 4.1 um lead): cell 160.8 x
-  208.2 um (33,621 um2 with its ring), DRC clean, LVS match, the planted MZN fault caught; cdta_pz_gain -1.36 / -1.41
+  208.2 um (33,621 um2 with its ring), DRC clean, LVS match, the planted MZN fault caught; cdta_pz_gain -1.37 / -1.41
   / -1.56 dB at tt / ss_cold / ff_hot. Wiring capacitance (fF; the cell before the level shift in brackets, where
   the shunt gates were on fbp and fbn): a2 25.3 (25.2), a1 11.4 (11.3), db1 16.4 (16.4), db3 24.5 (24.5), fbo 18.6
   (18.6), zref 37.5 (37.4), ta 19.3 (19.1), tb 34.5 (34.2), fbp 26.8 (22.4), sp 15.9, fbn 35.1 (28.1), sn 15.9, fby
-  15.3 (12.4); z 27.8 (31.7). The filter's mid Q 2.12 / 2.49 / 2.98 at ss_cold / tt / ff_hot, f0 13.73 / 13.89 /
+  15.3 (12.4); z 27.8 (31.7). The filter's mid Q 2.12 / 2.48 / 2.97 at ss_cold / tt / ff_hot, f0 13.73 / 13.89 /
   12.91 MHz (schematic 1.64 / 1.84 / 2.10, f0 13.88 / 14.12 / 13.20 MHz): above the row's 2.5 at ff_hot, open (see
-  the failure notes, "Layout"). At tt, all extracted wiring struck out: 1.77; lgm's quiet nets (a2, a1, db1, db3,
+  the failure notes, "Layout"). At tt (Q 2.49 there, before the power-down ties moved under the new spines),
+  all extracted wiring struck out: 1.77; lgm's quiet nets (a2, a1, db1, db3,
   fbo, zref, ta, tb) struck out: 1.94; cds's fbp, fbn, sp and sn: 2.28; fbp alone 2.38, sp alone 2.43.
 - Results before the level shift (main's cds): cell 135.4 x 203.3 um (27,647 um2 with its ring), DRC clean, LVS
   match, the planted MZN fault caught; cdta_pz_gain -1.43 / -1.45 / -1.62 dB at tt / ss_cold / ff_hot. Wiring capacitance (the

@@ -337,13 +337,15 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   side, RLN's at its right; then cds's loop column (cascodes, shunts with MLP/MLN, MPCP/MPCN) moved over the block
   (x 97 to 138 um) with MK, CY, MNRO/MNRD and MZA/MA/MZA to the cascodes' left and MPY, MPRY/MPRV and MPA to
   MPCP's left: fbp 26.8, fbn 35.1, sp 15.9, sn 15.9 fF, z 33.8 to 27.8; mid Q 2.49 at tt. Flipping the shunts (gates
-  into the channel below, toward the level shift) moved Q by 0.005: kept.
+  into the channel below, toward the level shift) moved Q by 0.005: kept. The power-down ties of a, rd, ad and n
+  then moved under their new spines (rd 27.8 to 19.8 fF, n 40.2 to 38.0): 2.485.
 - Tried from that floorplan: MPCP/MPCN left of MPY and MPRY/MPRV, MZA/MA/MZA right of the cascodes (y 39.5 to 37.8,
   n 40.2 to 32.2 fF, but fbp 32.1, fbn 42.2): mid Q 2.58 at tt; MPCP/MPCN back over the column with MPY and
   MPRY/MPRV to their right (fby 15.3 to 20.4 fF): 2.53. Not used.
-- Open: mid Q on the extraction 2.12 / 2.49 / 2.98 at ss_cold / tt / ff_hot with main's 4.1 um lead (row 1.5 to 2.5,
+- Tried: MPRY/MPRV left of MPY (y 39.4 to 38.7 fF, fby 15.3 to 15.7): 2.4855 against 2.485. Not used.
+- Open: mid Q on the extraction 2.12 / 2.48 / 2.97 at ss_cold / tt / ff_hot with main's 4.1 um lead (row 1.5 to 2.5,
   missed at ff_hot; f0 13.73 / 13.89 / 12.91 MHz). Cause, from striking extracted wiring in scratch copies of the tt
-  run (`signoff sim signoff/mekora.toml mid --corner tt --samples 0`): all wiring out 1.77 (0.72 below, where the
+  run before the ties moved (Q 2.49) (`signoff sim signoff/mekora.toml mid --corner tt --samples 0`): all wiring out 1.77 (0.72 below, where the
   previous circuit's wiring moved Q by 0.46 at tt with the 2.8 um lead); lgm's quiet nets a2, a1, db1, db3, fbo,
   zref, ta, tb out 1.94 (their wiring is as before, 11 to 38 fF a net); cds's fbp, fbn, sp, sn out 2.28; y, n, p,
   ad, a, fba, fby, z out 2.43. So the same lgm wiring now raises Q more with the new cds; what in cds makes it so is
