@@ -173,7 +173,9 @@ its extraction in both of the filter's instances.
   a net in more than one channel half is joined by one Metal4 spine. Segments that do not overlap share a track
   line. Caps (MIM, Metal5 and TopMetal1) and rppd resistors are units of their rows; a long resistor (the level
   shift RLP/RLN, the lead networks RCP/RCN) is drawn in upright segments side by side, neighbours joined in the
-  channel above or below.
+  channel above or below. Each segment brings its two contact heads (35 ohm each at 1 um width in the kit's rppd
+  model): RLP and RLN in ten segments carry 18 heads more than the schematic's one device, 630 ohm (+2%, the 60 mV
+  shift about 1 mV more).
 - The device table holds one line a device, as in the schematic: finger width (the schematic's w / ng), l,
   fingers per unit, units, nets (lgm's matched instances A, B, ... are one line with their units). A drawn finger
   narrower than the schematic's is another device (narrow-width effects) although LVS, which adds widths, passes
