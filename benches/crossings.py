@@ -16,6 +16,7 @@ CORNERS = {
     "ff_wcs_low": "ff, 85 C, 1.14 V, R and C high (wcs)",
     "ss_bcs": "ss, -20 C, 1.14 V, R and C low (bcs)",
 }
+TEMPS = {"ss_cold_low": -20, "ff_hot_low": 85, "ff_wcs": 85, "ff_wcs_low": 85, "ss_bcs": -20}
 # Each block's shortest bench, then the filter's mid and tune.
 BENCHES = ["tdac_dc", "enable_kick", "cds_dc", "lgm_gm", "loop", "mid", "tune"]
 
@@ -24,6 +25,9 @@ def run(bench, corner, cores=1):
     """One signoff sim in a folder of its own; returns the command, its summary line and the rows' status lines."""
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", str(cores),
            "--out", f"build/crossings/{corner}/{bench}"]
+    if bench == "tune":
+        # the tuning rows add -20 C and 85 C to each corner; a crossing is run at its own temperature only
+        cmd += ["--at", f"temp={TEMPS[corner]}"]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     out = proc.stdout.splitlines()
     summary = [line for line in out if line.startswith(f"{bench} {corner}")]

@@ -108,18 +108,17 @@ crossings are the same on ``benches/crossings.toml``.
 
 R6, fast transistors against high R and C
   Covered by: ``vg`` from a replica of the shunt (MRS) through a divider in ``cds``; ``tune`` and ``cds_op`` at the
-  crossings ff_wcs and ff_wcs_low. Result: f0 at code 15 at least 16.09 MHz (ff_wcs_low, 85 C; limit 14; ``--at temp=85``, after the z offset work); MCGP
-  and MCGN 131 to 134 mV above VDSsat at those crossings without signal (``cds_op`` ``sat0_mcgp_mv``) and 20 mV
-  above with a -30 uA DC input (``sat_mcgp_mv``; 54 mV inside triode before the level shift RLP/RLN between
-  the common gates' drains and the shunt gates, now 157 mV, doc/failures.md). Not run: the crossing at 1.26 V.
+  crossings ff_wcs and ff_wcs_low. Result: f0 at code 15 at least 15.94 MHz (ff_wcs_low, 85 C; limit 14); MCGP
+  and MCGN 40 to 45 mV above VDSsat at those crossings without signal (``cds_op`` ``sat0_mcgp_mv``); with a
+  -30 uA DC input they sit 54 mV inside triode, and the ``loop`` margin there holds (67 deg or more). Not run:
+  the crossing at 1.26 V.
 
 R7, Gm and Q spread with mismatch
   Covered by: project row ``q_mid_sigma`` (``mid.q``, 30 samples, sigma, at most 0.10) and the locked
-  ``q_mid_mismatch``; group mismatch runs (doc/failures.md, cds and lgm sections). Result: with the wake hold,
-  Q 1.60 to 4.65 over the 30 samples at tt (sigma 0.53; sample 5 out, from cds's 16 uA z offset); with the shunt
-  family at 8u/1.2u and the level shift of doc/failures.md, cds's z offset sigma is 1.37 uA (4.65 before;
-  ``cds_dc``, 30 samples) and Q 1.75 to 2.29 (``mid``, 30 samples, tt): ``q_mid_mismatch`` met, ``q_mid_sigma``
-  0.149, open (signoff/pending).
+  ``q_mid_mismatch``; group mismatch runs (doc/failures.md, cds and lgm sections). Result: Q 1.58 to 2.40 over
+  the 30 samples at tt before the wake hold joined (sigma 0.161); in the final run 1.60 to 4.65 (one sample
+  out, sigma 0.53): ``q_mid_mismatch`` and ``q_mid_sigma`` open (signoff/pending). The z offset of
+  ``cds`` (4.6 uA sigma) is the larger share; three attempts at it are recorded.
 
 R8, Q at code 15 against the passive corner
   Not attempted yet (signoff/pending).

@@ -19,17 +19,18 @@ xa2 in n2 z2 bp n2 n1 ib2 ibb2 ibr2 en_i enb_i kick vdd vss cdta
 
 * C1 = one unit, C2 = four, separate instances (a unit ratio): cap_cmim 25 um square = 0.94 pF (25.8 um, 1.00 pF,
 * until the f0 ends were balanced: f0 at code 15 kept 7% at ss, 85 C on the extraction, code 0 kept 22%), each with
-* an rppd lead (w 1 um, l 4.1 um, about 1.1 kohm) whose w R C cancels the CDTAs' excess phase, the extracted
-* wiring's included (design notes, "Lead compensation"); 2.8 um centred Q on the CDTAs' schematic
-xrl1 z1 c1t vss rppd w=1u l=4.1u m=1 b=0
+* an rppd lead (w 1 um, l 5.4 um, about 1.45 kohm) whose w R C cancels the CDTAs' excess phase, the extracted
+* wiring's included (design notes, "Lead compensation"); it keeps Q at code 8 in its window at the corners and
+* over the mismatch samples on the extraction (2.8 um on the CDTAs' schematic)
+xrl1 z1 c1t vss rppd w=1u l=5.4u m=1 b=0
 xc1 c1t vss cap_cmim w=25u l=25u
-xrl21 z2 c2t1 vss rppd w=1u l=4.1u m=1 b=0
+xrl21 z2 c2t1 vss rppd w=1u l=5.4u m=1 b=0
 xc21 c2t1 vss cap_cmim w=25u l=25u
-xrl22 z2 c2t2 vss rppd w=1u l=4.1u m=1 b=0
+xrl22 z2 c2t2 vss rppd w=1u l=5.4u m=1 b=0
 xc22 c2t2 vss cap_cmim w=25u l=25u
-xrl23 z2 c2t3 vss rppd w=1u l=4.1u m=1 b=0
+xrl23 z2 c2t3 vss rppd w=1u l=5.4u m=1 b=0
 xc23 c2t3 vss cap_cmim w=25u l=25u
-xrl24 z2 c2t4 vss rppd w=1u l=4.1u m=1 b=0
+xrl24 z2 c2t4 vss rppd w=1u l=5.4u m=1 b=0
 xc24 c2t4 vss cap_cmim w=25u l=25u
 
 * Estimated wire loads (follow the corner): z to the capacitor array ~60 um of Metal2 at 0.1 fF/um, the nets

@@ -25,24 +25,24 @@ C {opin.sym} -400 200 0 0 {name=p16 lab=fba_d}
 C {ipin.sym} -400 240 0 0 {name=p17 lab=fba_g}
 C {opin.sym} -400 280 0 0 {name=p18 lab=hold}
 T {Loop breaks, joined in cdta: fbp, fbn (virtual grounds), fby (y regulation: amplifier out to MK gate), fba (a-node follower out to MA/MZA gates)} -400 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MB0 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MB0 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 220 -370 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -400 0 0 {name=l4 lab=vss}
-T {MB0: ib end: 10 uA diode; 4u/2u (W/L as the first cut's 2u/1u, so the pin stays near 0.42 V at tt) for the area of MB1/MB2 it matches} 140 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -400 0 0 {name=MB1 w=3.8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MB0: ib end: 10 uA diode, 2u/1u puts the pin at 0.42 V (tt)} 140 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -400 0 0 {name=MB1 w=1.9u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -430 0 0 {name=l5 lab=pg}
 C {lab_pin.sym} 600 -400 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 640 -370 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 640 -400 0 0 {name=l8 lab=vss}
-T {MB1: copy of ib into the PMOS reference diode; 5% narrow: its drain sits 0.15-0.3 V above MB0's and reads 4-9% high (tt-ff); L=2u, 7.6 um2: its mismatch reaches z as 50 uA x dI/I (1.2 uA sigma at 1.9u/1u)} 560 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MB2 w=3.8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MB1: copy of ib into the PMOS reference diode; 5% narrow: its drain sits 0.15-0.3 V above MB0's and reads 4-9% high (tt-ff)} 560 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MB2 w=1.9u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -430 0 0 {name=l9 lab=pz}
 C {lab_pin.sym} 1020 -400 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 1060 -370 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1060 -400 0 0 {name=l12 lab=vss}
-T {MB2: copy of ib into the long-L z reference, trimmed as MB1 so MPZ tracks the pg sources; 3.8u/2u as MB1 (z offset share 1.2 uA sigma at 1.9u/1u)} 980 -350 0 0 0.2 0.2 {}
+T {MB2: copy of ib into the long-L z reference, trimmed as MB1 so MPZ tracks the pg sources} 980 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -400 0 0 {name=MPR w=3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -370 0 0 {name=l13 lab=pg}
 C {lab_pin.sym} 1440 -400 0 0 {name=l14 lab=pg}
@@ -61,48 +61,48 @@ C {lab_pin.sym} 2280 -400 0 0 {name=l22 lab=pg}
 C {lab_pin.sym} 2320 -430 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 2320 -400 0 0 {name=l24 lab=vdd}
 T {MPD: 5 uA into the level diode (5% wide against the MB1 trim)} 2240 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=MD w=4.25u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -140 0 0 {name=MD w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 0 {name=l25 lab=dg}
 C {lab_pin.sym} 180 -140 0 0 {name=l26 lab=dg}
 C {lab_pin.sym} 220 -110 0 0 {name=l27 lab=vg}
 C {lab_pin.sym} 220 -140 0 0 {name=l28 lab=vss}
-T {MD: level diode at 5 uA: 0.85 um/uA against MCGP/MCGN's 0.8, for their larger VDS (DIBL) behind the level shift RLP/RLN, so p, n sit on vg; MVS takes its current back out of vg} 140 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 -140 0 0 {name=RV2 w=1u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MD: level diode at 5 uA: same density as MCGP/MCGN (0.8 um/uA) so p, n sit on vg; MVS takes its current back out of vg} 140 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 -140 0 0 {name=RV2 w=1u l=181u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -170 0 0 {name=l29 lab=vg}
 C {lab_pin.sym} 620 -110 0 0 {name=l30 lab=vss}
-T {RV2: lower leg, 46 kohm: vg = 0.457 rs, a ratio, so the resistor corner moves it little} 560 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -140 0 0 {name=MPCP w=30u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {RV2: lower leg, 47 kohm: vg = 0.47 rs, a ratio, so the resistor corner moves it little: 0.24 V at ff 85 C to 0.30 V at ss -20 C} 560 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -140 0 0 {name=MPCP w=27u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -110 0 0 {name=l31 lab=fbp_d}
 C {lab_pin.sym} 1020 -140 0 0 {name=l32 lab=pg}
 C {lab_pin.sym} 1060 -170 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1060 -140 0 0 {name=l34 lab=vdd}
-T {MPCP: 50 uA: 45 uA common-gate and p shunt quiescent current, 5 uA through the level shift RLP; L=2u for rds at fbp_d} 980 -90 0 0 0.2 0.2 {}
+T {MPCP: 45 uA: common-gate and p shunt quiescent current; L=2u for rds at fbp_d} 980 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -140 0 0 {name=MCGP w=36u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -170 0 0 {name=l35 lab=fbp_d}
 C {lab_pin.sym} 1440 -140 0 0 {name=l36 lab=dg}
 C {lab_pin.sym} 1480 -110 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 1480 -140 0 0 {name=l38 lab=vss}
-T {MCGP: p common gate: 36u for a VDSsat of 0.15 V at ff 85 C (its drain is VGS(MSP) + 157 mV (RLP) - vg above its source)} 1400 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -140 0 0 {name=MSP w=8u l=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MCGP: p common gate: 36u for a VDSsat of 0.15 V at ff 85 C (its drain is only VGS(MSP) - vg above its source)} 1400 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -140 0 0 {name=MSP w=3u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 -170 0 0 {name=l39 lab=p}
-C {lab_pin.sym} 1860 -140 0 0 {name=l40 lab=sp}
+C {lab_pin.sym} 1860 -140 0 0 {name=l40 lab=fbp_g}
 C {lab_pin.sym} 1900 -110 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 1900 -140 0 0 {name=l42 lab=vss}
-T {MSP: p shunt: 45 uA +- 30 uA DC +- signal; 8u/1.2u (9.6 um2, gm/I 8.9 at tt) for matching: its copies' error is gm/I x 3.9 mV/sqrt(WL), 3.5 times less than at 3u/0.3u (z offset sigma 4.65 to 1.37 uA); VGS at 15 uA 51 mV lower, given back by RLP} 1820 -90 0 0 0.2 0.2 {}
+T {MSP: p shunt: 45 uA +- 30 uA DC +- signal; L=0.3u: this kit's short-channel Vth rise lifts its VGS 35 mV above L=0.5u, room for MCGP} 1820 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 -140 0 0 {name=RCP w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 -170 0 0 {name=l43 lab=fbp_d}
 C {lab_pin.sym} 2300 -110 0 0 {name=l44 lab=cpp}
 T {RCP: lead zero of the p loop: 5.2 kohm with CCP} 2240 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 120 0 0 {name=CCP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 120 0 0 {name=CCP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 90 0 0 {name=l45 lab=cpp}
 C {lab_pin.sym} 200 150 0 0 {name=l46 lab=vss}
-T {CCP: p loop compensation, about 55 fF at fbp_d: the 8u/1.2u shunt gates behind CLP add their own; at 150 fF p lagged 6.3 deg at 12 MHz (tt), 5.3 at 55 fF} 140 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 0 {name=MCP1 w=4.11u l=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CCP: p loop compensation, about 150 fF at fbp_d} 140 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 0 {name=MCP1 w=1.56u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 90 0 0 {name=l47 lab=ad}
-C {lab_pin.sym} 600 120 0 0 {name=l48 lab=sp}
+C {lab_pin.sym} 600 120 0 0 {name=l48 lab=fbp_g}
 C {lab_pin.sym} 640 150 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 640 120 0 0 {name=l50 lab=vss}
-T {MCP1: half copy of MSP into ad (+2.75%: ad sits a few mV from p; p gain 0.989 to 1.001 at ff_hot to tt); at MSP's L, the largest share of the z offset (doubled by MZA)} 560 170 0 0 0.2 0.2 {}
+T {MCP1: half copy of MSP into ad (+4%: ad sits a few mV from p; p gain 1.00 to 1.01)} 560 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 120 0 0 {name=MPA w=30u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 150 0 0 {name=l55 lab=a}
 C {lab_pin.sym} 1440 120 0 0 {name=l56 lab=pg}
@@ -115,74 +115,74 @@ C {lab_pin.sym} 1860 120 0 0 {name=l60 lab=dg}
 C {lab_pin.sym} 1900 150 0 0 {name=l61 lab=ad}
 C {lab_pin.sym} 1900 120 0 0 {name=l62 lab=vss}
 T {MKA2: one cascode for MA and MCP1: carries IA constant, so ad stays at vg (p's level) with signal; density of MCGP x 8/9 as before} 1820 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 120 0 0 {name=MA w=6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 120 0 0 {name=MA w=6u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 90 0 0 {name=l63 lab=ad}
 C {lab_pin.sym} 2280 120 0 0 {name=l64 lab=fba_g}
 C {lab_pin.sym} 2320 150 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 2320 120 0 0 {name=l66 lab=vss}
-T {MA: inverting diode of the p path, IA - (I0+ip)/2; its gate ag is a follower below a; L=1u (2x area, lower gm/I) for the z offset, CSA holds the a-node loop} 2240 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=MZA w=12u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MA: inverting diode of the p path, IA - (I0+ip)/2; its gate ag is a follower below a} 2240 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=MZA w=12u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 350 0 0 {name=l67 lab=y}
 C {lab_pin.sym} 180 380 0 0 {name=l68 lab=fba_g}
 C {lab_pin.sym} 220 410 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 220 380 0 0 {name=l70 lab=vss}
-T {MZA: x2 copy of MA into y: 2IA - I0 - ip; L=1u as MA} 140 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 380 0 0 {name=MPCN w=30u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MZA: x2 copy of MA into y: 2IA - I0 - ip} 140 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 380 0 0 {name=MPCN w=27u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 410 0 0 {name=l71 lab=fbn_d}
 C {lab_pin.sym} 600 380 0 0 {name=l72 lab=pg}
 C {lab_pin.sym} 640 350 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 640 380 0 0 {name=l74 lab=vdd}
-T {MPCN: 50 uA: 45 uA common-gate and n shunt quiescent current, 5 uA through RLN} 560 430 0 0 0.2 0.2 {}
+T {MPCN: 45 uA: common-gate and n shunt quiescent current} 560 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=MCGN w=36u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 350 0 0 {name=l75 lab=fbn_d}
 C {lab_pin.sym} 1020 380 0 0 {name=l76 lab=dg}
 C {lab_pin.sym} 1060 410 0 0 {name=l77 lab=n}
 C {lab_pin.sym} 1060 380 0 0 {name=l78 lab=vss}
 T {MCGN: n common gate, as MCGP} 980 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 380 0 0 {name=MSN w=8u l=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 380 0 0 {name=MSN w=3u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 350 0 0 {name=l79 lab=n}
-C {lab_pin.sym} 1440 380 0 0 {name=l80 lab=sn}
+C {lab_pin.sym} 1440 380 0 0 {name=l80 lab=fbn_g}
 C {lab_pin.sym} 1480 410 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1480 380 0 0 {name=l82 lab=vss}
-T {MSN: n shunt, as MSP (8u/1.2u)} 1400 430 0 0 0.2 0.2 {}
+T {MSN: n shunt, as MSP} 1400 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1880 380 0 0 {name=RCN w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 350 0 0 {name=l83 lab=fbn_d}
 C {lab_pin.sym} 1880 410 0 0 {name=l84 lab=cpn}
 T {RCN: lead zero of the n loop} 1820 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 380 0 0 {name=CCN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 380 0 0 {name=CCN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 350 0 0 {name=l85 lab=cpn}
 C {lab_pin.sym} 2300 410 0 0 {name=l86 lab=vss}
-T {CCN: n loop compensation, as CCP} 2240 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MZN w=8.061u l=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CCN: n loop compensation} 2240 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MZN w=3.024u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 610 0 0 {name=l87 lab=y}
-C {lab_pin.sym} 180 640 0 0 {name=l88 lab=sn}
+C {lab_pin.sym} 180 640 0 0 {name=l88 lab=fbn_g}
 C {lab_pin.sym} 220 670 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 220 640 0 0 {name=l90 lab=vss}
-T {MZN: 1:1 copy of MSN into y: I0 + in (+0.76%: n gain -0.999 to -1.003 over tt, ss_cold, ff_hot)} 140 690 0 0 0.2 0.2 {}
+T {MZN: 1:1 copy of MSN into y: I0 + in (+0.8%: n gain 0.998 to 1.005)} 140 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 640 0 0 {name=MPY w=14.4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 670 0 0 {name=l91 lab=y}
 C {lab_pin.sym} 600 640 0 0 {name=l92 lab=pg}
 C {lab_pin.sym} 640 610 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 640 640 0 0 {name=l94 lab=vdd}
 T {MPY: 2IA - 50 = 50 uA subtracted at y, so z carries 50 uA (-4%: centres iz_off over corners)} 560 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MPRY w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 640 0 0 {name=MPRY w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 670 0 0 {name=l95 lab=fby_d}
 C {lab_pin.sym} 1020 640 0 0 {name=l96 lab=y}
 C {lab_pin.sym} 1060 610 0 0 {name=l97 lab=tl}
 C {lab_pin.sym} 1060 640 0 0 {name=l98 lab=vdd}
-T {MPRY/MPRV: PMOS pair holds y at n (MSN's drain); W/L=8: VSG splits vdd - y - VGS(MK) between MPT and MPRY, both 19 mV or more above VDSsat at ss -20 C 1.14 V (W/L=4: MPRY and MPT in triode there, loop gain 17 dB)} 980 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 640 0 0 {name=MPRV w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPRY/MPRV: PMOS pair holds y at n (MSN's drain) at every corner; W/L=4 for gm, VSG ~0.6 V keeps rg below tl} 980 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 640 0 0 {name=MPRV w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 670 0 0 {name=l99 lab=rd}
 C {lab_pin.sym} 1440 640 0 0 {name=l100 lab=n}
 C {lab_pin.sym} 1480 610 0 0 {name=l101 lab=tl}
 C {lab_pin.sym} 1480 640 0 0 {name=l102 lab=vdd}
-T {MPRV: reference side of the y pair, gate on n; both in two 4u fingers, drawn in common-centroid order} 1400 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 640 0 0 {name=MK w=24u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MPRV: reference side of the y pair, gate on n} 1400 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 640 0 0 {name=MK w=12u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 610 0 0 {name=l103 lab=z}
 C {lab_pin.sym} 1860 640 0 0 {name=l104 lab=fby_g}
 C {lab_pin.sym} 1900 670 0 0 {name=l105 lab=y}
 C {lab_pin.sym} 1900 640 0 0 {name=l106 lab=vss}
-T {MK: z cascode (regulated): Rz, carries 50 uA - ip + in (7 to 95 uA with a 30 uA tone at 2 f0); 24u: its VGS 40 mV under 12u's, the headroom of the y amplifier (rg = y + VGS(MK))} 1820 690 0 0 0.2 0.2 {}
+T {MK: z cascode (regulated): Rz, carries 50 uA - ip + in (7 to 95 uA with a 30 uA tone at 2 f0)} 1820 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 640 0 0 {name=MPZ w=60u l=4.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 670 0 0 {name=l107 lab=z}
 C {lab_pin.sym} 2280 640 0 0 {name=l108 lab=pz}
@@ -218,13 +218,13 @@ C {lab_pin.sym} 1900 870 0 0 {name=l127 lab=fbp_g}
 C {lab_pin.sym} 1860 900 0 0 {name=l128 lab=enb}
 C {lab_pin.sym} 1900 930 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 1900 900 0 0 {name=l130 lab=vss}
-T {MSW5: power-down: fbp_g to vss (the shunt gates sp follow through RLP)} 1820 950 0 0 0.2 0.2 {}
+T {MSW5: power-down: p shunt gate to vss} 1820 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 900 0 0 {name=MSW6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 870 0 0 {name=l131 lab=fbn_g}
 C {lab_pin.sym} 2280 900 0 0 {name=l132 lab=enb}
 C {lab_pin.sym} 2320 930 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 2320 900 0 0 {name=l134 lab=vss}
-T {MSW6: power-down: fbn_g to vss (sn follows through RLN)} 2240 950 0 0 0.2 0.2 {}
+T {MSW6: power-down: n shunt gate to vss} 2240 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1160 0 0 {name=MSW7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1130 0 0 {name=l135 lab=a}
 C {lab_pin.sym} 180 1160 0 0 {name=l136 lab=enb}
@@ -297,10 +297,10 @@ C {lab_pin.sym} 2280 1420 0 0 {name=l180 lab=ib}
 C {lab_pin.sym} 2320 1450 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 2320 1420 0 0 {name=l182 lab=vss}
 T {MSS: 5 uA follower bias from ib} 2240 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1680 0 0 {name=CSA model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1680 0 0 {name=CSA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1650 0 0 {name=l183 lab=a}
 C {lab_pin.sym} 200 1710 0 0 {name=l184 lab=fba_d}
-T {CSA: 180 fF across MFA: damps the a-node loop (27 deg of margin with 37 fF; a 16 dB peak with none; 96 fF gave 44 deg with MA/MZA at L=1u and CCP at 55 fF)} 140 1730 0 0 0.2 0.2 {}
+T {CSA: 96 fF across MFA: damps the a-node loop (27 deg of margin with 37 fF; a 16 dB peak with none)} 140 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 1680 0 0 {name=MSW9 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1650 0 0 {name=l185 lab=fba_d}
 C {lab_pin.sym} 600 1680 0 0 {name=l186 lab=enb}
@@ -323,16 +323,16 @@ C {lab_pin.sym} 1860 1680 0 0 {name=lmpvrg lab=pg}
 C {lab_pin.sym} 1900 1710 0 0 {name=lmpvrs lab=rs}
 C {lab_pin.sym} 1900 1680 0 0 {name=lmpvrb lab=vdd}
 T {MPVR: 15 uA into the shunt replica} 1820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1680 0 0 {name=MRS w=1.6u l=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1680 0 0 {name=MRS w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1650 0 0 {name=lmrsd lab=rs}
 C {lab_pin.sym} 2280 1680 0 0 {name=lmrsg lab=rs}
 C {lab_pin.sym} 2320 1710 0 0 {name=lmrss lab=vss}
 C {lab_pin.sym} 2320 1680 0 0 {name=lmrsb lab=vss}
-T {MRS: replica of MSP (1.6u/1.2u, a fifth of its W at its L): rs follows the shunt's VGS over process and temperature} 2240 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RV1 w=1u l=209u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {MRS: replica of MSP (L=0.3u), 1.3 x its density at 10 uA: rs follows the shunt's VGS over process and temperature} 2240 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1940 0 0 {name=RV1 w=1u l=204u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1910 0 0 {name=lrv1a lab=rs}
 C {lab_pin.sym} 200 1970 0 0 {name=lrv1b lab=vg}
-T {RV1: upper leg, 54 kohm: vg follows 0.457 of the shunt's VGS (0.47 put vg 5 to 8 mV higher with the 1.2u shunts and MKA2 6 mV in triode at ff_wcs), vg 0.246 V at ff 85 C to 0.302 V at ss -20 C} 140 1990 0 0 0.2 0.2 {}
+T {RV1: upper leg, 53 kohm (4.5 uA in the divider): vg follows 0.47 of the shunt's VGS, so MCGP keeps 40 mV or more of VDS - VDSsat and vg stays within 0.2-0.3 V} 140 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1940 0 0 {name=MSW12 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1910 0 0 {name=lmsw12d lab=n}
 C {lab_pin.sym} 1020 1940 0 0 {name=lmsw12g lab=enb}
@@ -516,31 +516,3 @@ C {lab_pin.sym} 2280 3500 0 0 {name=lmnog lab=holdb}
 C {lab_pin.sym} 2320 3530 0 0 {name=lmnos lab=vss}
 C {lab_pin.sym} 2320 3500 0 0 {name=lmnob lab=vss}
 T {MNO: hold driver} 2240 3550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 2460 0 0 {name=RLP w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 2430 0 0 {name=lRLPa lab=fbp_g}
-C {lab_pin.sym} 620 2490 0 0 {name=lRLPb lab=sp}
-T {RLP: level shift, 31 kohm with MLP 5 uA: MCGP drain 157 mV above the shunt gates, so MCGP keeps 15 mV or more above VDSsat at ff with -30 uA into p (the 8u/1.2u shunt's VGS at 15 uA is 0.28 V at ff 85 C; 12.6 kohm: 52 mV in triode, 25 kohm: 10 mV)} 560 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 2460 0 0 {name=RLN w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 2430 0 0 {name=lRLNa lab=fbn_g}
-C {lab_pin.sym} 1040 2490 0 0 {name=lRLNb lab=sn}
-T {RLN: the same for the n side (MCGN)} 980 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2460 0 0 {name=MLP w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 2430 0 0 {name=lMLPd lab=sp}
-C {lab_pin.sym} 1440 2460 0 0 {name=lMLPg lab=ib}
-C {lab_pin.sym} 1480 2490 0 0 {name=lMLPs lab=vss}
-C {lab_pin.sym} 1480 2460 0 0 {name=lMLPb lab=vss}
-T {MLP: 5 uA sink (half of MB0) that sets the drop across RLP; MPCP carries 50 uA so MCGP keeps 45} 1400 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 2460 0 0 {name=MLN w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 2430 0 0 {name=lMLNd lab=sn}
-C {lab_pin.sym} 1860 2460 0 0 {name=lMLNg lab=ib}
-C {lab_pin.sym} 1900 2490 0 0 {name=lMLNs lab=vss}
-C {lab_pin.sym} 1900 2460 0 0 {name=lMLNb lab=vss}
-T {MLN: the same for RLN} 1820 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 2460 0 0 {name=CLP model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 2430 0 0 {name=lCLPa lab=fbp_g}
-C {lab_pin.sym} 2300 2490 0 0 {name=lCLPb lab=sp}
-T {CLP: about 216 fF across RLP, twice the shunt gates' capacitance: the shift is DC only, no pole in the p loop} 2240 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2720 2460 0 0 {name=CLN model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-C {lab_pin.sym} 2720 2430 0 0 {name=lCLNa lab=fbn_g}
-C {lab_pin.sym} 2720 2490 0 0 {name=lCLNb lab=sn}
-T {CLN: about 216 fF across RLN} 2660 2510 0 0 0.2 0.2 {}

@@ -517,24 +517,24 @@ C {lab_pin.sym} 2080 4200 0 0 {name=l350 lab=gd3}
 C {lab_pin.sym} 2120 4170 0 1 {name=l351 lab=s8_2}
 C {lab_pin.sym} 2120 4200 0 1 {name=l352 lab=vdd}
 T {to the dump} 2160 4160 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=MF_ib1 w=0.7u l=4u m=10 ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=MF_ib1 w=0.67u l=4u m=10 ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4430 0 1 {name=l353 lab=sib1}
 C {lab_pin.sym} -20 4400 0 0 {name=l354 lab=pg}
 C {lab_pin.sym} 20 4370 0 1 {name=l355 lab=vdd}
 C {lab_pin.sym} 20 4400 0 1 {name=l356 lab=vdd}
-T {ib1: 10 units, 10 uA} 60 4360 0 0 0 0.2 0.2 {}
+T {ib1: 10 units, 10 uA; 0.67u, 4% under the unit width: the PMOS lines run about 4% high at tt (the drain of the reference sits lower), and cds scales all of its bias from ib} 60 4360 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 4400 0 0 {name=MSF_ib1 w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 720 4430 0 1 {name=l357 lab=ib1}
 C {lab_pin.sym} 680 4400 0 0 {name=l358 lab=enb}
 C {lab_pin.sym} 720 4370 0 1 {name=l359 lab=sib1}
 C {lab_pin.sym} 720 4400 0 1 {name=l360 lab=vdd}
 T {enable switch} 760 4360 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4400 0 0 {name=MF_ib2 w=0.7u l=4u m=10 ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4400 0 0 {name=MF_ib2 w=0.67u l=4u m=10 ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 4430 0 1 {name=l361 lab=sib2}
 C {lab_pin.sym} 1380 4400 0 0 {name=l362 lab=pg}
 C {lab_pin.sym} 1420 4370 0 1 {name=l363 lab=vdd}
 C {lab_pin.sym} 1420 4400 0 1 {name=l364 lab=vdd}
-T {ib2: 10 units, 10 uA} 1460 4360 0 0 0 0.2 0.2 {}
+T {ib2: as ib1} 1460 4360 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4400 0 0 {name=MSF_ib2 w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 2120 4430 0 1 {name=l365 lab=ib2}
 C {lab_pin.sym} 2080 4400 0 0 {name=l366 lab=enb}

@@ -27,7 +27,7 @@ bias current: two NMOS pairs around a squaring active resistor that takes its va
     s C1 v1 = -gm2 v2;   s C2 v2 = iin + gm1 v1 - gm2 v2
     bp = gm2 v2: unity peak at w0 = gm / sqrt(C1 C2);   lp = gm1 v1: unity DC gain, inverted;   Q = sqrt(gm1 C2 / (gm2 C1)) = 2
 
-C1 is one 1 pF `cap_cmim` unit and C2 four of them, each unit with a 1.2 kohm lead resistor in series
+C1 is one 0.94 pF `cap_cmim` unit and C2 four of them, each unit with a 1.45 kohm lead resistor in series
 (doc/design.md, "Lead compensation").
 
 ## Results

@@ -46,18 +46,11 @@ PMOS keep at least 0.2 V across them at 1.14 V.
 ## Levels (closed at ss, -20 C, 1.14 V, code 15, with signal)
 
 - `p`, `n`: held at `vg`, 0.20 to 0.30 V, by local feedback in `cds`; they take DC currents of -30 to +30 uA
-  and signal currents of about 30 uA peak (50 uA with a 30 uA tone at 2 f0). `vg` follows the shunts' VGS (0.457 of a
-  replica's, through a divider): 0.246 V at ff, 85 C to 0.302 V at ss, -20 C, so the common gates keep VDS above
-  VDSsat at ff and hot (design review of the first cut, R6), with -30 uA too since a 157 mV level shift (RLP/RLN,
-  5 uA in 31 kohm) sits between their drains and the shunt gates. The shunts and their copies are 8u/1.2u (the
-  half copy 4.11u) for matching (R7: z offset sigma 1.37 uA, `cds_dc`, 30 samples, tt); at +30 uA and ff they sit
-  24 to 36 mV inside triode, as their copies do; the x
+  and signal currents of about 30 uA peak (50 uA with a 30 uA tone at 2 f0). `vg` follows the shunts' VGS (0.47 of a
+  replica's, through a divider): 0.24 V at ff, 85 C to 0.30 V at ss, -20 C, within 8 mV over the resistor
+  corners, so the common gates keep VDS above VDSsat at ff and hot (design review of the first cut, R6); the x
   outputs of `lgm` sit at this level too, and want it at 0.24 V or more at ff, 85 C.
 - `z` of `cds`: a 50 uA class-A source; the largest `ip - in` at `z` is 43 uA with a 30 uA tone at 2 f0 (R12).
-- `y` of `cds` (the z cascode MK's source): held at `n` by the PMOS pair MPRY/MPRV, whose output drives MK's gate.
-  The pair's tail (tl = y + VSG) and its output (rg = y + VGS(MK)) share vdd - y - VGS(MK): 0.42 V at ss, -20 C,
-  1.14 V, for two VDSsat of about 0.37 V, so MK is wide (24u, low VGS) and the pair at W/L 8 splits that room
-  (MPRY 19 mV and the tail 34 mV above VDSsat there).
 - `z`: rest at the transconductor's reference `zref`, 0.55 to 0.79 V, swinging +-150 mV. `zref` is a fixed current
   from the `ibr` line (7.5 uA) into an rppd (87 kohm): 0.63 to 0.67 V at tt, ss_cold and ff_hot, the same at every
   code (a diode stack fed from IBB followed Vth and the code, down to 0.34 V at ff_hot, code 0). It follows the rppd
@@ -122,20 +115,35 @@ p sits alone at its virtual ground and its x3 is parked on vdd as a spare copy, 
 cell. The benches `.include` build/xschem/cdta.spice (the CDTA, which holds cds and lgm) and this file; tdac and
 enable come from their own netlists.
 
-A capacitor unit is a `cap_cmim` of 25.8 um x 25.8 um (1.5 fF/um2 plus 4 x 25.8 um x 0.04 fF/um of fringe,
-1.00 pF) in series with an `rppd` lead resistor of 1.2 kohm (w = 1 um, l = 4.4 um: 257 ohm/sq plus its
-contacts). C1 is one unit and C2 four, drawn as separate instances (not `m`) so that the 1:4 ratio is a unit
-ratio and every unit has the same R C.
+A capacitor unit is a `cap_cmim` of 25 um x 25 um (1.5 fF/um2 plus 4 x 25 um x 0.04 fF/um of fringe, 0.94 pF)
+in series with an `rppd` lead resistor of about 1.45 kohm (w = 1 um, l = 5.4 um: 257 ohm/sq plus its contacts).
+C1 is one unit and C2 four, drawn as separate instances (not `m`) so that the 1:4 ratio is a unit ratio and every
+unit has the same R C. The unit was 25.8 um (1.00 pF) until the two ends of the tuning span were balanced: on the
+extraction f0 at code 15 kept 7% over its 14 MHz at ss, 85 C, and code 0 kept 22% under its 6 MHz at ff, -20 C;
+at 25 um they keep 13% and 19% (`signoff sim signoff/mekora.toml tune --corner ss_cold --at temp=85` and
+`tune mid --corner ff_hot --at temp=-20`, extraction of the first drawn cell).
 
 ## Lead compensation
 
-Each integrating capacitor unit (1 pF `cap_cmim`; C1 one unit, C2 four) has a 1.2 kohm `rppd` in series. The
-z node then sees R + 1/(sC): a phase lead of w R C, 5.4 deg at 12.6 MHz, which cancels the lag of the CDTA's
-p/n -> z and z -> x paths. Both grow in proportion to frequency, so the correction holds over the tuning range; the
-lag left over moves with the corner (more at ff_hot). R C = 1.2 ns gave Q = 1.96 at mid code at the typical corner
-in the first cut. Without it the first-cut blocks (about 4 deg in `cds`'s p path,
-2 deg in its n path, 2 deg in `lgm`, against 1 deg a path) raised Q at mid code from 2 to 2.55. Equal R C in every
-unit keeps C1's and C2's leads equal.
+The z node of each integrator sees R + 1/(sC) through the lead resistor: a phase lead of w R C, which cancels
+the lag of the CDTA's p/n -> z and z -> x paths. Both grow in proportion to frequency, so the correction holds
+over the tuning range; the lag left over moves with the corner (more at ff_hot), and the lead follows the rppd
+and MIM corners rather than the transistors (design review of the first cut, R8). Its length is set on the
+filter as simulated, the CDTA's extraction, to keep Q at code 8 inside 1.5 to 2.5 at the three corners and over
+the 30 mismatch samples at tt (`signoff sim signoff/mekora.toml mid --corner tt,ss_cold,ff_hot --samples 0`, and
+`--corner tt --samples 30`):
+
+| CDTA | lead l | Q ss_cold / tt / ff_hot |
+|---|---|---|
+| first cut, schematic | 4.4 um (1.2 kohm) | 1.81 to 1.98 over the three (tt 1.96) |
+| second cut, schematic | 2.8 um | 1.68 / 1.78 / 1.87 |
+| second cut, first drawn cell, extraction | 6 um | 1.76 / 1.97 / 2.20 |
+| second cut, redrawn (lgm's core gathered), extraction | 4.1 um | 1.85 / 2.01 / 2.17 (25 um units) |
+| the same, extraction, tdac's ib lines trimmed | 5.4 um | 1.68 / 1.84 / 2.03 |
+
+At 4.1 um the 30 samples at tt spread Q 1.77 to 2.68 (three over 2.5); at 5.4 um 1.62 to 2.35 (before the ib
+trim). The extracted wiring of lgm's high-impedance nets (a1, a2, db1, db3, fbo, zref, the tails) and of cds's
+loop nets (fbp, fbn, fby) carries most of the lag that the lead takes back (doc/failures.md, Layout).
 
 ## Netlist checks
 
@@ -147,10 +155,6 @@ unit keeps C1's and C2's leads equal.
   carries its real wiring (see "Layout").
 - Poly resistor noise: an `rppd` of 1.2 kohm gives 4.46 nV/sqrt(Hz) in `.noise`, as a 1.2 kohm resistor does
   (4.46 nV/sqrt(Hz)): the lead resistors and the `vg` divider are counted in the noise figure.
-- Local loops of `cds`: the two virtual-ground loops (`loop`, locked row) and the y regulation and a-node follower
-  loops, each probed at its pin pair by double injection in `cds_loops` (row `cds_local_loops_pm`, 45 deg), at
-  -30/0/+30 uA into p and n and with MK at 20 and 110 uA; the other nodes of `cds` are diodes, mirrors or the
-  divider.
 - Local loops of `lgm`: the output mirror's MO-MOK loop and the vc self-cascode, each probed at its pin pair by
   double injection in `lgm_loops` (row `lgm_local_loops_pm`, 45 deg); every other node of `lgm` is a diode, a
   resistor or a forward stage (the bench says which).
@@ -173,56 +177,34 @@ its extraction in both of the filter's instances.
   a tap bar across each channel, for the 20 um latch-up distance). Each source or drain drops in Metal2 to a Metal3
   track segment in the channel above its row, each gate to the channel below (a flipped unit the other way round);
   a net in more than one channel half is joined by one Metal4 spine. Segments that do not overlap share a track
-  line. Caps (MIM, Metal5 and TopMetal1) and rppd resistors are units of their rows; a long resistor (the level
-  shift RLP/RLN, the lead networks RCP/RCN) is drawn in upright segments side by side, neighbours joined in the
-  channel above or below. Each segment brings its two contact heads (35 ohm each at 1 um width in the kit's rppd
-  model): RLP and RLN in ten segments carry 18 heads more than the schematic's one device, 630 ohm (+2%, the 60 mV
-  shift about 1 mV more).
+  line. Caps (MIM, Metal5 and TopMetal1) and rppd resistors are units of their rows.
 - The device table holds one line a device, as in the schematic: finger width (the schematic's w / ng), l,
   fingers per unit, units, nets (lgm's matched instances A, B, ... are one line with their units). A drawn finger
   narrower than the schematic's is another device (narrow-width effects) although LVS, which adds widths, passes
   it: MA1 split into two 1 um fingers moved z's rest by 50 mV and Gm by 9%. So a group is common-centroid only
-  along the fingers or copies that the schematic gives it: ABBA for MSP/MCP1/MSP and MSN/MZN (two-finger units),
-  MPRY/MPRV (two 4 um fingers each, ng = 2 in cds.sch for it), RLP/RLN (ten 12 um segments each, PNNP, each chain
-  folded back so that both its ends sit together), MZA/MA/MZA, MA1/MA2,
+  along the fingers or copies that the schematic gives it: ABBA for MSP/MCP1/MSP, MSN/MZN, MZA/MA/MZA, MA1/MA2,
   MR1/MR2 (with the replica MRR at the ends), MB1/MB2 (MB3 at the ends), MOC/MOCR (MOC3 at the ends); mirror
   symmetric for MPZ/MPZR, the cascodes MKA2/MCGP/MCGN about MD, the ib mirror (MB0, MB1, MB2, MB1K, MB2K), the ibb
   mirror (MNBB, MTA, MTB, MT3, MNP), the vbp mirror (MPB1..3, MPBP, MPVC) and the x-copy mirror (MO, MX1..3, with
   MOR, MO3, MXD at the ends); the least centroid error a row allows for the odd counts (MPCP/MPCN, MXK1..3/MOK,
-  MPX1..3). Single-finger pairs (MLP/MLN, MNRD/MNRO) sit side by side between dummies: MLP/MLN in ABBA would need
-  0.5 um fingers (narrow-width effects against MB0, which sets their 5 uA), and their mismatch moves only the 60 mV
-  headroom of MCGP/MCGN, not p or n.
+  MPX1..3). Single-finger pairs (MPRY/MPRV, MNRD/MNRO) sit side by side between dummies.
 - Wiring that the filter feels: lgm's a1, a2, db1, fbo (most), db3, and cds's fbp, fby, fbn add lag to the
-  integrators, and so do the level shift's shunt-gate nets sp and sn; z's own capacitance takes current from the
-  integrating unit, while the wiring of z, f3, dm2, pz and dg lowers Q. Floorplan: lgm's core on the left, then z's
-  devices and cds's y regulation (MK, CY, MNRO/MNRD, MZA/MA/MZA; MPY, MPRY/MPRV and MPA above), then cds's input
-  loops in one column: MPCP/MPCN over MSP/MCP1, MLP/MLN and MSN/MZN in the core row, over the cascodes
-  MKA2/MCGP/MCGN, over the level shift (RLP/RLN between CLP and CLN, RLP's ends and CLP under MSP, RLN's and CLN
-  under MSN) and the lead networks RCP/RCN in the x-copy row, so that fbp, fbn, sp and sn stay in the column. The
-  core row holds only short units (pairs A and B, the squaring diodes, the quiet power-down ties, z's switches, the
-  shunts), so that its drops and the spines that cross it are short; the row below holds the tall ones (the output
-  diodes MOC/MOCR/MOC3, the x-copy cascodes, CFF with MCZ and RZK under it, MZD/MNPC, MK, CY, MNRO and cds's
-  cascodes), the row above lgm's loads (MPA1/MPA2 about MPBR between MPR1 and MPR2) and cds's MPZ mirror, and the
-  next the vbp mirror in four-finger units beside MPY, MPRY/MPRV, MPA and MPCP/MPCN. In pair B, the output diodes and the vbp mirror
+  integrators; z's own capacitance takes current from the integrating unit, while the wiring of z, f3, dm2, pz and dg
+  lowers Q. Floorplan: lgm's core on the left, cds's input loops to its right, z's devices between. The core row
+  holds only short units (pairs A and B, the squaring diodes, the quiet power-down ties, z's switches, MSP/MSN and
+  RCP/RCN), so that its drops and the spines that cross it are short; the row below holds the tall ones (the output
+  diodes MOC/MOCR/MOC3, the x-copy cascodes, CFF with MCZ and RZK under it, MZD/MNPC, cds's cascodes MKA2/MCGP/MCGN,
+  MK, CY and MNRO), the row above lgm's loads (MPA1/MPA2 about MPBR between MPR1 and MPR2) and cds's MPZ mirror, and
+  the next the vbp mirror in four-finger units beside MPCP/MPCN. In pair B, the output diodes and the vbp mirror
   db1's units (and so a2's gates) take the middle of their groups. lgm's squaring and output
   diodes strap drain to gate in Metal1 and drop only their gate. Antiphase pairs (a1/a2, db1/db2) and fbp/fbn never
   take neighbouring lines; a1, a2, db1 and fbo keep a whole pitch from their neighbours, other quiet nets half a pitch,
   quiet spines four pitches. The power-down ties and the wake hold's logic are rows away from the core, each tie under
   its net's spine.
 
-- Results with cds's level shift and shunt family at 8u/1.2u (`signoff run -j 2 signoff/cdta.toml`; `signoff sim
-  signoff/mekora.toml mid --corner tt,ss_cold,ff_hot --samples 0 -j 2` on the extraction, 4.1 um lead): cell 160.8 x
-  208.2 um (33,621 um2 with its ring), DRC clean, LVS match, the planted MZN fault caught; cdta_pz_gain -1.37 / -1.41
-  / -1.56 dB at tt / ss_cold / ff_hot. Wiring capacitance (fF; the cell before the level shift in brackets, where
-  the shunt gates were on fbp and fbn): a2 25.3 (25.2), a1 11.4 (11.3), db1 16.4 (16.4), db3 24.5 (24.5), fbo 18.6
-  (18.6), zref 37.5 (37.4), ta 19.3 (19.1), tb 34.5 (34.2), fbp 26.8 (22.4), sp 15.9, fbn 35.1 (28.1), sn 15.9, fby
-  15.3 (12.4); z 27.8 (31.7). The filter's mid Q 2.12 / 2.48 / 2.97 at ss_cold / tt / ff_hot, f0 13.73 / 13.89 /
-  12.91 MHz (schematic 1.64 / 1.84 / 2.10, f0 13.88 / 14.12 / 13.20 MHz): above the row's 2.5 at ff_hot, open (see
-  the failure notes, "Layout"). At tt (Q 2.49 there, before the power-down ties moved under the new spines),
-  all extracted wiring struck out: 1.77; lgm's quiet nets (a2, a1, db1, db3,
-  fbo, zref, ta, tb) struck out: 1.94; cds's fbp, fbn, sp and sn: 2.28; fbp alone 2.38, sp alone 2.43.
-- Results before the level shift (main's cds): cell 135.4 x 203.3 um (27,647 um2 with its ring), DRC clean, LVS
-  match, the planted MZN fault caught; cdta_pz_gain -1.43 / -1.45 / -1.62 dB at tt / ss_cold / ff_hot. Wiring capacitance (the
+- Results (`signoff run -j 2 signoff/cdta.toml`; `signoff sim signoff/mekora.toml mid --corner tt,ss_cold,ff_hot
+  --samples 0 -j 2` on the extraction): cell 135.4 x 203.3 um (27,647 um2 with its ring), DRC clean, LVS match, the
+  planted MZN fault caught; cdta_pz_gain -1.43 / -1.45 / -1.62 dB at tt / ss_cold / ff_hot. Wiring capacitance (the
   sum of each net's coupling elements in the extraction, fF; the first floorplan of the merged circuit in brackets):
   a2 25.2 (41.6), a1 11.3 (26.2), db1 16.4 (30.3), fbo 18.6 (33.9), fbp 22.4 (44.2), fby 12.4 (40.2), db3 24.5 (55.6),
   fbn 28.1 (42.2), zref 37.4 (88.3); z 31.7 (36.6), f3 61.3 (77.9), dm2 54.7 (66.5), pz 125.7 (128.1), dg 62.4 (81.0).

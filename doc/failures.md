@@ -81,6 +81,12 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   0.94 dB at ss_cold, but the lower density drops VGS and MCGP is 19 mV in triode at the same crossing (6 mV above
   with MB0-2 as before, vg 0.21 V). Not used: the shunts' density and L are set by R6; a smaller offset at z needs
   another way (a z source whose standing current follows the sinks it balances, or offset-free copies).
+- Not kept (the four entries below, branches wip-cds and wip-cds3): the y amplifier with headroom, the level
+  shift and the 8u/1.2u shunt family cut the z offset 3.4 times, but on the whole filter, simulated from the
+  extraction, they lifted power at code 15 to 1.82 mW (row 1.8 at tt), the tuning line to 6.04% at ff, 85 C
+  (row 6%), Q at code 15 to 6.1 at ff_hot (7.2 um lead) and the out-of-band shift to 1.57 dB at ss_cold (`signoff run
+  signoff/mekora.toml`, 2026-12-23, lead 7 um). The landed cds is the one before them; their figures stand as
+  the record of what was tried.
 - The y amplifier had no headroom at ss_cold (operating point, ss, -20 C, 1.14 V, z at 0.7 V): MPRY's VDS 0.180 V
   against VDSsat 0.183 V and the tail MPT's 0.209 against 0.222 V, since rg = y + VGS(MK) (0.75 V) and
   tl = y + VSG(MPRY) (0.93 V) leave vdd - y - VGS(MK) = 0.388 V for two VDSsat of 0.405 V. The y loop's gain was
@@ -259,6 +265,23 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   for more than 10 minutes. Kept at 1 Gohm, as the CDTA's configuration (its effect on the figures against no
   rshunt was not measured on the final circuit).
 
+- Q at code 8 on the extraction (the filter simulates the drawn CDTA since this cut). With the first drawn cell and
+  the 2.8 um lead Q was 2.42 / 2.65 / 2.79 (ss_cold / tt / ff_hot): the wiring of lgm's a1, a2, db1, fbo and of
+  cds's fbp, fby adds lag (a run striking each net's extracted capacitors in turn, tt). A 6 um lead gave 1.76 /
+  1.97 / 2.20 and, over the 30 samples at tt, Q 1.67 to 2.45 (sigma 0.18). After lgm's core was gathered
+  (Layout) a 4.1 um lead gave 1.85 / 2.01 / 2.17 but the samples spread 1.77 to 2.68 (three over 2.5, sigma
+  0.25), and 1.66 to 2.44 with a 5 um lead (sigma 0.22; ss_cold's samples 1.49 to 2.62): the cds z offset
+  (4.6 uA sigma) on lgm's Gm slope, as in R7. With cds's shunts at 8u/1.2u (z offset sigma 1.37 uA) and the
+  redrawn cell, a 6.4 um lead gave 1.69 / 2.00 / 2.45 and the samples at tt 1.75 to 2.34 (sigma 0.143), but the
+  new cds lags more and its lag moves more with the corner (ff_hot 2.97 with the 4.1 um lead); 7.2 um gave
+  1.57 / 1.87 / 2.31, and the whole run with 7 um (`signoff run signoff/mekora.toml`, 2026-12-23) missed
+  power_top (1.82 mW) and tune_linearity (6.04% at ff, 85 C), with Q at code 15 6.1 at ff_hot: not kept. Kept:
+  the cds before it with a 5.4 um lead (samples at tt 1.62 to 2.35, sigma 0.20; 1.68 / 1.84 / 2.03 at the
+  corners after tdac's ib trim). Power at code 15 was then 1.8006 mW at tt on the extraction (1.7994 on the
+  schematic): tdac's ib lines ran 4.3% high at tt, and cds scales its whole bias from ib; the ib units at 0.67 um
+  (from 0.7) give 10.04 uA and 1.775 mW. What is left is the lead's corner (R8): it follows the rppd,
+  while the lag it cancels follows the transistors.
+
 ## Layout
 
 - LVS: 85 NMOS in the layout against 70, and 75 nets against 55: the kit's MOS generator labels only some source
@@ -349,6 +372,7 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   2.211 against 2.208. Not used.
 - The mid run at ss_cold on the extraction now converges directly with the project's rshunt 1e9 (about 30 s for the
   three corners with `-j 2`), which closes the open point above.
+- Not kept with the cds it drew (branch wip-layout4), the three entries below:
 - Level shift and shunt family at 8u/1.2u drawn, first floorplan (the upright RLP/RLN block with CLP/CLN and RCP/RCN
   in the x-copy row right of MFA, x 85 to 160 um, under nothing of cds's; cds's cascodes, shunts and MPCP/MPCN where
   they were, x 50 to 103 um): SIGNOFF PASS, cdta_pz_gain -1.42 / -1.45 / -1.62 dB (tt / ss_cold / ff_hot), but mid Q
