@@ -103,8 +103,9 @@ Review of the first cut: R6 to R13
 ----------------------------------
 
 Each entry names the test or run that covers the finding and its result, on the schematic unless it says
-otherwise. "Block runs" are ``signoff sim signoff/mekora.toml BENCH --corner C --samples 0 --schematic``; the
-crossings are the same on ``benches/crossings.toml``.
+otherwise; the filter's rows are judged with both CDTAs simulated from the drawn cell's extraction. "Block runs"
+are ``signoff sim signoff/mekora.toml BENCH --corner C --samples 0 --schematic``; the crossings are the same on
+``benches/crossings.toml`` (doc/crossings.md).
 
 R6, fast transistors against high R and C
   Covered by: ``vg`` from a replica of the shunt (MRS) through a divider in ``cds``; ``tune`` and ``cds_op`` at the
@@ -115,19 +116,22 @@ R6, fast transistors against high R and C
 
 R7, Gm and Q spread with mismatch
   Covered by: project row ``q_mid_sigma`` (``mid.q``, 30 samples, sigma, at most 0.10) and the locked
-  ``q_mid_mismatch``; group mismatch runs (doc/failures.md, cds and lgm sections). Result: Q 1.58 to 2.40 over
-  the 30 samples at tt before the wake hold joined (sigma 0.161); in the final run 1.60 to 4.65 (one sample
-  out, sigma 0.53): ``q_mid_mismatch`` and ``q_mid_sigma`` open (signoff/pending). The z offset of
-  ``cds`` (4.6 uA sigma) is the larger share; three attempts at it are recorded.
+  ``q_mid_mismatch``; group mismatch runs (doc/failures.md, cds and lgm sections). Result (``signoff run
+  signoff/mekora.toml`` by .ci/run, 2026-12-23, both CDTAs from the drawn cell's extraction): Q 1.63 to 2.40 over
+  the 30 samples at tt, ``q_mid_mismatch`` met; sigma 0.210, ``q_mid_sigma`` missed (signoff/pending). A cds with
+  its shunts at 8u/1.2u cut the z offset from 4.6 to 1.37 uA sigma and the Q sigma to 0.127 on the extraction, but
+  missed power and the tuning line on the whole filter: recorded in doc/failures.md, not kept.
 
 R8, Q at code 15 against the passive corner
-  Not attempted yet (signoff/pending).
+  Not attempted. Measured on the extraction (``signoff sim signoff/mekora.toml mid --corner tt,ss_cold,ff_hot
+  --samples 0 --at code=15``): Q 2.67 / 2.33 / 3.17 at tt / ss_cold / ff_hot, out of 1.5 to 2.5 at two corners
+  (signoff/pending). The passive crossings are not run at code 15.
 
 R9, the kick's release
   Covered by: project rows ``wake_iret_peak`` (at most 20 uA) and ``glitch_settle`` (at most 500 ns); ``cds``'s
-  self-timed hold. Result (``signoff run signoff/mekora.toml``, 2026-12-23, schematic): ``wake_iret_peak`` 16.9
-  uA at tt, 62.9 uA worst (ss_cold): missed at ss_cold and ff_hot (signoff/pending); ``glitch_settle`` and
-  ``wake_settle`` met.
+  self-timed hold. Result (``signoff run signoff/mekora.toml`` by .ci/run, 2026-12-23, extraction):
+  ``wake_iret_peak`` 13.2 uA at tt, 20.5 uA at ff_hot, 59.5 uA at ss_cold: missed (signoff/pending);
+  ``wake_settle`` 211 to 252 ns and ``glitch_settle`` 238 to 288 ns, met.
 
 R10, the signal range against the code
   Covered by: ``compress`` bench (printed, no bar): input at f0 for 1 dB compression of the band-pass and the DC
@@ -140,9 +144,9 @@ R11, smaller points
   could not be dropped: without it the enabled operating point fails at ss_cold (signoff/pending).
 
 R12, an out-of-band tone
-  Covered by: ``blocker`` bench and project row ``blocker_gain_shift`` (at most 1 dB). Result: 0.80 (tt), 0.98
-  (ss_cold), 0.40 (ff_hot) dB in block runs before the wake-up changes; met in ``signoff run
-  signoff/mekora.toml`` on 2026-12-23 at the three corners.
+  Covered by: ``blocker`` bench and project row ``blocker_gain_shift`` (at most 1 dB). Result: met at the three
+  corners on the schematic (0.51 dB worst, ss_cold); on the extraction (``signoff run signoff/mekora.toml`` by
+  .ci/run, 2026-12-23) 0.42 to 1.16 dB, missed at ss_cold (signoff/pending).
 
 R13, what sets the input noise (stretch row)
   Covered by: ``noise`` (row ``noise_in``, stretch). Result: missed, listed (signoff/pending); not worked on.

@@ -32,46 +32,46 @@ C1 is one 0.94 pF `cap_cmim` unit and C2 four of them, each unit with a 1.45 koh
 
 ## Results
 
-The table below is the first cut's run. The circuit has changed since (the review of the first cut, R6 to R12:
-doc/design_review.rst gives the block and filter figures of the new circuit, each with its run), and a whole
-`signoff run signoff/mekora.toml` on it has not finished: with cds's wake hold the filter's operating point needs a
-transient start (signoff/pending, wake_hold_convergence). The drawn CDTA passes its own sign-off
-(`signoff run signoff/cdta.toml`: DRC, LVS, the p-to-z gain row, the planted layout fault).
-
-All figures below come from one run, `signoff run signoff/mekora.toml` (signoff 1.6c) on 2026-12-23, on the
-**schematic**: every leaf block is simulated from its xschem netlist with the kit's junction areas and estimated
-wire loads; no block is drawn or extracted yet, so the rows the specification states on extracted transistors are
-met on the schematic only. No figure comes from a model (none is built). Corners: tt (1.2 V, 27 C); ss_cold (ss,
-1.14 V, -20 C, R and C high); ff_hot (ff, 1.26 V, 85 C, R and C low); the tuning rows also at -20 C and 85 C at
-each corner. The run ended `SIGNOFF OPEN`: what is not met or not built is in `signoff/pending`.
+All figures below come from one run, `signoff run signoff/mekora.toml` (signoff 1.6c), made by `.ci/run` on a fresh
+clone of commit 602f585 on 2026-12-23 (15.9 minutes). Both CDTAs of the filter are simulated from the drawn cell's
+extraction (`layout/cdta.tcl`, capacitance only); tdac and enable from their xschem netlists, hence signoff's
+"on the schematic" label. The block rows (R1, R5, the local loops) come from the blocks' schematics. No figure
+comes from a model (none is built). Corners: tt (1.2 V, 27 C); ss_cold (ss, 1.14 V, -20 C, R and C high); ff_hot
+(ff, 1.26 V, 85 C, R and C low); the tuning rows also at -20 C and 85 C at each corner. The run ended
+`SIGNOFF OPEN`: what is not met or not built is in `signoff/pending`. The CDTA alone, `signoff run
+signoff/cdta.toml`, ended `SIGNOFF PASS` in the same CI run (DRC, LVS, its p-to-z gain row, the planted layout
+fault).
 
 | row | limit | worst (where) | range over the runs | status |
 |---|---|---|---|---|
-| f0_code0: band-pass centre at code 0 | <= 6 MHz | 4.26 MHz (ff_hot, -20 C) | 2.32 to 4.26 MHz | met, schematic |
-| f0_code15: band-pass centre at code 15 | >= 14 MHz | 15.20 MHz (ss_cold, 85 C) | 15.20 to 28.7 MHz | met, schematic |
-| tune_linearity: departure from the line through codes 0 and 15 | <= 6% | 5.04% (ff_hot, -20 C) | 1.71 to 5.04% | met, schematic |
-| tune_linearity_tt (stretch) | <= 3% at tt | 4.49% (tt) | | missed, stretch |
-| q_mid: band-pass Q at code 8 | 1.5 to 2.5 | 1.81 (ss_cold) | 1.81 to 1.98 | met, schematic |
-| q_mid_mismatch: 30 fixed-seed samples at tt | 1.5 to 2.5 | 2.47 (sample 30) | 1.74 to 2.47 | met, schematic |
-| bp_gain_tt: 10 uA, 10 MHz tone, code 8, whole circuit in transient | -4 to 2 dB at tt | -1.39 dB | | met, schematic |
-| bp_gain: the same at every corner | -8 to 3 dB | 0.15 dB (ff_hot) | -2.89 to 0.15 dB | met, schematic |
-| wake_settle: 1 dB settling after a 1 ns enable edge | <= 500 ns | 365 ns (tt) | 199 to 365 ns | met, schematic |
-| hd3_lp: 10 uA peak at 2 MHz, code 8 | <= -40 dBc | -48.0 dBc (ff_hot) | -57.5 to -48.0 dBc | met, schematic |
-| power_top: code 15, enabled | <= 1.8 mW at tt | 1.39 mW | | met, schematic |
-| idd_powerdown: en low | <= 2 uA at tt, 85 C, 1.26 V | 0.28 uA | | met, schematic |
-| input_loop_pm: each virtual-ground loop, -30/0/+30 uA | >= 45 deg | 67.4 deg (ss_cold) | 67.4 to 68.6 deg | met, schematic |
+| f0_code0: band-pass centre at code 0 | <= 6 MHz | 4.83 MHz (ff_hot, -20 C) | 2.79 to 4.83 MHz | met, extraction |
+| f0_code15: band-pass centre at code 15 | >= 14 MHz | 15.77 MHz (ss_cold, 85 C) | 15.77 to 28.6 MHz | met, extraction |
+| tune_linearity: departure from the line through codes 0 and 15 | <= 6% | 5.74% (ff_hot, 85 C) | 0.92 to 5.74% | met, extraction |
+| tune_linearity_tt (stretch) | <= 3% at tt | 1.10% (tt) | | met, stretch |
+| q_mid: band-pass Q at code 8 | 1.5 to 2.5 | 1.68 (ss_cold) | 1.68 to 2.03 | met, extraction |
+| q_mid_mismatch: 30 fixed-seed samples at tt | 1.5 to 2.5 | 2.40 (sample 10) | 1.63 to 2.40 | met, extraction |
+| bp_gain_tt: 10 uA, 10 MHz tone, code 8, whole circuit in transient | -4 to 2 dB at tt | -3.06 dB | | met, extraction |
+| bp_gain: the same at every corner | -8 to 3 dB | -1.09 dB (ff_hot) | -3.30 to -1.09 dB | met, extraction |
+| wake_settle: 1 dB settling after a 1 ns enable edge | <= 500 ns | 252 ns (ff_hot) | 211 to 252 ns | met, extraction |
+| hd3_lp: 10 uA peak at 2 MHz, code 8 | <= -40 dBc | -56.5 dBc (ff_hot) | -63.6 to -56.5 dBc | met, extraction |
+| power_top: code 15, enabled | <= 1.8 mW at tt | 1.775 mW | | met, extraction |
+| idd_powerdown: en low | <= 2 uA at tt, 85 C, 1.26 V | 1.31 uA | | met, extraction |
+| input_loop_pm: each virtual-ground loop, -30/0/+30 uA | >= 45 deg | 69.3 deg (ss_cold) | | met, extraction |
 | model_f0: model against transistors at code 8 | <= 5% | not measured | | pending: no model yet |
-| noise_in (stretch): 2 MHz around f0, code 8 | <= 40 nA rms | 77.8 nA (ff_hot) | 66.7 to 77.8 nA | missed, stretch |
-| lgm_linearity (project, R1): lgm Gm line error | <= 3% | 4.19% (ff_hot) | 2.04 to 4.19% | pending |
-| tdac_wake_settle (project, R5): IBB within 1% after en | <= 150 ns | 101 ns (ff_hot) | 42 to 101 ns | met, schematic |
-| kick_width (project): the one-shot | 20 to 60 ns | 28.2 ns (ff_hot) | 28.2 to 44.8 ns | met, schematic |
-
-Printed with no bar: the peak current in the source's 2 kohm after the enable edge (`wake.iret_peak_ua`,
-design review R4) is 71.6 uA at tt, 52.2 uA at ss_cold and 85.3 uA at ff_hot.
+| noise_in (stretch): 2 MHz around f0, code 8 | <= 40 nA rms | 79.1 nA (ff_hot) | 66.7 to 79.1 nA | missed, stretch |
+| lgm_linearity (project, R1): lgm Gm line error | <= 3% | 1.75% (ff_hot) | 0.48 to 1.75% | met, schematic |
+| tdac_wake_settle (project, R5): IBB within 1% after en | <= 150 ns | 99.9 ns (ff_hot) | 40 to 100 ns | met |
+| kick_width (project): the one-shot | 20 to 60 ns | 28.2 ns (ff_hot) | 28.2 to 44.8 ns | met |
+| blocker_gain_shift (project, R12): 30 uA at 2 f0 or 4 f0 | <= 1 dB | 1.16 dB (ss_cold) | 0.42 to 1.16 dB | missed (pending) |
+| cds_local_loops_pm (project): y and a-node loops | >= 45 deg | 52.4 deg (ff_hot) | 52.4 to 56.9 deg | met, schematic |
+| q_mid_sigma (project, R7): sigma of Q over the 30 samples | <= 0.10 | 0.210 (tt) | | missed (pending) |
+| lgm_local_loops_pm (project) | >= 45 deg | 82.6 deg (tt) | 82.6 to 84.9 deg | met, schematic |
+| wake_iret_peak (project, R9): peak in the source's 2 kohm after en | <= 20 uA | 59.5 uA (ss_cold) | 13.2 to 59.5 uA | missed (pending) |
+| glitch_settle (project, R9): 30 ns low pulse on en | <= 500 ns | 288 ns (ff_hot) | 238 to 288 ns | met, extraction |
 
 ![Low-pass and band-pass response at tt, code 8](doc/mekora_mid_tt.png)
 
-The plot is written by `make sim` (meas/showcase.py, from the `mid` bench at tt, schematic) and copied into doc/.
+The plot was written by `make sim` (meas/showcase.py, from the `mid` bench at tt) on the first cut's schematic and is not yet redrawn from the extracted circuit.
 
 ## Pins
 
