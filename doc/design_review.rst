@@ -109,10 +109,11 @@ are ``signoff sim signoff/mekora.toml BENCH --corner C --samples 0 --schematic``
 
 R6, fast transistors against high R and C
   Covered by: ``vg`` from a replica of the shunt (MRS) through a divider in ``cds``; ``tune`` and ``cds_op`` at the
-  crossings ff_wcs and ff_wcs_low. Result: f0 at code 15 at least 15.94 MHz (ff_wcs_low, 85 C; limit 14); MCGP
-  and MCGN 40 to 45 mV above VDSsat at those crossings without signal (``cds_op`` ``sat0_mcgp_mv``); with a
-  -30 uA DC input they sit 54 mV inside triode, and the ``loop`` margin there holds (67 deg or more). Not run:
-  the crossing at 1.26 V.
+  crossings ff_wcs and ff_wcs_low. Result (``make crossings``, 2026-12-23, extraction, doc/crossings.md; f0 at code
+  15 from the run folders' ``tune`` figures): f0 at code 15 16.45 MHz at ff_wcs and 16.14 MHz at ff_wcs_low (85 C,
+  1.26 and 1.14 V; limit 14), tuning line 4.4% and 4.9%; MCGP and MCGN 40 to 45 mV above VDSsat at those crossings
+  without signal (``cds_op`` ``sat0_mcgp_mv``, schematic, before the 25 um capacitor units); with a -30 uA DC
+  input they sit 54 mV inside triode, and the ``loop`` margin there holds (81.6 and 82.0 deg on the extraction).
 
 R7, Gm and Q spread with mismatch
   Covered by: project row ``q_mid_sigma`` (``mid.q``, 30 samples, sigma, at most 0.10) and the locked
