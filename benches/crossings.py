@@ -2,9 +2,10 @@
 import argparse
 import datetime
 import shlex
-from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "benches/crossings.toml"
@@ -16,7 +17,8 @@ CORNERS = {
     "ff_wcs_low": "ff, 85 C, 1.14 V, R and C high (wcs)",
     "ss_bcs": "ss, -20 C, 1.14 V, R and C low (bcs)",
 }
-TEMPS = {"ss_cold_low": -20, "ff_hot_low": 85, "ff_wcs": 85, "ff_wcs_low": 85, "ss_bcs": -20}
+# Each crossing's own temperature, as benches/crossings.toml defines the corner.
+TEMPS = {c["name"]: c["temp"] for c in tomllib.loads(Path(CONFIG).read_text())["corner"]}
 # Each block's shortest bench, then the filter's mid and tune.
 BENCHES = ["tdac_dc", "enable_kick", "cds_dc", "lgm_gm", "loop", "mid", "tune"]
 
@@ -35,7 +37,7 @@ def run(bench, corner, cores=1):
     if proc.returncode != 0 or not summary:
         tail = " / ".join((proc.stdout + proc.stderr).strip().splitlines()[-3:])
         return shlex.join(cmd), f"no figures: the run failed (exit {proc.returncode}): {tail}", rows, False
-    # one summary line a run of the bench (tune: the corner's own temperature, -20 C and 85 C)
+    # every summary line the run printed (a bench run with --at prints its setting after the corner)
     figures = "; ".join(f"{line.split(':', 1)[0][len(bench) + 1:]}: {line.split(':', 1)[1].strip()}" for line in summary)
     return shlex.join(cmd), figures, rows, True
 
