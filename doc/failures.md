@@ -265,6 +265,12 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
   for more than 10 minutes. Kept at 1 Gohm, as the CDTA's configuration (its effect on the figures against no
   rshunt was not measured on the final circuit).
 
+- Q 4.65 at sample 5 of the 30 mismatch samples (tt, schematic, after the wake hold joined): its operating point
+  showed CDTA1's cds with about +16 uA of z offset (3.5 sigma of 4.6 uA) and CDTA2's about -10 uA, so lgm's x
+  outputs carried 16 to 29 uA of DC and z1, z2 rested 107 to 133 mV above zref (pair A 80% steered). The same DC
+  currents forced into n1 and n2 of the nominal circuit gave Q 2.83 (8 uA: 1.77 to 1.85). Not the wake hold. Fix:
+  none in cds kept (the 8u/1.2u shunts, below and in the cds section); on the landed circuit the samples
+  give 1.63 to 2.40.
 - Q at code 8 on the extraction (the filter simulates the drawn CDTA since this cut). With the first drawn cell and
   the 2.8 um lead Q was 2.42 / 2.65 / 2.79 (ss_cold / tt / ff_hot): the wiring of lgm's a1, a2, db1, fbo and of
   cds's fbp, fby adds lag (a run striking each net's extracted capacitors in turn, tt). A 6 um lead gave 1.76 /
