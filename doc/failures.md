@@ -469,3 +469,32 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   hold, hold boosts pg) is what Newton cannot settle. Fix: MPW's gate on enb, L = 2 um (about 4 uA from the
   enable alone, hold ends about 45 ns after the kick at tt): the timer no longer waits for the bias, but every
   tune run at the three corners and both temperature ends solves its operating point directly.
+
+## Q over the codes (design review of the first cut, R8)
+
+Q at codes 0, 4, 12 and 15 on the CDTA's extraction (`signoff sim signoff/mekora.toml mid --corner
+tt,ss_cold,ff_hot --samples 0 --at code=0,4,12,15`, lead 5.4 um): 1.24 to 1.32 at code 0, 2.33 to 3.17 at code 15
+(2.67 tt). The window is 1.5 to 2.5 at every code: the code-0 end is missed as well as the top. Three cut-and-try
+runs on scratch copies of those netlists (the capacitor section of the top level edited, AC as `mid`; codes 0, 4,
+8, 12, 15 at the three corners):
+
+- Diagnosis at tt (AC probes in series with each x output and capacitor branch, at f0): at code 0 the z1 node
+  carries 3.2 uS of real admittance besides its capacitor (about 310 kohm, against cds's 554 to 649 kohm alone)
+  and about 0.3 pF of effective extra capacitance; z1's loss counts as 2 G1 / gm in 1/Q (0.12 at code 0, 0.02 at
+  code 15). At code 15 (21.9 MHz) each lgm's z -> x lags 7 deg, cds p -> z on CDTA2 about 11 deg and n -> z on
+  CDTA1 about 5 deg; the leads give 0.19 rad each.
+- Attempt 1, no lead (rppd 0.5 um long, 10 um wide): Q 1.33 to 1.39 at code 0 and 12 to 29 at code 15. The loop's
+  lag is about 0.04 rad a MHz, the lead takes back 0.0155 a MHz; even with no lead code 0 stays under 1.5, so the
+  low end is set by z1's loss, not by the lead.
+- Attempt 2, lead 2.2 times as long (11.9 um, about 3.2 kohm), units unchanged: Q flat at tt (1.12 to 1.25) but
+  low everywhere, 0.83 to 1.59 over the three corners: the lead follows the rppd and MIM corners, the lag the
+  transistors, and the two part by +-22% between ss_cold and ff_hot (the lead that flattens Q is 2.1 times the
+  present one at ss_cold, 3.3 times at ff_hot).
+- Attempt 3, the lead 2.7 times longer (14.5 um) and C2 six units of 20.4 um (Q from the capacitor ratio raised
+  by sqrt(6/4)): Q 1.21 to 2.69; code 0 unchanged (1.21 to 1.33), since a larger C2/C1 weighs z1's loss by
+  sqrt(C2/C1) as well, and f0 moved up 20%.
+
+Out of reach with the cell as drawn: Q at code 0 needs z1's loss cut from 3.2 uS to about 0.4 uS, and z's
+conductance is cds's z source (MPZ, 50 uA so that MK never cuts off under the 2 f0 tone, R12); a cascoded z source
+does not fit in 1.14 V with z at 0.55 to 0.79 V and its +-150 mV swing. The lead stays at 5.4 um; R8 stays listed
+with its best figures, Q 1.24 to 3.17 over the codes and corners.
