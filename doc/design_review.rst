@@ -123,10 +123,14 @@ R7, Gm and Q spread with mismatch
   its shunts at 8u/1.2u cut the z offset from 4.6 to 1.37 uA sigma and the Q sigma to 0.127 on the extraction, but
   missed power and the tuning line on the whole filter: recorded in doc/failures.md, not kept.
 
-R8, Q at code 15 against the passive corner
-  Not attempted. Measured on the extraction (``signoff sim signoff/mekora.toml mid --corner tt,ss_cold,ff_hot
-  --samples 0 --at code=15``): Q 2.67 / 2.33 / 3.17 at tt / ss_cold / ff_hot, out of 1.5 to 2.5 at two corners
-  (signoff/pending). The passive crossings are not run at code 15.
+R8, Q over the codes against the passive corner
+  Covered by: ``mid`` at codes 0, 4, 12 and 15 at the three corners (``signoff sim signoff/mekora.toml mid --corner
+  tt,ss_cold,ff_hot --samples 0 --at code=0,4,12,15``, extraction, lead 5.4 um). Result: Q 1.24 to 1.32 at code 0,
+  1.44 to 1.64 at code 4, 2.01 to 2.58 at code 12, 2.33 / 2.67 / 3.17 at code 15 (ss_cold / tt / ff_hot): missed
+  at both ends (signoff/pending). Three attempts on scratch copies of those netlists (no lead; a lead 2.2 times as
+  long; a 2.7 times longer lead with C2 of six units) are recorded in doc/failures.md ("Q over the codes"): code 0
+  is held under 1.5 by z1's loss, the conductance of cds's 50 uA z source (R12), with or without a lead. The
+  passive crossings are not run at codes other than 8.
 
 R9, the kick's release
   Covered by: project rows ``wake_iret_peak`` (at most 20 uA) and ``glitch_settle`` (at most 500 ns); ``cds``'s
