@@ -48,16 +48,18 @@ doc/cdta_layout.png: build/layout/cdta.gds layout/png.py
 	klayout -zz -r layout/png.py -rd inp=$< -rd out=$@
 
 # Pictures of the cds and lgm schematics for doc/, drawn by xschem. xschem draws a PNG only on an X display:
-# this target needs xvfb-run (Debian package xvfb). 6000 x 2400 pixels, so the size notes can be read; Pillow
-# (matplotlib's) then stores them with a 16-colour palette, which keeps each under 300 kB.
+# this target needs xvfb-run (Debian package xvfb). 6000 x 2400 pixels (lgm, wider, 7200 x 2700), so the size notes
+# can be read; Pillow (matplotlib's) then stores them with a 16-colour palette, which keeps each under 300 kB.
 SCHEMATIC_PNGS := doc/cds_sch.png doc/lgm_sch.png
 schematic-png: $(SCHEMATIC_PNGS)
+PNG_SIZE := 6000 2400
+doc/lgm_sch.png: PNG_SIZE := 7200 2700
 doc/%_sch.png: xschem/%.sch xschem/%.sym xschem/xschemrc | kit
 	@command -v xvfb-run >/dev/null || { echo "make: schematic-png needs xvfb-run (apt-get install xvfb)"; exit 1; }
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xvfb-run -a -s '-screen 0 1600x1200x24' xschem -r -q --rcfile xschem/xschemrc \
 	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
-	  --command 'xschem zoom_full; xschem print png build/xschem/$*_sch.png 6000 2400' $< \
+	  --command 'xschem zoom_full; xschem print png build/xschem/$*_sch.png $(PNG_SIZE)' $< \
 	  </dev/null >build/xschem/$*_png.log 2>&1
 	@test -s build/xschem/$*_sch.png || { cat build/xschem/$*_png.log; exit 1; }
 	$(PYTHON) -c "import sys; from PIL import Image; \

@@ -158,13 +158,13 @@ Local loops (the review's note)
   corner; ``cds_start`` ramps the supply over 20 us. Result: cds 52 to 56 deg, lgm 82.6 to 84.9 deg (45 deg
   rows), start-up within 1 uV of the operating point at the three corners.
 
-Schematic drawings (cds redrawn with wires)
+Schematic drawings (cds and lgm redrawn with wires)
   Covered by: the netlists written before the redraw (``make netlist``, kept aside as ``OLD/``) against those
   after it, device lines sorted: ``diff <(grep -v '^\*' OLD/cds.spice | sort) <(grep -v '^\*'
   build/xschem/cds.spice | sort)``, the same for ``lgm.spice`` and ``cdta.spice``; then ``make netlist layout``
-  and ``signoff run signoff/cdta.toml``. Result (2026-12-23): no line differs for cds, lgm or cdta (same device
-  names, models, sizes and nets on each terminal); ``SIGNOFF PASS cdta: 6 passed``. Pictures: ``make
-  schematic-png`` (doc/cds_sch.png).
+  and ``signoff run signoff/cdta.toml``. Result (2026-12-23, after each of the two redraws): no line differs for
+  cds (85 devices), lgm (203) or cdta (same device names, models, sizes and nets on each terminal); ``SIGNOFF
+  PASS cdta: 6 passed``. Pictures: ``make schematic-png`` (doc/cds_sch.png, doc/lgm_sch.png; needs xvfb-run).
 
 Second review of the plan: the two cases
 ----------------------------------------
