@@ -344,7 +344,10 @@ N 3920 500 3920 550 {lab=tl}
 N 4320 500 4320 550 {lab=tl}
 C {lab_wire.sym} 4020 500 0 0 {name=lw12 lab=tl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 580 0 0 {name=MPRV w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3880 580 0 0 {name=lg9 lab=n}
+N 2740 640 2740 785 {lab=n}
+N 2740 785 3860 785 {lab=n}
+N 3860 785 3860 580 {lab=n}
+N 3860 580 3880 580 {lab=n}
 C {lab_pin.sym} 3920 580 2 0 {name=lb7 lab=vdd}
 T {MPRV: reference side of
 the y pair, gate on n} 3700 520 0 0 0.15 0.15 {}
