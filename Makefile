@@ -47,8 +47,9 @@ layout-png: doc/cdta_layout.png
 doc/cdta_layout.png: build/layout/cdta.gds layout/png.py
 	klayout -zz -r layout/png.py -rd inp=$< -rd out=$@
 
-# The filter at typical, mid code: AC of lp and bp, plot in build/sim/.
-sim: netlist
+# The filter at typical, mid code: AC of lp and bp, plot in build/sim/; the leapfrog at codes 0, 8, 15 (on the
+# CDTA's extraction, so the layout too): plots in build/sim/ and doc/leapfrog_tt.png.
+sim: netlist layout
 	$(PYTHON) -m meas.showcase --out build/sim
 
 pytest:

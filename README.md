@@ -90,7 +90,8 @@ The plot was written by `make sim` (meas/showcase.py, from the `mid` bench at tt
 
 Two commands do all the set-up and the work on a fresh machine with the tools below:
 
-    make sim     # the filter at typical, mid code: AC of lp and bp, plot in build/sim/mekora_mid_tt.png
+    make sim     # the filter at typical, mid code: AC of lp and bp, plot in build/sim/mekora_mid_tt.png;
+                 # the leapfrog at codes 0, 8, 15: build/sim/leapfrog_tt.png and doc/leapfrog_tt.png
     make test    # the README's test command: measurement tests, then `signoff run` on each configuration
 
 One bench at one corner, while designing (its figures and the rows they meet, not a sign-off):
@@ -116,7 +117,8 @@ not built yet, which CI prints.
 |---|---|
 | `xschem/` | leaf blocks `tdac`, `cds`, `lgm`, `enable` and the parent `cdta`, xschem schematics with the reason for each size beside the device |
 | `spice/mekora.spice` | the hand-written filter top |
-| `benches/` | ngspice decks: the filter's benches (`tune`, `mid`, `wake`, `hd3`, `power`, `pd`, `noise`, `loop`) and `blocks/` (each block's own) |
+| `spice/leapfrog.spice` | the sixth-order leapfrog low-pass from the same cell (doc/design.md, "Leapfrog low-pass") |
+| `benches/` | ngspice decks: the filter's benches (`tune`, `mid`, `wake`, `hd3`, `power`, `pd`, `noise`, `loop`), the leapfrog's (`leapfrog`) and `blocks/` (each block's own) |
 | `meas/` | measurement scripts (Python, numpy and scipy) that the benches' `post` runs; `tests/` their tests |
 | `signoff/` | `mekora.limits.toml` (the locked limits, a copy), `mekora.toml` (cells, benches), `pending` |
 | `doc/` | design notes, the design review table, design failures, plots |

@@ -60,7 +60,37 @@ Prints settle_ns (from the middle of the enable edge until the amplitude stays w
 bp_gain_db (final amplitude over the input amplitude), final_ua and iret_peak_ua (largest |current| in the 2 kohm
 after the edge).
 
-### meas/showcase.py: `make sim`: the filter at typical, mid code; a plot of its lp and bp responses.
+### meas/leapfrog.py: `leapfrog` bench: -3 dB frequency, peaking and attenuation at 2 fc of the sixth-order low-pass.
+
+Reads leapfrog_cN.dat (N = 0, 8, 15; frequency, |lp / iin|). The bench's grid is coarse (20 points a decade), so
+|H| in dB is interpolated by a cubic spline in log f and read on a fine grid (2,000 points a decade). The reference
+is the sweep's first sample, which must lie a decade or more below the cut-off. Prints, for each code:
+dc_cN_db (the reference), f3db_cN_mhz (the first crossing 3.01 dB below it), ripple_cN_db (the largest rise of |H|
+above the reference up to f3db: the prototype is a monotonic Butterworth, so its passband peak-to-valley is this
+peaking, 0 dB ideal), droop_cN_db (the fall below the reference at f3db / 2: the integrators' losses, 0.001 dB
+ideal) and att2_cN_db (the reference over |H| at 2 f3db, 36.1 dB ideal); then ripple_max_db, droop_max_db,
+att2_min_db and f3db_span (f3db at code 15 over code 0). A sweep that does not fall 3 dB, starts less than a
+decade below the cut-off or ends below 2 f3db is refused, and so is a run whose run.log shows an operating point
+that fell back to a transient, or an ngspice error.
+
+### meas/showcase.py: `make sim`: the filter at typical, mid code; a plot of its lp and bp responses; the leapfrog.
 
 Runs the `mid` bench through `signoff sim` (typical corner, schematic), then plots |bp / iin| and |lp / iin|
-from the run's mid.dat into OUT/mekora_mid_tt.png and prints the bench's figures.
+from the run's mid.dat into OUT/mekora_mid_tt.png and prints the bench's figures. Then runs the `leapfrog` bench
+(`signoff sim signoff/mekora.toml leapfrog --corner tt --samples 0 -j 1`, on the CDTA's extraction, as signed
+off: `make sim` builds the layout first) and plots |lp / iin| at codes 0, 8 and 15 into OUT/leapfrog_tt.png and,
+smaller, doc/leapfrog_tt.png for the datasheet; each title names the run.
+
+## Benches
+
+### benches/leapfrog.sp: the sixth-order leapfrog low-pass, AC at codes 0, 8 and 15.
+
+The biquad's fixture for the leapfrog's pins: the input current source in parallel with 2 kohm and 1 pF
+returned to vret; lp into 500 ohm || 0.5 pF to 0.6 V; three 10 uA reference sources (each with 10 Mohm across it)
+into the shared `iref` (one for each tdac); enable and code bits through 1 kohm. One enabled operating point at
+code 15 sets vret to the rest of `in` (alterparam vret_v, which holds over the resets; vg does not move with the
+code) and prints vret_v and power_c15_mw; then for each code (alterparam, reset) AC from 0.1 to 60 MHz at 20
+points a decade, |lp / iin| to leapfrog_cN.dat; `post` is meas.leapfrog. Four operating points in all, with the
+default solver (KLU halved the op at tt but failed the AC's operating point at ss_cold, code 0, and fell back to a
+transient op). Wall time per corner with -j 1 on the shared machine (`signoff sim signoff/mekora.toml leapfrog
+--corner C --samples 0 -j 1`): see the design notes, "Leapfrog low-pass".

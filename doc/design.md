@@ -213,3 +213,77 @@ its extraction in both of the filter's instances.
   run folders' run.sp with the lead edited): 1.79 / 1.95 / 2.10, where the first floorplan needed 6 um for
   1.76 / 1.97 / 2.20. Struck out one at a time (tt, 2.8 um lead), a2's wiring still moves Q by 0.17, db1's by 0.12,
   a1's by 0.10, fbo's by 0.08, pair B's and A's tails tb and ta by 0.05 and 0.04.
+
+## Leapfrog low-pass
+
+`spice/leapfrog.spice` (pins `in lp iref en d0 d1 d2 d3 vdd vss`) is the specification's sixth-order leapfrog
+low-pass: a current-mode simulation of a doubly terminated LC ladder, built from six instances of the biquad's
+`cdta` cell, its capacitor unit, three `tdac` cells on the same code and one `enable`.
+
+- Prototype: Butterworth, equal terminations (Rs = RL = 1), shunt C first; g_k = 2 sin((2k - 1) pi / 12) = 0.5176,
+  1.4142, 1.9319, 1.9319, 1.4142, 0.5176. In the ladder's equations (a lag phi at fc in every integrator, ideal
+  otherwise) 1 deg peaks the Butterworth by 0.33 dB and a 0.1 dB Chebyshev by 1.2 dB (2 deg: 0.84 against 3.2 dB);
+  1 dB of peaking needs 2.3 deg. The CDTA's lag is taken back by the lead resistor only on average over the
+  corners, so the flattest prototype with the lowest pole Q (1.93, against 4.6 for the 0.1 dB Chebyshev) was
+  chosen. Its equal terminations make both dampings a CDTA's own x output at the common Gm, and its symmetry
+  leaves three unit counts to round, not six.
+- Element values as unit counts: with every Gm equal, C_k = g_k Gm / wc = N_k Cu, N_k = S g_k. N = 3, 8, 11, 11,
+  8, 3 (44 units, 41 pF) at S = 5.715 rounds within +1.4% (C1, C6), -1.0% (C2, C5), -0.4% (C3, C4); in the ladder's
+  equations this moves fc by +0.9%, |H| in the passband by under 0.01 dB, and leaves 35.9 dB at 2 fc (ideal 36.1).
+  16 units (1, 3, 4) round within 5.3% and 28 (2, 5, 7) within 5.2%; 60 (4, 11, 15) within 0.4% for 36% more area.
+  Every unit keeps its own rppd lead, so the lead's w R C, and with it the lag compensation, is the biquad's at any
+  count.
+- Cut-off: fc = Gm / (2 pi S Cu) = (2 / S) f0 = 0.35 f0 of the biquad at the same code, in ideal integrators.
+- Signal flow graph (v_k = vz_k - zref on C_k, each x output gm v_k, iin into `in`):
+
+      s C1 v1 = iin - gm v1 - gm v2     CDTA1: p = in; n1 <- its own x2 (Rs), CDTA2 x2
+      s C2 v2 = gm v1 - gm v3           CDTA2: p2 <- CDTA1 x1; n2 <- CDTA3 x2
+      s C3 v3 = gm v2 - gm v4           CDTA3: p3 <- CDTA2 x1; n3 <- CDTA4 x2
+      s C4 v4 = gm v3 - gm v5           CDTA4: p4 <- CDTA3 x1; n4 <- CDTA5 x2
+      s C5 v5 = gm v4 - gm v6           CDTA5: p5 <- CDTA4 x1; n5 <- CDTA6 x2
+      s C6 v6 = gm v5 - gm v6           CDTA6: p6 <- CDTA5 x1; n6 <- its own x3 (RL)
+      lp = gm v6 (CDTA6 x1): DC gain 1/2 (-6.02 dB), the ladder's, not inverted
+
+  The odd states are the ladder's node voltages, the even its inductor currents; every sign comes from the
+  p/n input that a state enters. CDTA1 to CDTA5 park their x3 on vdd (spare copies, as the biquad's CDTA1).
+  Every p and n is fed by an x output, so no virtual ground is alone and none needs the biquad's p1 power-down tie.
+- Bias: each tdac serves two CDTAs (ibb, ib, ibr), all three on d0..d3. The three share one `iref` node, into
+  which 3 x 10 uA are pushed: their input diodes in parallel set one gate voltage for the three DACs' mirrors, so
+  the six Gm at a code differ only by the mirrors' matching (three separate references would add three sources'
+  mismatch to the Gm ratios that set the ladder's shape). The pin sits where the biquad's does (10 uA a diode).
+- Wire loads: cparasitic on z (6 fF plus 3 fF a unit along the array's strap), on each p and n between neighbours
+  (15 fF, about 150 um of Metal2 in a row of six CDTAs; n1 20 fF, n6 5 fF) and on `in` and `lp` (15 fF).
+- Power (enabled op): 3.55 / 2.95 / 4.14 mW at code 0 and 5.36 / 4.38 / 6.38 mW at code 15 at tt / ss_cold /
+  ff_hot, six CDTAs and three tdacs (the biquad: 1.775 mW at code 15, tt). The code-15 figures come from the
+  bench's earlier form, whose op for vret was at code 15 (doc/failures.md, "Leapfrog low-pass"); the bench now
+  prints power_c0_mw. Not drawn: the leapfrog has no layout; its CDTAs simulate the drawn cell's extraction, the
+  tdacs and enable their schematics, with the estimated wire loads above.
+- Not checked yet: wake-up (one enable cell drives three tdacs and six CDTAs, three times the biquad's load on
+  en_i, enb_i and kick), large signal, noise, mismatch samples, the temperature ends inside each corner.
+
+Results (`signoff sim signoff/mekora.toml leapfrog --corner C --samples 0 -j 1 --out build/sim-lf-C`, C = tt,
+ss_cold, ff_hot; the CDTAs' extraction; 2026-12-23):
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| f3db at code 0 / 8 / 15 (MHz) | 1.474 / 5.349 / 8.956 | 1.361 / 5.127 / 8.567 | 1.470 / 5.186 / 8.338 | code 0 <= 2.1, code 15 >= 4.9 |
+| f3db span, code 15 / code 0 | 6.08 | 6.30 | 5.67 | |
+| ripple (peaking above DC), code 0 / 8 / 15 (dB) | 0 / 0 / 0.299 | 0 / 0 / 0.026 | 0 / 0.152 / 0.912 | <= 1.0 |
+| droop at fc / 2, code 0 / 8 / 15 (dB) | 0.194 / 0.035 / -0.134 | 0.251 / 0.111 / -0.009 | 0.151 / -0.076 / -0.358 | |
+| attenuation at 2 fc, code 0 / 8 / 15 (dB) | 34.9 / 36.3 / 37.6 | 34.7 / 35.5 / 36.6 | 35.4 / 37.3 / 38.8 | >= 30.1 |
+| DC gain, code 0 / 8 / 15 (dB) | -6.84 / -6.24 / -6.10 | -7.41 / -6.40 / -6.28 | -7.14 / -6.45 / -6.08 | |
+| bench wall time (s) | 172 | 284 | 118 | |
+
+The ladder's shape holds at the three corners; what moves is its ends. At code 0 (ibb 4 uA) the integrators'
+losses (Gm times the z node's resistance is smallest) droop the passband by up to 0.25 dB at fc / 2 and take
+0.8 to 1.4 dB off the ladder's -6.02 dB DC gain. At code 15 the lag left over after the lead grows (the biquad's
+Q at code 15, review R8): 0.91 dB of peaking at ff_hot, 0.09 dB inside the 1 dB row. fc sits at 0.39 times the
+biquad's f0 at code 8, tt (5.35 against 13.55 MHz: `signoff sim signoff/mekora.toml mid --corner tt --samples 0
+-j 1`, the extraction), against 2 / S = 0.35 in ideal
+integrators. The wall times were taken on the shared machine with two of these runs at once; the op at ss_cold
+code 15 needs source stepping.
+
+![Leapfrog |lp| at codes 0, 8 and 15, tt](leapfrog_tt.png)
+
+The plot is written by `make sim` (meas/showcase.py, from `signoff sim signoff/mekora.toml leapfrog --corner tt
+--samples 0 -j 1`, the CDTAs' extraction).

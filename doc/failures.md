@@ -469,3 +469,14 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   hold, hold boosts pg) is what Newton cannot settle. Fix: MPW's gate on enb, L = 2 um (about 4 uA from the
   enable alone, hold ends about 45 ns after the kick at tt): the timer no longer waits for the bias, but every
   tune run at the three corners and both temperature ends solves its operating point directly.
+
+## Leapfrog low-pass
+
+- Bench: the first cut of `benches/leapfrog.sp` took two operating points a code before each AC (op, alter vret,
+  op), nine in all: 4.9 minutes at tt. With KLU (`.option klu`) the op at tt took 14 s against 28 s, but at
+  ss_cold the AC's operating point at code 0 failed dynamic and true gmin and source stepping ("singular matrix:
+  check node xdut.p6") and went on as a transient op, silently (the op just before, at vret 0.25 V, had
+  converged). The default solver converges at ss_cold (gmin stepping; at code 15 source stepping). Fix: the default
+  solver, one op at code 0 for vret (vg does not move with the code: the same to 10 uV at codes 0, 8 and 15 at the
+  three corners) held by alterparam over the resets, so four operating points in all; meas.leapfrog refuses a run
+  whose log shows a transient op. With that op at code 15, ss_cold took 8.3 minutes (source stepping twice).
