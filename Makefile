@@ -66,8 +66,9 @@ doc/%_sch.png: xschem/%.sch xschem/%.sym xschem/xschemrc | kit
 	  Image.open(sys.argv[1]).convert('RGB').quantize(16).save(sys.argv[2], optimize=True)" build/xschem/$*_sch.png $@
 	@ls -l $@
 
-# The filter at typical, mid code: AC of lp and bp, plot in build/sim/.
-sim: netlist
+# The filter at typical, mid code: AC of lp and bp, plot in build/sim/; the leapfrog at codes 0, 8, 15 (on the
+# CDTA's extraction, so the layout too): plots in build/sim/ and doc/leapfrog_tt.png.
+sim: netlist layout
 	$(PYTHON) -m meas.showcase --out build/sim
 
 pytest:

@@ -498,3 +498,14 @@ Out of reach with the cell as drawn: Q at code 0 needs z1's loss cut from 3.2 uS
 conductance is cds's z source (MPZ, 50 uA so that MK never cuts off under the 2 f0 tone, R12); a cascoded z source
 does not fit in 1.14 V with z at 0.55 to 0.79 V and its +-150 mV swing. The lead stays at 5.4 um; R8 stays listed
 with its best figures, Q 1.24 to 3.17 over the codes and corners.
+
+## Leapfrog low-pass
+
+- Bench: the first cut of `benches/leapfrog.sp` took two operating points a code before each AC (op, alter vret,
+  op), nine in all: 4.9 minutes at tt. With KLU (`.option klu`) the op at tt took 14 s against 28 s, but at
+  ss_cold the AC's operating point at code 0 failed dynamic and true gmin and source stepping ("singular matrix:
+  check node xdut.p6") and went on as a transient op, silently (the op just before, at vret 0.25 V, had
+  converged). The default solver converges at ss_cold (gmin stepping; at code 15 source stepping). Fix: the default
+  solver, one op at code 0 for vret (vg does not move with the code: the same to 10 uV at codes 0, 8 and 15 at the
+  three corners) held by alterparam over the resets, so four operating points in all; meas.leapfrog refuses a run
+  whose log shows a transient op. With that op at code 15, ss_cold took 8.3 minutes (source stepping twice).
