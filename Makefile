@@ -11,8 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # A target whose recipe fails is deleted, so no half-written netlist or plot is taken for a good one.
 .DELETE_ON_ERROR:
-.PHONY: all netlist kit layout layout-png sim test pytest signoff crossings clean
-all: netlist
+.PHONY: all netlist kit layout layout-png model model-vs-tune sim test pytest signoff crossings clean
+all: netlist model
 netlist: $(NETLISTS)
 
 kit:
@@ -47,15 +47,28 @@ layout-png: doc/cdta_layout.png
 doc/cdta_layout.png: build/layout/cdta.gds layout/png.py
 	klayout -zz -r layout/png.py -rd inp=$< -rd out=$@
 
+# The biquad's Verilog-A model, compiled from source. signoff/mekora.toml loads it into every simulation
+# ([spice] osdi), so every target that simulates needs it first.
+MODEL_OSDI := build/model/mekora.osdi
+model: $(MODEL_OSDI)
+$(MODEL_OSDI): model/mekora.va
+	@mkdir -p $(@D)
+	openvaf model/mekora.va -o $@
+
+# Once, outside CI: at each locked corner the transistor tune bench (about 8 minutes a corner on the extraction)
+# and the model bench, and the worst model-against-transistor f0 error over the 16 codes.
+model-vs-tune: netlist layout model
+	$(PYTHON) -m meas.model_vs_tune --corners tt,ss_cold,ff_hot --out build/model-vs-tune
+
 # The filter at typical, mid code: AC of lp and bp, plot in build/sim/.
-sim: netlist
+sim: netlist model
 	$(PYTHON) -m meas.showcase --out build/sim
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration in signoff/, whole; a line as it starts, its verdict as it ends.
-signoff: netlist layout
+signoff: netlist layout model
 	@set -eo pipefail; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c: started $$(date -u +%H:%M:%S)"; \
 	  status=0; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log || status=$$?; \
@@ -67,7 +80,7 @@ signoff: netlist layout
 test: pytest signoff
 
 # Once, outside CI: each block's shortest bench and the filter's mid and tune at the crossings, into doc/.
-crossings: netlist
+crossings: netlist layout model
 	$(PYTHON) benches/crossings.py --out doc/crossings.md
 
 clean:
