@@ -1,8 +1,13 @@
 * model_cdta: the two CDTAs of the filter, open loop, with the real tdac and enable, for the biquad model's
 * parameters at every code (meas/model.py runs it, after the corner's header and cells)
 * Each CDTA is loaded as the filter loads it (spice/mekora.spice), with z's DC held by a servo instead of the
-* filter's loop: one x output returns into n through 10 kohm with 100 nF to vss at the x side (corner 160 Hz;
-* at 1 MHz it passes 1/6,300 of that x's current, and meas/model.py subtracts what it passes).
+* filter's loop: one x output returns into n through 1 kohm with 100 nF to vss at the x side (corner 1.6 kHz;
+* at 1 MHz it passes 1/630 of that x's current, and meas/model.py subtracts what it passes). In the filter, z1
+* rests where CDTA1's x1 carries the difference of the two CDTAs' z offsets (x1 feeds CDTA2's p, and CDTA2's x3
+* feeds CDTA1's n), and z2 where CDTA2's x3 carries CDTA1's offset. The servos alone would hold each z where its
+* own x carries its own CDTA's offset (z1 3 mV high at tt, some 1% of Gm): so after a first operating point at
+* mid code, ioff1 feeds n1 CDTA2's offset (the current of CDTA2's servo), and x1 of CDTA1 carries what it does
+* in the filter. ioff1 is kept for every code (cds's bias, and so its offset, does not follow the code).
 *   CDTA1: p1 alone (with the filter's power-down tie); n1 <- injection; z1 on C1 (one unit, its lead); x1 (to
 *          CDTA2's p in the filter) -> the servo into n1; x2 -> lp's load; x3 on vdd.
 *   CDTA2: p2 <- injection through the input source's 2 kohm || 1 pF (DC blocked); n2 <- injection; z2 on C2
@@ -14,7 +19,7 @@
 * for the x outputs' own admittance). 8 frequencies from 1 to 32 MHz (5 a decade). The rest levels are the
 * operating point at mid code (a one-point DC sweep, so that wrdata has a scale).
 * The code is the bench source vcode, bits as CMOS levels through 1 kohm, stepped by alter (no reparse).
-* Each operating point takes about 5 s on the extraction (gmin stepping): 19 of them in all.
+* Each operating point takes about 6 s on the extraction (gmin stepping): 20 of them in all.
 vdd vdd 0 {vdd}
 
 * Reference and bias, as the filter's fixture: 10 uA into iref with 10 Mohm across the source.
@@ -48,11 +53,13 @@ iz1 0 z1 dc 0 ac 0
 vz1 z1 z1m 0
 xrl1 z1m c1t 0 rppd w=1u l=5.4u m=1 b=0
 xc1 c1t 0 cap_cmim w=25u l=25u
-* x1 -> servo into n1 (vs1 reads the servo's current into n1)
+* x1 -> servo into n1 (vs1 reads the servo's current into n1); ioff1 takes over the part of n1's DC current that
+* the filter's loop gives CDTA1's x1 none of (set from the first operating point)
 vx11 x11 s1 0
 csv1 s1 0 100n
-rsv1 s1 s1r 10k
+rsv1 s1 s1r 1k
 vs1 s1r n1 0
+ioff1 0 n1 dc 0
 * x2 -> lp's load (500 ohm || 0.5 pF to 0.6 V); the top's wire on the x side, so that x's own admittance holds it
 xwlp x12 0 cparasitic c=15f
 vx12 x12 lp1 0
@@ -97,7 +104,7 @@ ex22 x22e 0 n2 0 1
 * x3 -> servo into n2
 vx23 x23 s2 0
 csv2 s2 0 100n
-rsv2 s2 s2r 10k
+rsv2 s2 s2r 1k
 vs2 s2r n2 0
 
 * a start near the rest levels
@@ -106,6 +113,10 @@ vs2 s2r n2 0
 .control
 set wr_singlescale
 set wr_vecnames
+dc vcode 8 8 1
+let ioff = i(vx23)
+alter ioff1 dc = $&ioff
+destroy all
 dc vcode 8 8 1
 wrdata model_op.dat v(n1) v(z1) v(x12) v(s1) v(p2) v(n2) v(z2) v(x21) v(s2) i(vx11) i(vx23)
 destroy all

@@ -130,6 +130,12 @@ def yz_model(f, rz, cz, rfa, cfa, rfb, cfb):
     return 1 / rz + s * cz + s * cfa / (1 + s * rfa * cfa) + s * cfb / (1 + s * rfb * cfb)
 
 
+def gm_model(f, gm, tz, tpa, tpb):
+    """An x output's transconductance: gm (1 + s tz) / ((1 + s tpa) (1 + s tpb))."""
+    s = 2j * np.pi * f
+    return gm * (1 + s * tz) / ((1 + s * tpa) * (1 + s * tpb))
+
+
 def fit(fun, f, data, x0, what, tol=0.03):
     """Least squares of fun(f, *x) against complex data, relative error, x >= 0 (scaled by x0). The fit must
     close within `tol` (rms relative) over the band, else the shape does not describe the circuit."""
@@ -233,14 +239,14 @@ def extract(folder):
         cap = -1 / (2 * np.pi * f * loads[k].imag)
         par[f"c{k}"] = float(np.interp(np.log(f0[8]), lf, cap))
         par[f"rl{k}"] = float(np.interp(np.log(f0[8]), lf, loads[k].real))
-    # x outputs: excess phase at mid code's centre, Gm tables at each code's centre
-    w8 = 2 * np.pi * f0[8]
+    # x outputs: the shape of Gm over frequency at mid code, the tables at each code's centre
     for g in GM:
-        lag = -np.angle(interp_logf(f, f0[8], gmf[8][g]))
-        par[f"tx{g}"] = max(np.tan(lag), 0.0) / w8
+        gg = gmf[8][g]
+        (_, tz, tpa, tpb), _ = fit(gm_model, f, gg, [abs(gg[0]), 4e-9, 3e-9, 2e-9], f"x{g}: Gm against frequency")
+        par.update({f"tz{g}": tz, f"tpa{g}": tpa, f"tpb{g}": tpb})
+        shape = gm_model(f, 1.0, tz, tpa, tpb)
         for c in CODES:
-            wc = 2 * np.pi * f0[c]
-            par[f"g{g}_{c}"] = abs(interp_logf(f, f0[c], gmf[c][g])) * np.sqrt(1 + (wc * par[f"tx{g}"]) ** 2)
+            par[f"g{g}_{c}"] = abs(interp_logf(f, f0[c], gmf[c][g] / shape))
     # output conductance and capacitance at mid code's centre, from the z and n runs (ix = g v(z) - Yx v(x)):
     # lp/bp type from x2 of CDTA1 and x1 of CDTA2, the outputs into virtual grounds from x2 of CDTA2 (x1 of
     # CDTA1 and x3 of CDTA2 hold the servos)

@@ -59,15 +59,19 @@ def main(argv=None):
     ap.add_argument("--corners", default="tt,ss_cold,ff_hot")
     ap.add_argument("--out", default="build/model-vs-tune")
     ap.add_argument("--reuse", action="store_true", help="read the runs already in --out")
+    ap.add_argument("--model-runs", help="read the model bench's runs from this folder ({corner} in it) "
+                    "instead of running them")
     args = ap.parse_args(argv)
     out = Path(args.out)
     worst_all = 0.0
     for corner in args.corners.split(","):
+        model_out = Path(args.model_runs.format(corner=corner)) if args.model_runs else out / f"model-{corner}"
         if not args.reuse:
             sim(args.config, "tune", corner, out / f"tune-{corner}")
-            sim(args.config, "model", corner, out / f"model-{corner}")
+            if not args.model_runs:
+                sim(args.config, "model", corner, model_out)
         tune = figures(out / f"tune-{corner}/spec/tune/{corner}/post.log")
-        model = figures(out / f"model-{corner}/spec/model/{corner}/command.log")
+        model = figures(model_out / f"spec/model/{corner}/command.log")
         err = code_errors(model, tune)
         for c in CODES:
             print(f"{corner} code {c:2d}: tune {tune[f'f0_c{c}_mhz']:.4g} MHz, model {model[f'f0_c{c}_mhz']:.4g} MHz,"

@@ -15,10 +15,11 @@
 //     as the resistance behind part of it (the transconductor's input network) takes over.
 //   - C1 is one capacitor unit (c1 with its lead resistor rl1 in series), C2 four units in parallel (c2, rl2:
 //     the four units' total capacitance and their leads in parallel).
-//   - each x output: ix = gm(code) vx, vx + tx dvx/dt = V(z) - zref (one pole of excess phase a path), with its
-//     output conductance gx and capacitance cx about the level vx0 at which the bench held it. gm(code) is a
-//     table of 16 values per output, read from the pins d3..d0 (a bit is 1 above vdd / 2); each entry is
-//     the bench's Gm at that code's own centre frequency.
+//   - each x output: ix = gm(code) (1 + s tz) / ((1 + s tpa) (1 + s tpb)) (V(z) - zref): the path's excess
+//     phase and the slight rise of |Gm| with frequency (2% from 5 to 20 MHz at mid code), with its output
+//     conductance gx and capacitance cx about the level vx at which the bench held it. gm(code) is a table of
+//     16 values per output, read from the pins d3..d0 (a bit is 1 above vdd / 2); each entry is set so that
+//     |ix / v(z)| is the bench's at that code's own centre frequency.
 // CDTA1's p (alone, no signal) and its spare x3 (parked on vdd) carry no signal and are left out.
 //
 // Not modelled: power-down and the wake-up (en is read by nothing; the model is always on), supply and bias
@@ -36,10 +37,10 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   electrical in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss;
   // internal nodes: the CDTAs' inputs n1, n2 and integrating nodes z1, z2; capacitor tops c1t, c2t;
   // the inputs' inner nodes *m, their currents i0_* (r0 and l0) and il_* (l1), copy states q_*; the midpoints
-  // of z's R-C branches za*, zb*; the x paths' excess-phase states w*
+  // of z's R-C branches za*, zb*; the x paths' shaping states w*a, w*b
   electrical n1, n2, z1, z2, c1t, c2t, za1, zb1, za2, zb2;
   electrical n1m, inm, n2m, i0_n1, i0_p2, i0_n2, il_n1, il_p2, il_n2, q_n1, q_p2, q_n2;
-  electrical w11, w12, w21, w22, w23;
+  electrical w11a, w11b, w12a, w12b, w21a, w21b, w22a, w22b, w23a, w23b;
 
   // scale of the state nodes that carry a current (V = rs x I)
   parameter real rs = 1k from (0:inf);
@@ -97,7 +98,9 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real c2 = 3.77p from (0:inf);
   parameter real rl2 = 364 from [0:inf);
   // CDTA1 x1 -> in (the DC return; CDTA2's p): excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
-  parameter real tx11 = 0 from [0:inf);
+  parameter real tz11 = 0 from [0:inf);
+  parameter real tpa11 = 0 from [0:inf);
+  parameter real tpb11 = 0 from [0:inf);
   parameter real gx11 = 5u from [0:inf);
   parameter real cx11 = 0 from [0:inf);
   parameter real vx11 = 0.27 from [0:inf);
@@ -118,7 +121,9 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real g11_14 = 0.0002745 from [0:inf);
   parameter real g11_15 = 0.0002898 from [0:inf);
   // CDTA1 x2 -> lp: excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
-  parameter real tx12 = 0 from [0:inf);
+  parameter real tz12 = 0 from [0:inf);
+  parameter real tpa12 = 0 from [0:inf);
+  parameter real tpb12 = 0 from [0:inf);
   parameter real gx12 = 5u from [0:inf);
   parameter real cx12 = 0 from [0:inf);
   parameter real vx12 = 0.6 from [0:inf);
@@ -139,7 +144,9 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real g12_14 = 0.000279 from [0:inf);
   parameter real g12_15 = 0.0002945 from [0:inf);
   // CDTA2 x1 -> bp: excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
-  parameter real tx21 = 0 from [0:inf);
+  parameter real tz21 = 0 from [0:inf);
+  parameter real tpa21 = 0 from [0:inf);
+  parameter real tpb21 = 0 from [0:inf);
   parameter real gx21 = 5u from [0:inf);
   parameter real cx21 = 0 from [0:inf);
   parameter real vx21 = 0.6 from [0:inf);
@@ -160,7 +167,9 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real g21_14 = 0.000279 from [0:inf);
   parameter real g21_15 = 0.0002945 from [0:inf);
   // CDTA2 x2 -> n2 (damping): excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
-  parameter real tx22 = 0 from [0:inf);
+  parameter real tz22 = 0 from [0:inf);
+  parameter real tpa22 = 0 from [0:inf);
+  parameter real tpb22 = 0 from [0:inf);
   parameter real gx22 = 5u from [0:inf);
   parameter real cx22 = 0 from [0:inf);
   parameter real vx22 = 0.27 from [0:inf);
@@ -181,7 +190,9 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real g22_14 = 0.0002745 from [0:inf);
   parameter real g22_15 = 0.0002898 from [0:inf);
   // CDTA2 x3 -> n1: excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
-  parameter real tx23 = 0 from [0:inf);
+  parameter real tz23 = 0 from [0:inf);
+  parameter real tpa23 = 0 from [0:inf);
+  parameter real tpb23 = 0 from [0:inf);
   parameter real gx23 = 5u from [0:inf);
   parameter real cx23 = 0 from [0:inf);
   parameter real vx23 = 0.27 from [0:inf);
@@ -286,18 +297,23 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
     I(z2, c2t) <+ V(z2, c2t) / rl2;
     I(c2t, vss) <+ ddt(c2 * V(c2t, vss));
 
-    // x paths: w + tx dw/dt = V(z) - zref
-    I(w11) <+ V(w11) + ddt(tx11 * V(w11)) - (V(z1, vss) - zref1);
-    I(w12) <+ V(w12) + ddt(tx12 * V(w12)) - (V(z1, vss) - zref1);
-    I(w21) <+ V(w21) + ddt(tx21 * V(w21)) - (V(z2, vss) - zref2);
-    I(w22) <+ V(w22) + ddt(tx22 * V(w22)) - (V(z2, vss) - zref2);
-    I(w23) <+ V(w23) + ddt(tx23 * V(w23)) - (V(z2, vss) - zref2);
+    // x paths: (1 + s tpa) wa = V(z) - zref, (1 + s tpb) wb = (1 + s tz) wa
+    I(w11a) <+ V(w11a) + ddt(tpa11 * V(w11a)) - (V(z1, vss) - zref1);
+    I(w11b) <+ V(w11b) + ddt(tpb11 * V(w11b)) - (V(w11a) + ddt(tz11 * V(w11a)));
+    I(w12a) <+ V(w12a) + ddt(tpa12 * V(w12a)) - (V(z1, vss) - zref1);
+    I(w12b) <+ V(w12b) + ddt(tpb12 * V(w12b)) - (V(w12a) + ddt(tz12 * V(w12a)));
+    I(w21a) <+ V(w21a) + ddt(tpa21 * V(w21a)) - (V(z2, vss) - zref2);
+    I(w21b) <+ V(w21b) + ddt(tpb21 * V(w21b)) - (V(w21a) + ddt(tz21 * V(w21a)));
+    I(w22a) <+ V(w22a) + ddt(tpa22 * V(w22a)) - (V(z2, vss) - zref2);
+    I(w22b) <+ V(w22b) + ddt(tpb22 * V(w22b)) - (V(w22a) + ddt(tz22 * V(w22a)));
+    I(w23a) <+ V(w23a) + ddt(tpa23 * V(w23a)) - (V(z2, vss) - zref2);
+    I(w23b) <+ V(w23b) + ddt(tpb23 * V(w23b)) - (V(w23a) + ddt(tz23 * V(w23a)));
 
     // x outputs: ix = gm w flows out of the pin; gx and cx about vx0
-    I(in, vss) <+ -gm11 * V(w11) + gx11 * (V(in, vss) - vx11) + ddt(cx11 * V(in, vss));
-    I(lp, vss) <+ -gm12 * V(w12) + gx12 * (V(lp, vss) - vx12) + ddt(cx12 * V(lp, vss));
-    I(bp, vss) <+ -gm21 * V(w21) + gx21 * (V(bp, vss) - vx21) + ddt(cx21 * V(bp, vss));
-    I(n2, vss) <+ -gm22 * V(w22) + gx22 * (V(n2, vss) - vx22) + ddt(cx22 * V(n2, vss));
-    I(n1, vss) <+ -gm23 * V(w23) + gx23 * (V(n1, vss) - vx23) + ddt(cx23 * V(n1, vss));
+    I(in, vss) <+ -gm11 * V(w11b) + gx11 * (V(in, vss) - vx11) + ddt(cx11 * V(in, vss));
+    I(lp, vss) <+ -gm12 * V(w12b) + gx12 * (V(lp, vss) - vx12) + ddt(cx12 * V(lp, vss));
+    I(bp, vss) <+ -gm21 * V(w21b) + gx21 * (V(bp, vss) - vx21) + ddt(cx21 * V(bp, vss));
+    I(n2, vss) <+ -gm22 * V(w22b) + gx22 * (V(n2, vss) - vx22) + ddt(cx22 * V(n2, vss));
+    I(n1, vss) <+ -gm23 * V(w23b) + gx23 * (V(n1, vss) - vx23) + ddt(cx23 * V(n1, vss));
   end
 endmodule

@@ -18,7 +18,8 @@ ZIN = {"n1": (118.0, 0.45e-6, 132.0, 1.47e-6, 1.1e-12), "p2": (123.0, 0.47e-6, 8
 H = {"n1": (0.996, 0.2e-9, 0.5e-9), "p2": (1.01, 0.3e-9, 1.3e-9), "n2": (0.995, 0.2e-9, 0.55e-9)}
 YZ = {1: (516e3, 139e-15, 89e3, 50e-15, 284e3, 144e-15), 2: (520e3, 140e-15, 95e3, 45e-15, 300e3, 150e-15)}
 LOAD = {1: (1456.0, 0.9424e-12), 2: (364.0, 3.7697e-12)}
-TX = {"11": 0.6e-9, "12": 0.65e-9, "21": 0.7e-9, "22": 0.62e-9, "23": 0.63e-9}
+TX = {"11": (4.5e-9, 3.05e-9, 1.98e-9), "12": (4.66e-9, 2.7e-9, 2.5e-9), "21": (4.58e-9, 2.6e-9, 2.4e-9),
+      "22": (4.41e-9, 3.07e-9, 1.91e-9), "23": (4.37e-9, 2.97e-9, 1.98e-9)}
 GX = {"12": (4.2e-6, 60e-15), "21": (4.3e-6, 65e-15), "22": (8.3e-6, 20e-15)}
 LEVELS = {"v(n1)": 0.2707, "v(z1)": 0.6852, "v(x12)": 0.5996, "v(s1)": 0.2763, "v(p2)": 0.2707, "v(n2)": 0.2707,
           "v(z2)": 0.6851, "v(x21)": 0.5996, "v(s2)": 0.2762, "i(vx11)": 5.5e-7, "i(vx23)": 5.4e-7}
@@ -29,7 +30,7 @@ def gm_dc(g, c):
 
 
 def gm(g, c):
-    return gm_dc(g, c) / (1 + S * TX[g])
+    return model.gm_model(F, gm_dc(g, c), *TX[g])
 
 
 def yload(k):
@@ -108,7 +109,8 @@ def test_known_circuit_comes_back(bench):
         assert par[f"c{k}"] == pytest.approx(LOAD[k][1], rel=1e-4)
         assert par[f"rl{k}"] == pytest.approx(LOAD[k][0], rel=1e-4)
     for g in model.GM:
-        assert par[f"tx{g}"] == pytest.approx(TX[g], rel=3e-2)
+        shape = model.gm_model(F, 1.0, par[f"tz{g}"], par[f"tpa{g}"], par[f"tpb{g}"])
+        assert np.allclose(shape, model.gm_model(F, 1.0, *TX[g]), rtol=1e-3)
         for c in model.CODES:
             assert par[f"g{g}_{c}"] == pytest.approx(gm_dc(g, c), rel=1e-3), f"g{g}_{c}"
     for g in ("12", "21", "22"):
@@ -116,8 +118,9 @@ def test_known_circuit_comes_back(bench):
         assert par[f"cx{g}"] == pytest.approx(GX[g][1], rel=1e-3)
     assert par["zref1"] == pytest.approx(0.6852) and par["vg_p2"] == pytest.approx(0.2707)
     assert par["vx12"] == pytest.approx(0.5996) and par["vx11"] == pytest.approx(0.2763)
-    # the centre estimate rises with the code, about as the Gm does (f0 ~ Gm / sqrt(C1 C2))
-    assert f0[15] / f0[0] == pytest.approx(19 / 4, rel=0.05)
+    # the centre estimate rises with the code about as the Gm does (f0 ~ Gm / sqrt(C1 C2): 19 / 4), a little
+    # more, for the magnitude of Gm rises with frequency
+    assert 4.5 < f0[15] / f0[0] < 5.5
     assert 8e6 < f0[8] < 20e6
 
 
@@ -176,7 +179,7 @@ def test_model_card_holds_every_parameter(bench):
     card = model.model_card(par)
     assert card.startswith(".model mekora_bq mekora\n")
     assert card.count("=") == len(par)
-    assert "g23_15=" in card and "tx11=" in card
+    assert "g23_15=" in card and "tpa11=" in card
 
 
 def test_centres_and_error(tmp_path):
