@@ -36,7 +36,7 @@ All figures below come from one run, `signoff run signoff/mekora.toml` (signoff 
 clone of commit 602f585 on 2026-12-23 (15.9 minutes). Both CDTAs of the filter are simulated from the drawn cell's
 extraction (`layout/cdta.tcl`, capacitance only); tdac and enable from their xschem netlists, hence signoff's
 "on the schematic" label. The block rows (R1, R5, the local loops) come from the blocks' schematics. No figure
-comes from a model (none is built). Corners: tt (1.2 V, 27 C); ss_cold (ss, 1.14 V, -20 C, R and C high); ff_hot
+comes from a model (model/mekora.va was built after that run; its own bench `model` is in doc/benches.md). Corners: tt (1.2 V, 27 C); ss_cold (ss, 1.14 V, -20 C, R and C high); ff_hot
 (ff, 1.26 V, 85 C, R and C low); the tuning rows also at -20 C and 85 C at each corner. The run ended
 `SIGNOFF OPEN`: what is not met or not built is in `signoff/pending`. The CDTA alone, `signoff run
 signoff/cdta.toml`, ended `SIGNOFF PASS` in the same CI run (DRC, LVS, its p-to-z gain row, the planted layout
@@ -57,7 +57,7 @@ fault).
 | power_top: code 15, enabled | <= 1.8 mW at tt | 1.775 mW | | met, extraction |
 | idd_powerdown: en low | <= 2 uA at tt, 85 C, 1.26 V | 1.31 uA | | met, extraction |
 | input_loop_pm: each virtual-ground loop, -30/0/+30 uA | >= 45 deg | 69.3 deg (ss_cold) | | met, extraction |
-| model_f0: model against transistors at code 8 | <= 5% | not measured | | pending: no model yet |
+| model_f0: model against transistors at code 8 | <= 5% | not in that run | 1.09 to 1.33% | met, extraction: `signoff sim signoff/mekora.toml model --corner C --samples 0 -j 1` (C = tt, ss_cold, ff_hot: 1.15 / 1.09 / 1.33%) |
 | noise_in (stretch): 2 MHz around f0, code 8 | <= 40 nA rms | 79.1 nA (ff_hot) | 66.7 to 79.1 nA | missed, stretch |
 | lgm_linearity (project, R1): lgm Gm line error | <= 3% | 1.75% (ff_hot) | 0.48 to 1.75% | met, schematic |
 | tdac_wake_settle (project, R5): IBB within 1% after en | <= 150 ns | 99.9 ns (ff_hot) | 40 to 100 ns | met |
@@ -104,7 +104,7 @@ corners in benches/crossings.toml (`signoff sim benches/crossings.toml tune --co
 `.ci/run` installs what the project imports (pip: numpy, scipy, pytest, matplotlib; apt: make if it is missing)
 and runs `make test`.
 
-Tools the project needs, on the machine: ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, and
+Tools the project needs, on the machine: ngspice 45, xschem, OpenVAF (the model), the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command, which simulates the benches at each corner and holds every figure to
 the specification's locked limits. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means every check that failed is listed in `signoff/pending`, the one list of what is not met or
@@ -117,6 +117,7 @@ not built yet, which CI prints.
 | `xschem/` | leaf blocks `tdac`, `cds`, `lgm`, `enable` and the parent `cdta`, xschem schematics with the reason for each size beside the device |
 | `spice/mekora.spice` | the hand-written filter top |
 | `benches/` | ngspice decks: the filter's benches (`tune`, `mid`, `wake`, `hd3`, `power`, `pd`, `noise`, `loop`) and `blocks/` (each block's own) |
+| `model/` | `mekora.va`, the biquad's Verilog-A model (small signal; `make model` compiles it), whose parameters the `model` bench measures at each corner (doc/benches.md) |
 | `meas/` | measurement scripts (Python, numpy and scipy) that the benches' `post` runs; `tests/` their tests |
 | `signoff/` | `mekora.limits.toml` (the locked limits, a copy), `mekora.toml` (cells, benches), `pending` |
 | `doc/` | design notes, the design review table, design failures, plots |

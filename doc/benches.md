@@ -64,3 +64,71 @@ after the edge).
 
 Runs the `mid` bench through `signoff sim` (typical corner, schematic), then plots |bp / iin| and |lp / iin|
 from the run's mid.dat into OUT/mekora_mid_tt.png and prints the bench's figures.
+
+### meas/model.py: `model` bench: the biquad's Verilog-A model against the transistors, at one corner.
+
+A command bench (`command = "python3 -m meas.model"`, cells cdta, tdac, enable), run once a corner. It builds its
+decks from `$SIGNOFF_HEADER` (the corner's model libraries, options, `.temp` and `vdd`) and `$SIGNOFF_NETLIST`
+(the CDTA's extraction, tdac and enable from their schematics), works in `$SIGNOFF_DIR`, and loads the model
+through the `.spiceinit` that signoff writes (`[spice] osdi`). Its steps, and what each leaves:
+
+1. `cdta/`: benches/model_cdta.sp, both CDTAs of the filter open loop with the real tdac and enable, each
+   loaded as in the filter (z on its capacitor units and leads, lp's and bp's loads, the input source's
+   2 kohm || 1 pF at CDTA2's p, the top's wire estimates), z's DC held by a 1 kohm / 100 nF servo from one x
+   into n. AC at 8 frequencies, 1 to 32 MHz: at each code 1 uA into z1 and z2 (every x's Gm; z's admittance);
+   at mid code also 1 uA into n1 and p2, then into n2 (the transfers of the inputs to z and the inputs'
+   impedances), with 1 mV on the x outputs' load sources in the second (their admittance). In parallel on a
+   second core, `mid/`: benches/mid.sp, the transistor filter at code 8 (op, vret set, op, AC).
+2. The parameters (`extract`): per frequency, z's load current `i(vz) = Hp ip - Hn in - Yz v(z) + Iinj` is
+   solved over the runs (so the servo's small share is taken out); then least-squares fits of the model's
+   shapes, each refused if it misses the bench by more than 3% rms over the band: each input's impedance
+   (r0 + s l0 + r1 || s l1) || 1/(s cin), each transfer a (1 + s tz) / (1 + s tp), z's admittance
+   1/rz + s cz + two series R-C branches, each x's Gm shape (1 + s tz) / ((1 + s tpa) (1 + s tpb)) at mid code.
+   C1 and C2 with their leads are read from z's load at the centre frequency. Each code's centre is estimated
+   from the loop's magnitudes (Gm of CDTA1's x1 and CDTA2's x3, the input source's share, the transfers, the
+   capacitance at z), and each Gm table entry is the bench's |Gm / shape| at that code's own centre. The
+   rest levels (vg, zref, the x levels) are the operating point at mid code. They go to `mekora_model.inc`.
+3. `model/`: the model in benches/fixture.inc over the 16 codes (alterparam, reset, op, vret set, AC 0.2 to
+   80 MHz, 400 points a decade); meas/response.py's band-pass figures of each.
+
+Prints f0_cN_mhz and q_cN (the model at code N, N = 0..15), f0_tr_mhz and q_tr (the transistors at code 8),
+f0_err_pct = 100 |f0_c8 - f0_tr| / f0_tr (the locked row model_f0, at most 5%), q_err_pct, a few of the
+parameters (gm11_c8_us, gm23_c8_us, cz1_ff, cz2_ff, rz1_kohm, r0_p2_ohm, f0_est_c8_mhz: the centre estimate)
+and its wall time (transistor_runs_s, wall_s). It exits non-zero when ngspice exits non-zero, when a log holds an
+error, a 'Transient op' or a failed analysis, when a deck did not reach its last line, when a data file is
+missing, short, garbled or has other columns, or when a fit does not close.
+
+### meas/model_vs_tune.py: `make model-vs-tune` (outside CI): the model against the transistors at every code.
+
+At each locked corner it runs the transistor `tune` bench and the `model` bench through `signoff sim`
+(`--samples 0 -j 1`, into build/model-vs-tune), reads the f0_cN_mhz lines of tune's post.log and of the model's
+command.log, and prints each code's 100 |f0_model - f0_tune| / f0_tune and the worst (f0_worst_err_CORNER_pct,
+f0_worst_err_pct; no bar, the aim is 2%). `--model-runs 'build/sim-model-{corner}'` reads model runs already made.
+tune takes about 8 minutes a corner on the extraction.
+
+## The biquad's model: model/mekora.va
+
+A Verilog-A module `mekora` with the IP's pins in the IP's order (`in lp bp iref en d0 d1 d2 d3 vdd vss`), so
+that it drops into benches/fixture.inc in place of the subcircuit (`N1 ... mekora_bq` with
+`.model mekora_bq mekora ...`, inside a `.subckt mekora` wrapper). `make model` compiles it
+(`openvaf model/mekora.va -o build/model/mekora.osdi`); every target that simulates depends on it, since
+signoff/mekora.toml loads it into every simulation. Its equations are the biquad's state equations (doc/design.md,
+"Signs"): iz = Hp ip - Hn in into z; z with C1 (C2) and its lead, rz, cz and two R-C branches; ix = Gm(code) x
+shape x (v(z) - zref) out of each x, with gx and cx. The code is read from d3..d0 (above vdd / 2 is 1). The
+header lists what it leaves out: power-down and wake-up, supply and bias currents (iref is a 39 kohm resistor),
+noise, large signal, offsets and mismatch, the levels' move with the code, and any corner but the one whose
+parameters the bench wrote. CDTA1's p and its spare x3 carry no signal and are not in the model.
+
+Runs of this model (`signoff sim signoff/mekora.toml model --corner C --samples 0 -j 1 --out build/sim-model-C`,
+both CDTAs from the extraction), model against transistors at code 8:
+
+| corner | f0 model / transistors | f0_err_pct | Q model / transistors | model f0 at codes 0 and 15 | wall time |
+|---|---|---|---|---|---|
+| tt | 13.71 / 13.55 MHz | 1.15 | 1.92 / 1.84 | 3.86, 22.13 MHz | 2 min 21 s |
+| ss_cold | 13.51 / 13.36 MHz | 1.09 | 1.73 / 1.68 | 3.71, 22.00 MHz | 2 min 45 s |
+| ff_hot | 12.76 / 12.59 MHz | 1.33 | 2.14 / 2.03 | 3.73, 19.49 MHz | 1 min 37 s |
+
+The wall time is signoff's, with the CDTA deck and the transistor filter on two cores; the CDTA deck alone is
+most of it (transistor_runs_s). The model stays 1.1 to 1.3% above the transistors at code 8: a composition in
+Python of the bench's measured blocks, without the fitted shapes, lands 1.9% above at tt, so the open-loop
+runs, not the fits, hold most of it (not traced further).

@@ -469,3 +469,25 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   hold, hold boosts pg) is what Newton cannot settle. Fix: MPW's gate on enb, L = 2 um (about 4 uA from the
   enable alone, hold ends about 45 ns after the kick at tt): the timer no longer waits for the bias, but every
   tune run at the three corners and both temperature ends solves its operating point directly.
+
+## Model (model/mekora.va and the `model` bench)
+
+- The first bench ran an operating point before each of four AC runs a code and a DC sweep of the code: 6 min 40 s
+  at tt, then 3 min with the sweep alone. Cause: each operating point of the two extracted CDTAs with tdac and
+  enable takes 5 to 6 s of gmin stepping, even from the previous point of a DC sweep (direct Newton fails;
+  `itl1=1000` made it 20 s). Fix: one AC run a code (current into both z nodes: every Gm), the input runs at mid
+  code only, one operating point for the levels, and the transistor filter's `mid` deck on a second core:
+  2 min 6 s to 2 min 40 s a corner.
+- An input taken as Rin || Cin missed the bench by 6% rms over 1 to 32 MHz, and z as rz || cz by 4%: the inputs are
+  inductive (about 1.7 uH at 1 MHz, their resistance rising from 120 to 240 ohm with frequency) and z's
+  capacitance falls from 320 fF at 1 MHz to 170 fF at 32 MHz. Fix: (r0 + s l0 + r1 || s l1) || cin for each input
+  and two series R-C branches beside rz || cz at z (0.2 to 1.2% rms, 0.06% rms).
+- With one pole of excess phase per x path (set at code 8's centre) f0 at code 8 met the row (0.74 / 0.69 / 1.63%
+  at tt / ss_cold / ff_hot, `signoff sim signoff/mekora.toml model --corner C --samples 0 -j 1`) but the model's Q
+  was 2.06 against the transistors' 1.84 at tt (11.6% high). Cause: |Gm| rises 2% from 5 to 20 MHz at mid code and
+  its lag grows faster than one pole's; a Python composition of the measured blocks gave Q 1.92. Fix: each x path
+  as (1 + s tz) / ((1 + s tpa) (1 + s tpb)), fitted over the band (0.2% rms): Q 1.94 at tt, f0 error 1.25%.
+- The servos held z1 3 mV above its rest in the filter (0.6852 against 0.6821 V at tt): a servo holds z where its
+  own x carries its own CDTA's z offset, while in the filter CDTA1's x1 carries the difference of the two offsets.
+  Fix: a bench current ioff1 into n1, set from the first operating point to CDTA2's servo current: z1 0.6820 V,
+  f0 error 1.15% at tt.
