@@ -161,8 +161,10 @@ def interp_logf(f, fq, y):
     return mag * np.exp(1j * ph)
 
 
-def yzpar(par, k):
-    return [par[f"{n}{k}"] for n in ("rz", "cz", "rfa", "cfa", "rfb", "cfb")]
+def yzpar(par, k, code=None):
+    """z's admittance parameters (yz_model's order); with a code, its entry of the cz table."""
+    cz = par[f"cz{k}"] if code is None else par[f"cz{k}_{code}"]
+    return [par[f"rz{k}"], cz] + [par[f"{n}{k}"] for n in ("rfa", "cfa", "rfb", "cfb")]
 
 
 def extract(folder):
@@ -247,6 +249,16 @@ def extract(folder):
         shape = gm_model(f, 1.0, tz, tpa, tpb)
         for c in CODES:
             par[f"g{g}_{c}"] = abs(interp_logf(f, f0[c], gmf[c][g] / shape))
+    # z's capacitance at each code's centre: the shape of mid code plus a table entry that takes up the
+    # difference (the transconductor's input capacitance follows its bias, about 35 fF more at code 0 than at 8)
+    for k in (1, 2):
+        base = par[f"cz{k}"]
+        for c in CODES:
+            wc = 2 * np.pi * f0[c]
+            yc = z_admittance(zr[c], H, k)
+            cc = float(np.interp(np.log(f0[c]), lf, yc.imag / (2 * np.pi * f)))
+            par[f"cz{k}_{c}"] = max(base + cc - yz_model(f0[c], *yzpar(par, k)).imag / wc, 0.0)
+        del par[f"cz{k}"]
     # output conductance and capacitance at mid code's centre, from the z and n runs (ix = g v(z) - Yx v(x)):
     # lp/bp type from x2 of CDTA1 and x1 of CDTA2, the outputs into virtual grounds from x2 of CDTA2 (x1 of
     # CDTA1 and x3 of CDTA2 hold the servos)
@@ -416,8 +428,8 @@ def main():
     emit("f0_est_c8_mhz", f0_est[8] / 1e6)
     emit("gm11_c8_us", par["g11_8"] * 1e6)
     emit("gm23_c8_us", par["g23_8"] * 1e6)
-    emit("cz1_ff", par["cz1"] * 1e15)
-    emit("cz2_ff", par["cz2"] * 1e15)
+    emit("cz1_c8_ff", par["cz1_8"] * 1e15)
+    emit("cz2_c8_ff", par["cz2_8"] * 1e15)
     emit("rz1_kohm", par["rz1"] / 1e3)
     emit("r0_p2_ohm", par["r0_p2"])
     emit("q_err_pct", 100 * abs(model[8][1] - q_tr) / q_tr)

@@ -1,7 +1,8 @@
 """`make model-vs-tune` (outside CI): the model's band-pass centres against the transistors' over the 16 codes.
 
 At each corner it runs the transistor `tune` bench and the `model` bench through `signoff sim`, reads the
-f0_cN_mhz figures that each prints (tune's post.log, model's command.log) and prints, per corner, each code's
+f0_cN_mhz figures that each prints (tune's post.log of the run at the corner's own temperature, model's
+command.log) and prints, per corner, each code's
 error 100 |f0_model - f0_tune| / f0_tune and the worst of them (no bar: the aim is 2%).
 """
 import argparse
@@ -45,6 +46,29 @@ def code_errors(model, tune):
     return err
 
 
+TEMP = re.compile(r"^\.temp\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def deck_temp(deck):
+    """The .temp of a run's deck (run.sp, or the command bench's header.spice)."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise DataError(f"{deck}: no such file")
+    m = TEMP.search(deck.read_text(errors="replace"))
+    if not m:
+        raise DataError(f"{deck}: no .temp line")
+    return float(m.group(1))
+
+
+def tune_log(folder, corner, temp):
+    """tune's post.log of the run at the corner's own temperature: spec/tune/CORNER, or CORNER_temp_T where the
+    rows' temperatures include the corner's own (ss_cold at -20 C, ff_hot at 85 C)."""
+    for run in sorted(Path(folder, "spec/tune").glob(f"{corner}*")):
+        if (run / "run.sp").is_file() and deck_temp(run / "run.sp") == temp:
+            return run / "post.log"
+    raise DataError(f"{folder}: no tune run at {corner}, {temp:g} C")
+
+
 def sim(config, bench, corner, out):
     cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
     print("$ " + " ".join(cmd), flush=True)
@@ -70,7 +94,8 @@ def main(argv=None):
             sim(args.config, "tune", corner, out / f"tune-{corner}")
             if not args.model_runs:
                 sim(args.config, "model", corner, model_out)
-        tune = figures(out / f"tune-{corner}/spec/tune/{corner}/post.log")
+        temp = deck_temp(model_out / f"spec/model/{corner}/header.spice")
+        tune = figures(tune_log(out / f"tune-{corner}", corner, temp))
         model = figures(model_out / f"spec/model/{corner}/command.log")
         err = code_errors(model, tune)
         for c in CODES:

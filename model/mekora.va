@@ -12,7 +12,9 @@
 //     into the pin reaches z as H(s) = a (1 + s tz) / (1 + s tp) times it (iz = Hp ip - Hn in).
 //   - each z: rz and cz to its rest zref, plus two branches of a capacitance in series with a resistance
 //     (cfa + rfa, cfb + rfb): z's admittance over 1 to 32 MHz, whose capacitance falls from about 320 to 170 fF
-//     as the resistance behind part of it (the transconductor's input network) takes over.
+//     as the resistance behind part of it (the transconductor's input network) takes over. The shape is mid
+//     code's; cz is a table of 16 (cz1_N, cz2_N), so that z's capacitance at each code's centre is the
+//     bench's (it follows the transconductor's bias: about 35 fF more at code 0 than at code 8).
 //   - C1 is one capacitor unit (c1 with its lead resistor rl1 in series), C2 four units in parallel (c2, rl2:
 //     the four units' total capacitance and their leads in parallel).
 //   - each x output: ix = gm(code) (1 + s tz) / ((1 + s tpa) (1 + s tpb)) (V(z) - zref): the path's excess
@@ -76,18 +78,48 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real a_n2 = 1 from (0:inf);
   parameter real tz_n2 = 0 from [0:inf);
   parameter real tp_n2 = 1n from [0:inf);
-  // z1: rest, resistance and capacitance, the two series R-C branches
+  // z1: rest, resistance, the two series R-C branches, capacitance at codes 0 to 15
   parameter real zref1 = 0.68 from [0:inf);
   parameter real rz1 = 300k from (0:inf);
-  parameter real cz1 = 150f from [0:inf);
+  parameter real cz1_0 = 140f from [0:inf);
+  parameter real cz1_1 = 140f from [0:inf);
+  parameter real cz1_2 = 140f from [0:inf);
+  parameter real cz1_3 = 140f from [0:inf);
+  parameter real cz1_4 = 140f from [0:inf);
+  parameter real cz1_5 = 140f from [0:inf);
+  parameter real cz1_6 = 140f from [0:inf);
+  parameter real cz1_7 = 140f from [0:inf);
+  parameter real cz1_8 = 140f from [0:inf);
+  parameter real cz1_9 = 140f from [0:inf);
+  parameter real cz1_10 = 140f from [0:inf);
+  parameter real cz1_11 = 140f from [0:inf);
+  parameter real cz1_12 = 140f from [0:inf);
+  parameter real cz1_13 = 140f from [0:inf);
+  parameter real cz1_14 = 140f from [0:inf);
+  parameter real cz1_15 = 140f from [0:inf);
   parameter real rfa1 = 90k from (0:inf);
   parameter real cfa1 = 50f from [0:inf);
   parameter real rfb1 = 280k from (0:inf);
   parameter real cfb1 = 140f from [0:inf);
-  // z2: rest, resistance and capacitance, the two series R-C branches
+  // z2: rest, resistance, the two series R-C branches, capacitance at codes 0 to 15
   parameter real zref2 = 0.68 from [0:inf);
   parameter real rz2 = 300k from (0:inf);
-  parameter real cz2 = 150f from [0:inf);
+  parameter real cz2_0 = 140f from [0:inf);
+  parameter real cz2_1 = 140f from [0:inf);
+  parameter real cz2_2 = 140f from [0:inf);
+  parameter real cz2_3 = 140f from [0:inf);
+  parameter real cz2_4 = 140f from [0:inf);
+  parameter real cz2_5 = 140f from [0:inf);
+  parameter real cz2_6 = 140f from [0:inf);
+  parameter real cz2_7 = 140f from [0:inf);
+  parameter real cz2_8 = 140f from [0:inf);
+  parameter real cz2_9 = 140f from [0:inf);
+  parameter real cz2_10 = 140f from [0:inf);
+  parameter real cz2_11 = 140f from [0:inf);
+  parameter real cz2_12 = 140f from [0:inf);
+  parameter real cz2_13 = 140f from [0:inf);
+  parameter real cz2_14 = 140f from [0:inf);
+  parameter real cz2_15 = 140f from [0:inf);
   parameter real rfa2 = 90k from (0:inf);
   parameter real cfa2 = 50f from [0:inf);
   parameter real rfb2 = 280k from (0:inf);
@@ -97,7 +129,7 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real rl1 = 1.45k from [0:inf);
   parameter real c2 = 3.77p from (0:inf);
   parameter real rl2 = 364 from [0:inf);
-  // CDTA1 x1 -> in (the DC return; CDTA2's p): excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
+  // CDTA1 x1 -> in (the DC return; CDTA2's p): shape, output admittance about vx, Gm at codes 0 to 15
   parameter real tz11 = 0 from [0:inf);
   parameter real tpa11 = 0 from [0:inf);
   parameter real tpb11 = 0 from [0:inf);
@@ -120,7 +152,7 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real g11_13 = 0.0002592 from [0:inf);
   parameter real g11_14 = 0.0002745 from [0:inf);
   parameter real g11_15 = 0.0002898 from [0:inf);
-  // CDTA1 x2 -> lp: excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
+  // CDTA1 x2 -> lp: shape, output admittance about vx, Gm at codes 0 to 15
   parameter real tz12 = 0 from [0:inf);
   parameter real tpa12 = 0 from [0:inf);
   parameter real tpb12 = 0 from [0:inf);
@@ -143,7 +175,7 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real g12_13 = 0.0002635 from [0:inf);
   parameter real g12_14 = 0.000279 from [0:inf);
   parameter real g12_15 = 0.0002945 from [0:inf);
-  // CDTA2 x1 -> bp: excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
+  // CDTA2 x1 -> bp: shape, output admittance about vx, Gm at codes 0 to 15
   parameter real tz21 = 0 from [0:inf);
   parameter real tpa21 = 0 from [0:inf);
   parameter real tpb21 = 0 from [0:inf);
@@ -166,7 +198,7 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real g21_13 = 0.0002635 from [0:inf);
   parameter real g21_14 = 0.000279 from [0:inf);
   parameter real g21_15 = 0.0002945 from [0:inf);
-  // CDTA2 x2 -> n2 (damping): excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
+  // CDTA2 x2 -> n2 (damping): shape, output admittance about vx, Gm at codes 0 to 15
   parameter real tz22 = 0 from [0:inf);
   parameter real tpa22 = 0 from [0:inf);
   parameter real tpb22 = 0 from [0:inf);
@@ -189,7 +221,7 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real g22_13 = 0.0002592 from [0:inf);
   parameter real g22_14 = 0.0002745 from [0:inf);
   parameter real g22_15 = 0.0002898 from [0:inf);
-  // CDTA2 x3 -> n1: excess phase, output conductance and capacitance about vx0, Gm at codes 0 to 15
+  // CDTA2 x3 -> n1: shape, output admittance about vx, Gm at codes 0 to 15
   parameter real tz23 = 0 from [0:inf);
   parameter real tpa23 = 0 from [0:inf);
   parameter real tpb23 = 0 from [0:inf);
@@ -214,7 +246,7 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
   parameter real g23_15 = 0.0002898 from [0:inf);
 
   integer code;
-  real gm11, gm12, gm21, gm22, gm23;
+  real gm11, gm12, gm21, gm22, gm23, czc1, czc2;
   real ip_n1, ip_p2, ip_n2, iz1, iz2;
 
   analog begin
@@ -225,23 +257,40 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
     if (V(d2, vss) > 0.5 * V(vdd, vss)) code = code + 4;
     if (V(d3, vss) > 0.5 * V(vdd, vss)) code = code + 8;
     case (code)
-      0: begin gm11 = g11_0; gm12 = g12_0; gm21 = g21_0; gm22 = g22_0; gm23 = g23_0; end
-      1: begin gm11 = g11_1; gm12 = g12_1; gm21 = g21_1; gm22 = g22_1; gm23 = g23_1; end
-      2: begin gm11 = g11_2; gm12 = g12_2; gm21 = g21_2; gm22 = g22_2; gm23 = g23_2; end
-      3: begin gm11 = g11_3; gm12 = g12_3; gm21 = g21_3; gm22 = g22_3; gm23 = g23_3; end
-      4: begin gm11 = g11_4; gm12 = g12_4; gm21 = g21_4; gm22 = g22_4; gm23 = g23_4; end
-      5: begin gm11 = g11_5; gm12 = g12_5; gm21 = g21_5; gm22 = g22_5; gm23 = g23_5; end
-      6: begin gm11 = g11_6; gm12 = g12_6; gm21 = g21_6; gm22 = g22_6; gm23 = g23_6; end
-      7: begin gm11 = g11_7; gm12 = g12_7; gm21 = g21_7; gm22 = g22_7; gm23 = g23_7; end
-      8: begin gm11 = g11_8; gm12 = g12_8; gm21 = g21_8; gm22 = g22_8; gm23 = g23_8; end
-      9: begin gm11 = g11_9; gm12 = g12_9; gm21 = g21_9; gm22 = g22_9; gm23 = g23_9; end
-      10: begin gm11 = g11_10; gm12 = g12_10; gm21 = g21_10; gm22 = g22_10; gm23 = g23_10; end
-      11: begin gm11 = g11_11; gm12 = g12_11; gm21 = g21_11; gm22 = g22_11; gm23 = g23_11; end
-      12: begin gm11 = g11_12; gm12 = g12_12; gm21 = g21_12; gm22 = g22_12; gm23 = g23_12; end
-      13: begin gm11 = g11_13; gm12 = g12_13; gm21 = g21_13; gm22 = g22_13; gm23 = g23_13; end
-      14: begin gm11 = g11_14; gm12 = g12_14; gm21 = g21_14; gm22 = g22_14; gm23 = g23_14; end
-      15: begin gm11 = g11_15; gm12 = g12_15; gm21 = g21_15; gm22 = g22_15; gm23 = g23_15; end
-      default: begin gm11 = g11_8; gm12 = g12_8; gm21 = g21_8; gm22 = g22_8; gm23 = g23_8; end
+      0: begin gm11 = g11_0; gm12 = g12_0; gm21 = g21_0; gm22 = g22_0; gm23 = g23_0;
+         czc1 = cz1_0; czc2 = cz2_0; end
+      1: begin gm11 = g11_1; gm12 = g12_1; gm21 = g21_1; gm22 = g22_1; gm23 = g23_1;
+         czc1 = cz1_1; czc2 = cz2_1; end
+      2: begin gm11 = g11_2; gm12 = g12_2; gm21 = g21_2; gm22 = g22_2; gm23 = g23_2;
+         czc1 = cz1_2; czc2 = cz2_2; end
+      3: begin gm11 = g11_3; gm12 = g12_3; gm21 = g21_3; gm22 = g22_3; gm23 = g23_3;
+         czc1 = cz1_3; czc2 = cz2_3; end
+      4: begin gm11 = g11_4; gm12 = g12_4; gm21 = g21_4; gm22 = g22_4; gm23 = g23_4;
+         czc1 = cz1_4; czc2 = cz2_4; end
+      5: begin gm11 = g11_5; gm12 = g12_5; gm21 = g21_5; gm22 = g22_5; gm23 = g23_5;
+         czc1 = cz1_5; czc2 = cz2_5; end
+      6: begin gm11 = g11_6; gm12 = g12_6; gm21 = g21_6; gm22 = g22_6; gm23 = g23_6;
+         czc1 = cz1_6; czc2 = cz2_6; end
+      7: begin gm11 = g11_7; gm12 = g12_7; gm21 = g21_7; gm22 = g22_7; gm23 = g23_7;
+         czc1 = cz1_7; czc2 = cz2_7; end
+      8: begin gm11 = g11_8; gm12 = g12_8; gm21 = g21_8; gm22 = g22_8; gm23 = g23_8;
+         czc1 = cz1_8; czc2 = cz2_8; end
+      9: begin gm11 = g11_9; gm12 = g12_9; gm21 = g21_9; gm22 = g22_9; gm23 = g23_9;
+         czc1 = cz1_9; czc2 = cz2_9; end
+      10: begin gm11 = g11_10; gm12 = g12_10; gm21 = g21_10; gm22 = g22_10; gm23 = g23_10;
+         czc1 = cz1_10; czc2 = cz2_10; end
+      11: begin gm11 = g11_11; gm12 = g12_11; gm21 = g21_11; gm22 = g22_11; gm23 = g23_11;
+         czc1 = cz1_11; czc2 = cz2_11; end
+      12: begin gm11 = g11_12; gm12 = g12_12; gm21 = g21_12; gm22 = g22_12; gm23 = g23_12;
+         czc1 = cz1_12; czc2 = cz2_12; end
+      13: begin gm11 = g11_13; gm12 = g12_13; gm21 = g21_13; gm22 = g22_13; gm23 = g23_13;
+         czc1 = cz1_13; czc2 = cz2_13; end
+      14: begin gm11 = g11_14; gm12 = g12_14; gm21 = g21_14; gm22 = g22_14; gm23 = g23_14;
+         czc1 = cz1_14; czc2 = cz2_14; end
+      15: begin gm11 = g11_15; gm12 = g12_15; gm21 = g21_15; gm22 = g22_15; gm23 = g23_15;
+         czc1 = cz1_15; czc2 = cz2_15; end
+      default: begin gm11 = g11_8; gm12 = g12_8; gm21 = g21_8; gm22 = g22_8; gm23 = g23_8;
+         czc1 = cz1_8; czc2 = cz2_8; end
     endcase
 
     // the reference pin: a resistor to vss in place of its diode; en, d0..d3 draw nothing
@@ -279,7 +328,7 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
 
     // z1: iz1 = -Hn1 in1 (CDTA1's p carries no signal), out of the CDTA into the node
     iz1 = -a_n1 * (V(q_n1) + ddt(tz_n1 * V(q_n1))) / rs;
-    I(z1, vss) <+ -iz1 + (V(z1, vss) - zref1) / rz1 + ddt(cz1 * V(z1, vss));
+    I(z1, vss) <+ -iz1 + (V(z1, vss) - zref1) / rz1 + ddt(czc1 * V(z1, vss));
     I(z1, za1) <+ V(z1, za1) / rfa1;
     I(za1, vss) <+ ddt(cfa1 * V(za1, vss));
     I(z1, zb1) <+ V(z1, zb1) / rfb1;
@@ -289,7 +338,7 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
 
     // z2: iz2 = Hp2 ip2 - Hn2 in2
     iz2 = a_p2 * (V(q_p2) + ddt(tz_p2 * V(q_p2))) / rs - a_n2 * (V(q_n2) + ddt(tz_n2 * V(q_n2))) / rs;
-    I(z2, vss) <+ -iz2 + (V(z2, vss) - zref2) / rz2 + ddt(cz2 * V(z2, vss));
+    I(z2, vss) <+ -iz2 + (V(z2, vss) - zref2) / rz2 + ddt(czc2 * V(z2, vss));
     I(z2, za2) <+ V(z2, za2) / rfa2;
     I(za2, vss) <+ ddt(cfa2 * V(za2, vss));
     I(z2, zb2) <+ V(z2, zb2) / rfb2;
@@ -309,7 +358,7 @@ module mekora(in, lp, bp, iref, en, d0, d1, d2, d3, vdd, vss);
     I(w23a) <+ V(w23a) + ddt(tpa23 * V(w23a)) - (V(z2, vss) - zref2);
     I(w23b) <+ V(w23b) + ddt(tpb23 * V(w23b)) - (V(w23a) + ddt(tz23 * V(w23a)));
 
-    // x outputs: ix = gm w flows out of the pin; gx and cx about vx0
+    // x outputs: ix = gm wb flows out of the pin; gx and cx about vx
     I(in, vss) <+ -gm11 * V(w11b) + gx11 * (V(in, vss) - vx11) + ddt(cx11 * V(in, vss));
     I(lp, vss) <+ -gm12 * V(w12b) + gx12 * (V(lp, vss) - vx12) + ddt(cx12 * V(lp, vss));
     I(bp, vss) <+ -gm21 * V(w21b) + gx21 * (V(bp, vss) - vx21) + ddt(cx21 * V(bp, vss));

@@ -105,7 +105,11 @@ def test_known_circuit_comes_back(bench):
         assert par[f"tp_{pin}"] - par[f"tz_{pin}"] == pytest.approx(vals[2] - vals[1], rel=2e-2)
     for k, vals in YZ.items():
         for name, val in zip(("rz", "cz", "rfa", "cfa", "rfb", "cfb"), vals):
-            assert par[f"{name}{k}"] == pytest.approx(val, rel=2e-3), f"{name}{k}"
+            if name == "cz":
+                for c in model.CODES:
+                    assert par[f"cz{k}_{c}"] == pytest.approx(val, rel=2e-3), f"cz{k}_{c}"
+            else:
+                assert par[f"{name}{k}"] == pytest.approx(val, rel=2e-3), f"{name}{k}"
         assert par[f"c{k}"] == pytest.approx(LOAD[k][1], rel=1e-4)
         assert par[f"rl{k}"] == pytest.approx(LOAD[k][0], rel=1e-4)
     for g in model.GM:
@@ -122,6 +126,21 @@ def test_known_circuit_comes_back(bench):
     # more, for the magnitude of Gm rises with frequency
     assert 4.5 < f0[15] / f0[0] < 5.5
     assert 8e6 < f0[8] < 20e6
+
+
+def test_more_capacitance_at_one_code_is_seen(tmp_path):
+    write_bench(tmp_path)
+    z = run("z", 0)
+    yl = yload(1)
+    yz = model.yz_model(F, *YZ[1]) + S * 40e-15
+    z["v(z1)"] = IAC / (yz + yl)
+    z["i(vz1)"] = yl * z["v(z1)"]
+    for g in ("11", "12"):
+        z[model.GM_PIN[g][1]] = gm(g, 0) * z["v(z1)"]
+    write_ac(tmp_path / "model_c0_z.dat", z)
+    par, _ = model.extract(tmp_path)
+    assert par["cz1_0"] == pytest.approx(YZ[1][1] + 40e-15, rel=1e-2)
+    assert par["cz1_8"] == pytest.approx(YZ[1][1], rel=2e-3)
 
 
 def test_twice_the_gm_is_seen(tmp_path):
@@ -233,3 +252,13 @@ def test_model_vs_tune_known_answer(tmp_path):
         model_vs_tune.code_errors(model_vs_tune.figures(mod), model_vs_tune.figures(tune))
     with pytest.raises(DataError):
         model_vs_tune.figures(tmp_path / "none.log")
+
+
+def test_tune_run_at_the_corners_temperature(tmp_path):
+    for name, temp in (("ss_cold_temp_-20", -20), ("ss_cold_temp_85", 85)):
+        run = tmp_path / "spec/tune" / name
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(f"* tune\n.option reltol=1e-4\n.temp {temp}\n.end\n")
+    assert model_vs_tune.tune_log(tmp_path, "ss_cold", -20.0) == tmp_path / "spec/tune/ss_cold_temp_-20/post.log"
+    with pytest.raises(DataError, match="no tune run"):
+        model_vs_tune.tune_log(tmp_path, "ss_cold", 27.0)
