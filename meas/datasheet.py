@@ -26,7 +26,7 @@ CODES = (0, 8, 15)
 RUNS = {
     "mid": (["--at", "code=0,8,15"], "mid.dat"),
     "tune": ([], "tune_c15.dat"),
-    "model": ([], None),
+    "model": ([], "command.log"),
     "wake": ([], "wake.dat"),
     "compress": ([], "compress_dc_c15.dat"),
     "blocker": ([], "blocker_4f0.dat"),
@@ -60,9 +60,9 @@ def figures(runs, bench, corner):
     """The figures that a run printed as `name = number` (run.log and post.log), as a dict."""
     found = {}
     folder = run_folder(runs, bench, corner)
-    logs = [folder / "run.log", folder / "post.log"]
+    logs = [folder / "run.log", folder / "post.log", folder / "command.log"]
     if not any(p.is_file() for p in logs):
-        raise DataError(f"{folder}: no run.log or post.log")
+        raise DataError(f"{folder}: no run.log, post.log or command.log")
     for path in logs:
         if not path.is_file():
             continue
@@ -114,7 +114,7 @@ def plot_tune(runs, out):
         tr = figures(runs, "tune", corner)
         mo = figures(runs, "model", corner)
         f_tr = [tr[f"f0_c{c}_mhz"] for c in codes]
-        f_mo = [mo[f"model_f0_c{c}_mhz"] for c in codes]
+        f_mo = [mo[f"f0_c{c}_mhz"] for c in codes]
         ax.plot(codes, f_tr, "o", color=colour, ms=4, label=f"{corner}: transistors (extraction)")
         ax.plot(codes, f_mo, "-", color=colour, lw=1, label=f"{corner}: model")
     ax.axhline(6, color="k", lw=0.6, ls="--")
