@@ -57,7 +57,7 @@ fault).
 | power_top: code 15, enabled | <= 1.8 mW at tt | 1.775 mW | | met, extraction |
 | idd_powerdown: en low | <= 2 uA at tt, 85 C, 1.26 V | 1.31 uA | | met, extraction |
 | input_loop_pm: each virtual-ground loop, -30/0/+30 uA | >= 45 deg | 69.3 deg (ss_cold) | | met, extraction |
-| model_f0: model against transistors at code 8 | <= 5% | not in that run | 1.09 to 1.33% | met, extraction: `signoff sim signoff/mekora.toml model --corner C --samples 0 -j 1` (C = tt, ss_cold, ff_hot: 1.15 / 1.09 / 1.33%) |
+| model_f0: model against transistors at code 8 | <= 5% | not in that run | 1.08 to 1.32% | met, extraction: `signoff sim signoff/mekora.toml model --corner C --samples 0 -j 1` (C = tt, ss_cold, ff_hot: 1.13 / 1.08 / 1.32%; all 16 codes within 2.43%, doc/benches.md) |
 | noise_in (stretch): 2 MHz around f0, code 8 | <= 40 nA rms | 79.1 nA (ff_hot) | 66.7 to 79.1 nA | missed, stretch |
 | lgm_linearity (project, R1): lgm Gm line error | <= 3% | 1.75% (ff_hot) | 0.48 to 1.75% | met, schematic |
 | tdac_wake_settle (project, R5): IBB within 1% after en | <= 150 ns | 99.9 ns (ff_hot) | 40 to 100 ns | met |

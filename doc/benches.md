@@ -86,8 +86,9 @@ through the `.spiceinit` that signoff writes (`[spice] osdi`). Its steps, and wh
    1/rz + s cz + two series R-C branches, each x's Gm shape (1 + s tz) / ((1 + s tpa) (1 + s tpb)) at mid code.
    C1 and C2 with their leads are read from z's load at the centre frequency. Each code's centre is estimated
    from the loop's magnitudes (Gm of CDTA1's x1 and CDTA2's x3, the input source's share, the transfers, the
-   capacitance at z), and each Gm table entry is the bench's |Gm / shape| at that code's own centre. The
-   rest levels (vg, zref, the x levels) are the operating point at mid code. They go to `mekora_model.inc`.
+   capacitance at z), and each Gm table entry is the bench's |Gm / shape| at that code's own centre; each cz
+   table entry makes z's capacitance at that centre the bench's (it follows lgm's bias). The rest levels (vg,
+   zref, the x levels) are the operating point at mid code. They go to `mekora_model.inc`.
 3. `model/`: the model in benches/fixture.inc over the 16 codes (alterparam, reset, op, vret set, AC 0.2 to
    80 MHz, 400 points a decade); meas/response.py's band-pass figures of each.
 
@@ -113,8 +114,8 @@ that it drops into benches/fixture.inc in place of the subcircuit (`N1 ... mekor
 `.model mekora_bq mekora ...`, inside a `.subckt mekora` wrapper). `make model` compiles it
 (`openvaf model/mekora.va -o build/model/mekora.osdi`); every target that simulates depends on it, since
 signoff/mekora.toml loads it into every simulation. Its equations are the biquad's state equations (doc/design.md,
-"Signs"): iz = Hp ip - Hn in into z; z with C1 (C2) and its lead, rz, cz and two R-C branches; ix = Gm(code) x
-shape x (v(z) - zref) out of each x, with gx and cx. The code is read from d3..d0 (above vdd / 2 is 1). The
+"Signs"): iz = Hp ip - Hn in into z; z with C1 (C2) and its lead, rz, cz(code) and two R-C branches;
+ix = Gm(code) x shape x (v(z) - zref) out of each x, with gx and cx. The code is read from d3..d0 (above vdd / 2 is 1). The
 header lists what it leaves out: power-down and wake-up, supply and bias currents (iref is a 39 kohm resistor),
 noise, large signal, offsets and mismatch, the levels' move with the code, and any corner but the one whose
 parameters the bench wrote. CDTA1's p and its spare x3 carry no signal and are not in the model.
@@ -124,11 +125,15 @@ both CDTAs from the extraction), model against transistors at code 8:
 
 | corner | f0 model / transistors | f0_err_pct | Q model / transistors | model f0 at codes 0 and 15 | wall time |
 |---|---|---|---|---|---|
-| tt | 13.71 / 13.55 MHz | 1.15 | 1.92 / 1.84 | 3.86, 22.13 MHz | 2 min 21 s |
-| ss_cold | 13.51 / 13.36 MHz | 1.09 | 1.73 / 1.68 | 3.71, 22.00 MHz | 2 min 45 s |
-| ff_hot | 12.76 / 12.59 MHz | 1.33 | 2.14 / 2.03 | 3.73, 19.49 MHz | 1 min 37 s |
+| tt | 13.70 / 13.55 MHz | 1.13 | 1.92 / 1.84 | 3.78, 22.34 MHz | 1 min 47 s |
+| ss_cold | 13.51 / 13.36 MHz | 1.08 | 1.73 / 1.68 | 3.63, 22.23 MHz | 2 min 15 s |
+| ff_hot | 12.76 / 12.59 MHz | 1.32 | 2.14 / 2.03 | 3.67, 19.67 MHz | 1 min 19 s |
 
-The wall time is signoff's, with the CDTA deck and the transistor filter on two cores; the CDTA deck alone is
-most of it (transistor_runs_s). The model stays 1.1 to 1.3% above the transistors at code 8: a composition in
-Python of the bench's measured blocks, without the fitted shapes, lands 1.9% above at tt, so the open-loop
-runs, not the fits, hold most of it (not traced further).
+The wall time is signoff's, with the CDTA deck and the transistor filter on two cores (the CDTA deck is most of
+it: transistor_runs_s); it moved between 1.5 and 2.7 minutes a corner with the machine's load. Against the
+transistor `tune` bench over the 16 codes (`python3 -m meas.model_vs_tune --corners tt,ss_cold,ff_hot --out
+build/model-vs-tune --model-runs 'build/sim-model-{corner}'`, after `signoff sim signoff/mekora.toml tune --corner
+C --samples 0 -j 1 --out build/model-vs-tune/tune-C`, the same as `make model-vs-tune`): worst 1.94% at tt (code
+15), 2.43% at ss_cold (code 0), 2.08% at ff_hot (code 15); every code lies 0.7 to 2.4% above the transistors. A
+composition in Python of the bench's measured blocks, without the fitted shapes, lands 0.6 to 2.4% above the
+transistors too (1.8% at code 8, tt): the open-loop runs, not only the fits, hold the offset (not traced further).

@@ -477,7 +477,7 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   enable takes 5 to 6 s of gmin stepping, even from the previous point of a DC sweep (direct Newton fails;
   `itl1=1000` made it 20 s). Fix: one AC run a code (current into both z nodes: every Gm), the input runs at mid
   code only, one operating point for the levels, and the transistor filter's `mid` deck on a second core:
-  2 min 6 s to 2 min 40 s a corner.
+  1 min 19 s to 2 min 45 s a corner.
 - An input taken as Rin || Cin missed the bench by 6% rms over 1 to 32 MHz, and z as rz || cz by 4%: the inputs are
   inductive (about 1.7 uH at 1 MHz, their resistance rising from 120 to 240 ohm with frequency) and z's
   capacitance falls from 320 fF at 1 MHz to 170 fF at 32 MHz. Fix: (r0 + s l0 + r1 || s l1) || cin for each input
@@ -486,8 +486,17 @@ tone); the first one matched `signoff sim signoff/mekora.toml wake --corner tt -
   at tt / ss_cold / ff_hot, `signoff sim signoff/mekora.toml model --corner C --samples 0 -j 1`) but the model's Q
   was 2.06 against the transistors' 1.84 at tt (11.6% high). Cause: |Gm| rises 2% from 5 to 20 MHz at mid code and
   its lag grows faster than one pole's; a Python composition of the measured blocks gave Q 1.92. Fix: each x path
-  as (1 + s tz) / ((1 + s tpa) (1 + s tpb)), fitted over the band (0.2% rms): Q 1.94 at tt, f0 error 1.25%.
+  as (1 + s tz) / ((1 + s tpa) (1 + s tpb)), fitted over the band (0.2% rms): Q 1.94 at tt, f0 error 1.25%
+  (Q 1.92 / 1.73 / 2.14 against 1.84 / 1.68 / 2.03 at tt / ss_cold / ff_hot with the later fixes).
 - The servos held z1 3 mV above its rest in the filter (0.6852 against 0.6821 V at tt): a servo holds z where its
   own x carries its own CDTA's z offset, while in the filter CDTA1's x1 carries the difference of the two offsets.
   Fix: a bench current ioff1 into n1, set from the first operating point to CDTA2's servo current: z1 0.6820 V,
   f0 error 1.15% at tt.
+- Against the transistor `tune` bench at tt the model's f0 erred 3.6% at code 0, falling to 0.8 to 1.2% at codes 8
+  to 15 (`python3 -m meas.model_vs_tune --corners tt --model-runs 'build/sim-model-{corner}'`). Cause: z's
+  capacitance follows lgm's bias (at 4 MHz about 285 fF at code 0 against 250 fF at code 8) while the model took
+  mid code's for every code. Fix: cz as a table of 16 per z, set at each code's centre: worst code 1.94 / 2.43 /
+  2.08% at tt / ss_cold / ff_hot (was 3.64 / 4.58 / 3.17%, `python3 -m meas.model_vs_tune --corners
+  tt,ss_cold,ff_hot --model-runs 'build/sim-model-{corner}'`). Left: every code 0.7 to 2.4% high; matching each
+  code's Gm phase at its centre as well (a time scale per code on the Gm shape, tried in Python on the ss_cold
+  bench data) left code 0 as it was and raised code 15, so it was not kept.
