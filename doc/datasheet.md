@@ -125,14 +125,102 @@ Input-referred noise density at code 8 (`noise` bench, `.noise` with the input s
 
 ![noise](ds_noise.png)
 
-## Using the model
+## The model and the leapfrog
 
-LEAPFROG_AND_MODEL
+### The Verilog-A model
+
+`model/mekora.va` is a small-signal behavioural view of the biquad with the IP's own pins in the IP's order, so it
+drops into your testbench where the subcircuit goes. `make model` compiles it with OpenVAF to
+`build/model/mekora.osdi`; load that file in ngspice (`osdi build/model/mekora.osdi` in `.spiceinit`, or the
+configuration's `[spice] osdi`) and instantiate it as `N1 in lp bp iref en d0 d1 d2 d3 vdd vss mekora_bq` with
+`.model mekora_bq mekora` and the parameters of one corner. Its equations are the biquad's state equations above:
+each CDTA's inputs are virtual grounds with their measured impedance, `z` carries its capacitor unit(s) with the
+lead, its resistance and capacitance, and each `x` output gives `Gm(code)` times `v(z) - zref` through a measured
+excess-phase shape. The `model` bench writes a parameter set for each corner (`mekora_model.inc` in its run folder)
+from block runs of the drawn CDTA's extraction with the real tdac and enable at that corner.
+
+Use it for what the transistors are too slow for: the full 16-code sweep at every corner, system simulations of the
+receiver's channel. It does not model power-down or wake-up, supply current, noise, large signal (compression,
+HD3, the z swing limits), offsets and mismatch, or any corner but the one whose parameters it was given.
+
+MODEL_TABLE
+
+### The sixth-order leapfrog low-pass
+
+`spice/leapfrog.spice` (subcircuit `leapfrog`, pins `in lp iref en d0 d1 d2 d3 vdd vss`) is a sixth-order
+current-mode leapfrog low-pass built from the same CDTA cell (six instances), the same capacitor unit with its lead
+(3, 8, 11, 11, 8 and 3 units: a Butterworth ladder with equal terminations, scaled by 5.715 units per normalised
+farad), three tdacs on the same code and one enable. Butterworth because the CDTA's leftover excess phase peaks a
+ladder's band edge, and a maximally flat prototype with pole Q at most 1.93 peaks least (1 deg of lag an
+integrator at the cut-off peaks it by 0.33 dB, a 0.1 dB Chebyshev by 1.2 dB). The three tdacs share your `iref`
+node, into which you push 3 x 10 uA. Its -3 dB frequency is about 0.39 times the biquad's centre at the same
+code; its DC gain is -6 dB (the doubly terminated ladder's 1/2). The project sets its rows from the prototype
+(the specification gives the leapfrog no limits yet):
+
+| row | limit | why | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+LEAPFROG_ROWS
+
+Its power is about three times the biquad's: 3.55 / 2.95 / 4.14 mW at code 0 (tt / ss_cold / ff_hot, the
+bench's enabled operating point). Not yet checked on the leapfrog: wake-up, large signal, noise, mismatch and the
+temperature ends within a corner; it has no layout of its own (its CDTAs simulate the drawn cell's extraction).
+
+![leapfrog](leapfrog_tt.png)
 
 ## What changed in the move from the +-1.1 V original to 1.2 V
 
-MOVE_SECTION
+The CDTA follows the NMOS-only CDTA of Hu et al., "A Wideband Linear Tunable CDTA and its Application in Field
+Programmable Analogue Array" (section 2.1; its Table II gives the measured figures at +-1.1 V: 23.5 ohm at p and
+n, 175 kohm at z, 216 kohm at x, Gm 69.6 uS to 1.525 mS for IBB of 20 to 200 uA, 2.38 mW). Mekora runs the same
+signal path from a single 1.14 to 1.26 V supply, about half the original's 2.2 V. Four things changed, and why:
+
+**Cascoded mirrors lost to headroom.** With `p` and `n` held at 0.20 to 0.30 V and `z` resting at 0.55 to 0.79 V
+with +-150 mV of swing under 1.14 V, neither the input copy mirrors nor the z source nor the x-output mirrors have
+room for a cascode. Mekora holds the copies' drains at the virtual-ground level instead (a level-shifted copy
+and diode), regulates only the one node where the gain is made (the y node's cascode MK, by a loop), and makes
+the z source long (4.5 um) and quiet. What it costs, each shown by a figure: z's resistance in the filter is about
+310 kohm at code 0 (the diagnosis of design review R8, doc/failures.md), so Q at code 0 is 1.24 to 1.32 against its
+1.5 floor (R8); the x outputs' resistance is 40 to 196 kohm at 0.25 V and their Gm moves 2 to 11% between 0.2
+and 0.8 V (block runs `lgm_gm`, `lgm_ac`); and the unregulated mirrors' offsets spread Q at mid code with sigma
+Q_SIGMA over 30 mismatch samples (row q_mid_sigma, 0.10 wanted; R7).
+
+**A square law weakened by short channels.** The original's Gm is linear in IBB because its squaring active
+resistor follows the square law with a drive of VDD - Vth. At 1.2 V that drive is about 0 V and moves 2.4 times
+over the corners, so Mekora's squaring resistor takes its value from a fixed current (`ibr`, 7 uA) at its own
+common mode: Vth cancels and Gm/IBB follows device ratios and the square root of mobility. The square law itself
+holds only with longer channels (0.5 um pairs): Gm stays within LGM_LIN of the line through codes 0 and 15 in
+small signal (row lgm_linearity, 3%) and the band-pass centre within TUNE_LIN of the line through the end codes
+(row tune_linearity, 6%), but with z swinging +-150 mV the pairs compress: the large-signal Gm is 12.3 to 15.1%
+off the line (block run `lgm_gm`), and the input level for 1 dB compression at f0 falls to about 4 to 7 uA at
+code 0 ("Signal range" above; R10).
+
+**Capacitors brought on chip.** C1 and C2 are `cap_cmim` units on the die (five 25 um squares, 0.94 pF each, about
+3100 um2), so their +-10% corner moves f0 by -+5% untrimmed, and the code's span has to cover it: IBB = 1 uA x
+(4 + code) places f0 at code 0 at F0_LO MHz or below and at code 15 at F0_HI MHz or above over the corners and
+both temperature ends (rows f0_code0, f0_code15). Each unit's 1.45 kohm rppd lead takes back the CDTAs' excess
+phase at the capacitor itself; the lead follows the resistor and MIM corners while the lag follows the
+transistors, and the two part with the code: Q at code 15 is 2.33 to 3.17 (R8).
+
+**Power-down added.** The `enable` block gates every branch and drives every gate to its off rail: at most
+IDD_PD from `vdd` at 85 C, 1.26 V (row idd_powerdown, 2 uA). At the rising edge of `en` its 20 to 60 ns kick
+pre-charges the slow bias nodes and z, so the band-pass output is within 1 dB of its final amplitude WAKE after
+the edge (row wake_settle, 500 ns), though the input's 2 kohm source still carries up to IRET at ss_cold while the
+virtual grounds engage (row wake_iret_peak, 20 uA; R9).
 
 ## Known shortfalls
 
-SHORTFALLS
+What Mekora does not yet meet, as `signoff/pending` lists it (each with its recorded attempts in
+doc/failures.md):
+
+- **Q over the codes (design review R8).** The specification holds Q to 1.5 to 2.5 at mid code only, and that is
+  met; across the codes Q runs from 1.24 to 1.32 at code 0 to 2.33 to 3.17 at code 15. Expect a wider band at
+  the low codes and some peaking (up to 5 dB on the band-pass at ff_hot) at the top codes.
+- **Q spread with mismatch (R7).** Sigma Q_SIGMA at mid code over 30 samples against the project's 0.10; every
+  sample stays inside 1.5 to 2.5 (row q_mid_mismatch).
+- **The input's current at wake-up (R9).** Up to IRET flows in your source's 2 kohm at ss_cold for a few tens of
+  ns after `en` rises (20 uA wanted); at tt it is about IRET_TT.
+- **An out-of-band tone (R12).** A 30 uA tone at 2 f0 or 4 f0 moves the band-pass gain of a 5 uA tone at f0 by
+  up to BLOCKER at ss_cold (1 dB wanted).
+- **Noise (stretch).** NOISE rms over 2 MHz around f0 against the stretch goal of 40 nA.
+- **The simulator's rshunt.** Every node has 1 Gohm to ground in the sign-off's simulations (R11): without it the
+  enabled operating point is not found at ss_cold.
