@@ -139,8 +139,13 @@ R9, the kick's release
   ``wake_settle`` 211 to 252 ns and ``glitch_settle`` 238 to 288 ns, met.
 
 R10, the signal range against the code
-  Covered by: ``compress`` bench (printed, no bar): input at f0 for 1 dB compression of the band-pass and the DC
-  input range at codes 0, 8 and 15. Result at tt (first cut): 4.0 / 20.0 / 16.7 uA and 4 / 26.5 / 40 uA or more.
+  Covered by: ``compress`` bench (printed, no bar; ``signoff run`` skips it, as no row uses it): input at f0 for 1 dB compression of the
+  band-pass and the DC input range at codes 0, 8 and 15; the datasheet states both with their curve (doc/datasheet.md,
+  "Signal range"). Result (``signoff sim signoff/mekora.toml compress --corner tt,ss_cold,ff_hot --samples 0``,
+  extraction, build/datasheet): 1 dB point 5.95 to 6.68 uA at code 0, 18.3 to 28.8 uA at code 8, 18.0 to 26.9 uA at
+  code 15; DC range +-4.5 to 6 uA at code 0, +-29.5 to 33 uA at code 8, at least +-40 uA at code 15. The code-0
+  range is not widened (the review's fix of a fixed overdrive or degeneration was not attempted); at code 15 the
+  gain expands by up to 3.4 dB at 16 uA before it compresses.
 
 R11, smaller points
   Covered by: power-down ties on every floating node (cds MSW12 to MSW23, lgm MDT1 to MDT18, tdac MPU, CDTA1's p

@@ -84,6 +84,12 @@ def _plt():
     return plt
 
 
+def _save(plt, fig, path):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def plot_response(runs, out):
     plt = _plt()
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100, sharey=True)
@@ -101,14 +107,12 @@ def plot_response(runs, out):
         ax.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("output / input current (dB)")
     axes[0].legend(fontsize=7, title="solid tt, dashed ss_cold, dotted ff_hot", title_fontsize=6)
-    fig.tight_layout()
-    fig.savefig(out / "ds_response.png")
-    plt.close(fig)
+    _save(plt, fig, out / "ds_response.png")
 
 
 def plot_tune(runs, out):
     plt = _plt()
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(8, 3.8), dpi=100)
     codes = np.arange(16)
     for corner, colour in zip(CORNERS, ("tab:green", "tab:blue", "tab:red")):
         tr = figures(runs, "tune", corner)
@@ -117,6 +121,12 @@ def plot_tune(runs, out):
         f_mo = [mo[f"f0_c{c}_mhz"] for c in codes]
         ax.plot(codes, f_tr, "o", color=colour, ms=4, label=f"{corner}: transistors (extraction)")
         ax.plot(codes, f_mo, "-", color=colour, lw=1, label=f"{corner}: model")
+        for temp, mark in (("-20", "v"), ("85", "^")):
+            end = run_folder(runs, "tune", f"{corner}_temp_{temp}")
+            if end.is_dir():
+                te = figures(runs, "tune", f"{corner}_temp_{temp}")
+                ax.plot(codes, [te[f"f0_c{c}_mhz"] for c in codes], mark, color=colour, ms=2.5, alpha=0.6,
+                        label=f"{corner} at {temp} C: transistors")
     ax.axhline(6, color="k", lw=0.6, ls="--")
     ax.axhline(14, color="k", lw=0.6, ls="--")
     ax.text(0.2, 6.3, "code 0 at or below 6 MHz", fontsize=7)
@@ -124,10 +134,8 @@ def plot_tune(runs, out):
     ax.set_xlabel("code d3..d0")
     ax.set_ylabel("band-pass centre (MHz)")
     ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=6)
-    fig.tight_layout()
-    fig.savefig(out / "ds_tune.png")
-    plt.close(fig)
+    ax.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    _save(plt, fig, out / "ds_tune.png")
 
 
 def plot_wake(runs, out, tone=10e6, edge=200.5e-9):
@@ -153,9 +161,7 @@ def plot_wake(runs, out, tone=10e6, edge=200.5e-9):
     for ax in axes:
         ax.grid(True, alpha=0.3)
     axes[0].set_xlim(-50, 700)
-    fig.tight_layout()
-    fig.savefig(out / "ds_wake.png")
-    plt.close(fig)
+    _save(plt, fig, out / "ds_wake.png")
 
 
 def plot_compress(runs, out):
@@ -191,9 +197,7 @@ def plot_compress(runs, out):
     axes[1].legend(fontsize=6)
     for ax in axes:
         ax.grid(True, which="both", alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "ds_compress.png")
-    plt.close(fig)
+    _save(plt, fig, out / "ds_compress.png")
 
 
 def plot_blocker(runs, out):
@@ -210,9 +214,7 @@ def plot_blocker(runs, out):
     ax.set_ylabel("gain change of a 5 uA tone at f0 (dB)")
     ax.grid(True, axis="y", alpha=0.3)
     ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "ds_blocker.png")
-    plt.close(fig)
+    _save(plt, fig, out / "ds_blocker.png")
 
 
 def plot_noise(runs, out):
@@ -227,9 +229,7 @@ def plot_noise(runs, out):
     ax.set_ylabel("input-referred noise (pA/sqrt(Hz))")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "ds_noise.png")
-    plt.close(fig)
+    _save(plt, fig, out / "ds_noise.png")
 
 
 PLOTS = {"response": (plot_response, ("mid",)), "tune": (plot_tune, ("tune", "model")),

@@ -82,14 +82,14 @@ def main(argv=None):
     # signoff sim exits non-zero when a row is missed; the plot is wanted all the same, so only a run that
     # left no fresh mid.dat is an error.
     (RUN / "mid.dat").unlink(missing_ok=True)
-    subprocess.run(["signoff", "sim", "signoff/mekora.toml", "mid", "--corner", "tt", "--samples", "0", "--schematic"],
+    subprocess.run(["signoff", "sim", "signoff/mekora.toml", "mid", "--corner", "tt", "--samples", "0"],
                    check=False)
     freq, (bp, lp) = read_wrdata(RUN / "mid.dat", 2)
     f0, pk, q = bandpass(freq, bp)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     png = out / "mekora_mid_tt.png"
-    plot(freq, bp, lp, png, f"Mekora, schematic, tt 1.2 V 27 C, code 8: f0 {f0/1e6:.2f} MHz, Q {q:.2f}")
+    plot(freq, bp, lp, png, f"Mekora, CDTA extraction, tt 1.2 V 27 C, code 8: f0 {f0/1e6:.2f} MHz, Q {q:.2f}")
     print(f"wrote {png}")
     leapfrog(out, Path(args.doc))
 

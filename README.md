@@ -32,46 +32,26 @@ C1 is one 0.94 pF `cap_cmim` unit and C2 four of them, each unit with a 1.45 koh
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/mekora.toml` (signoff 1.6c), made by `.ci/run` on a fresh
-clone of commit 602f585 on 2026-12-23 (15.9 minutes). Both CDTAs of the filter are simulated from the drawn cell's
-extraction (`layout/cdta.tcl`, capacitance only); tdac and enable from their xschem netlists, hence signoff's
-"on the schematic" label. The block rows (R1, R5, the local loops) come from the blocks' schematics. No figure
-comes from a model (model/mekora.va was built after that run; its own bench `model` is in doc/benches.md). Corners: tt (1.2 V, 27 C); ss_cold (ss, 1.14 V, -20 C, R and C high); ff_hot
-(ff, 1.26 V, 85 C, R and C low); the tuning rows also at -20 C and 85 C at each corner. The run ended
-`SIGNOFF OPEN`: what is not met or not built is in `signoff/pending`. The CDTA alone, `signoff run
-signoff/cdta.toml`, ended `SIGNOFF PASS` in the same CI run (DRC, LVS, its p-to-z gain row, the planted layout
-fault).
+The full table of results, each figure with its limit, corner, source (model, schematic or extraction) and run,
+is in the datasheet, doc/datasheet.md ("Results"). It comes from one run, `signoff run signoff/mekora.toml`
+(signoff 1.6c), made by `.ci/run` on a fresh clone of commit c11b034 on 2026-12-23 (21.8 minutes for the whole CI
+run). In short:
 
-| row | limit | worst (where) | range over the runs | status |
-|---|---|---|---|---|
-| f0_code0: band-pass centre at code 0 | <= 6 MHz | 4.83 MHz (ff_hot, -20 C) | 2.79 to 4.83 MHz | met, extraction |
-| f0_code15: band-pass centre at code 15 | >= 14 MHz | 15.77 MHz (ss_cold, 85 C) | 15.77 to 28.6 MHz | met, extraction |
-| tune_linearity: departure from the line through codes 0 and 15 | <= 6% | 5.74% (ff_hot, 85 C) | 0.92 to 5.74% | met, extraction |
-| tune_linearity_tt (stretch) | <= 3% at tt | 1.10% (tt) | | met, stretch |
-| q_mid: band-pass Q at code 8 | 1.5 to 2.5 | 1.68 (ss_cold) | 1.68 to 2.03 | met, extraction |
-| q_mid_mismatch: 30 fixed-seed samples at tt | 1.5 to 2.5 | 2.40 (sample 10) | 1.63 to 2.40 | met, extraction |
-| bp_gain_tt: 10 uA, 10 MHz tone, code 8, whole circuit in transient | -4 to 2 dB at tt | -3.06 dB | | met, extraction |
-| bp_gain: the same at every corner | -8 to 3 dB | -1.09 dB (ff_hot) | -3.30 to -1.09 dB | met, extraction |
-| wake_settle: 1 dB settling after a 1 ns enable edge | <= 500 ns | 252 ns (ff_hot) | 211 to 252 ns | met, extraction |
-| hd3_lp: 10 uA peak at 2 MHz, code 8 | <= -40 dBc | -56.5 dBc (ff_hot) | -63.6 to -56.5 dBc | met, extraction |
-| power_top: code 15, enabled | <= 1.8 mW at tt | 1.775 mW | | met, extraction |
-| idd_powerdown: en low | <= 2 uA at tt, 85 C, 1.26 V | 1.31 uA | | met, extraction |
-| input_loop_pm: each virtual-ground loop, -30/0/+30 uA | >= 45 deg | 69.3 deg (ss_cold) | | met, extraction |
-| model_f0: model against transistors at code 8 | <= 5% | not in that run | 1.08 to 1.32% | met, extraction: `signoff sim signoff/mekora.toml model --corner C --samples 0 -j 1` (C = tt, ss_cold, ff_hot: 1.13 / 1.08 / 1.32%; all 16 codes within 2.43%, doc/benches.md) |
-| noise_in (stretch): 2 MHz around f0, code 8 | <= 40 nA rms | 79.1 nA (ff_hot) | 66.7 to 79.1 nA | missed, stretch |
-| lgm_linearity (project, R1): lgm Gm line error | <= 3% | 1.75% (ff_hot) | 0.48 to 1.75% | met, schematic |
-| tdac_wake_settle (project, R5): IBB within 1% after en | <= 150 ns | 99.9 ns (ff_hot) | 40 to 100 ns | met |
-| kick_width (project): the one-shot | 20 to 60 ns | 28.2 ns (ff_hot) | 28.2 to 44.8 ns | met |
-| blocker_gain_shift (project, R12): 30 uA at 2 f0 or 4 f0 | <= 1 dB | 1.16 dB (ss_cold) | 0.42 to 1.16 dB | missed (pending) |
-| cds_local_loops_pm (project): y and a-node loops | >= 45 deg | 52.4 deg (ff_hot) | 52.4 to 56.9 deg | met, schematic |
-| q_mid_sigma (project, R7): sigma of Q over the 30 samples | <= 0.10 | 0.210 (tt) | | missed (pending) |
-| lgm_local_loops_pm (project) | >= 45 deg | 82.6 deg (tt) | 82.6 to 84.9 deg | met, schematic |
-| wake_iret_peak (project, R9): peak in the source's 2 kohm after en | <= 20 uA | 59.5 uA (ss_cold) | 13.2 to 59.5 uA | missed (pending) |
-| glitch_settle (project, R9): 30 ns low pulse on en | <= 500 ns | 288 ns (ff_hot) | 238 to 288 ns | met, extraction |
+- `signoff run signoff/cdta.toml` (the drawn CDTA: DRC, LVS, its p-to-z gain row, the planted layout fault):
+  `SIGNOFF PASS`.
+- `signoff run signoff/mekora.toml`: `SIGNOFF OPEN`. Every locked row of the specification is met at the three
+  corners (tuning span, tuning line, Q at mid code and over the 30 mismatch samples, the main function, wake-up,
+  HD3, power, power-down, the input loops, and the model's agreement, 1.08 to 1.32%); the stretch row on noise is
+  missed (79.1 nA against 40). Of the project's own rows, q_mid_sigma (0.210 against 0.10), wake_iret_peak
+  (59.5 uA at ss_cold against 20) and blocker_gain_shift (1.16 dB at ss_cold against 1) are missed, and listed
+  with their attempts in `signoff/pending`; the leapfrog's four rows are met. Both planted circuit faults are caught.
+- Not in any row: Q over the codes (design review R8) is 1.24 to 1.32 at code 0 and up to 3.17 at code 15,
+  listed in `signoff/pending`.
 
-![Low-pass and band-pass response at tt, code 8](doc/mekora_mid_tt.png)
+![Band-pass and low-pass response at codes 0, 8 and 15](doc/ds_response.png)
 
-The plot was written by `make sim` (meas/showcase.py, from the `mid` bench at tt) on the first cut's schematic and is not yet redrawn from the extracted circuit.
+The plot is the datasheet's (doc/datasheet.md, "Curves"): `make datasheet` from the `mid` bench at codes 0, 8 and
+15 at the three corners (solid tt, dashed ss_cold, dotted ff_hot), on the drawn CDTA's extraction.
 
 ## Pins
 
@@ -94,6 +74,11 @@ Two commands do all the set-up and the work on a fresh machine with the tools be
                  # the leapfrog at codes 0, 8, 15: build/sim/leapfrog_tt.png and doc/leapfrog_tt.png
     make test    # the README's test command: measurement tests, then `signoff run` on each configuration
 
+Further targets, outside CI: `make model` (the Verilog-A model, which every simulating target builds first),
+`make datasheet` (the datasheet's curves, doc/ds_*.png, from signoff sim runs at the three corners, about 25
+minutes), `make model-vs-tune` (the model against the transistors at all 16 codes), `make schematic-png` (cds and lgm
+as PNGs; needs xvfb-run), `make layout-png`, `make crossings`.
+
 One bench at one corner, while designing (its figures and the rows they meet, not a sign-off):
 
     make netlist && signoff sim signoff/mekora.toml mid --corner tt --samples 0
@@ -102,7 +87,7 @@ The corners are `tt`, `ss_cold` and `ff_hot` (signoff/mekora.limits.toml); `--at
 `--samples 30` runs the fixed-seed mismatch samples. The crossings of the specification's ranges are further
 corners in benches/crossings.toml (`signoff sim benches/crossings.toml tune --corner ff_wcs --samples 0`).
 
-`.ci/run` installs what the project imports (pip: numpy, scipy, pytest, matplotlib; apt: make if it is missing)
+`.ci/run` installs what the project imports (pip: numpy, scipy, pytest, matplotlib; apt: make and patch if missing)
 and runs `make test`.
 
 Tools the project needs, on the machine: ngspice 45, xschem, OpenVAF (the model), the IHP SG13G2 kit under `$PDK_ROOT`, and
@@ -122,10 +107,12 @@ not built yet, which CI prints.
 | `model/` | `mekora.va`, the biquad's Verilog-A model (small signal; `make model` compiles it), whose parameters the `model` bench measures at each corner (doc/benches.md) |
 | `meas/` | measurement scripts (Python, numpy and scipy) that the benches' `post` runs; `tests/` their tests |
 | `signoff/` | `mekora.limits.toml` (the locked limits, a copy), `mekora.toml` (cells, benches), `pending` |
-| `doc/` | design notes, the design review table, design failures, plots |
+| `doc/` | the datasheet, design notes, the design review table, design failures, plots |
 
 ## Documents
 
+- doc/datasheet.md: the user guide: pins, operating conditions, results with their runs, curves, the model, the
+  leapfrog, what changed in the move to 1.2 V, and what is not met.
 - doc/design.md: ports, currents, levels, signs and budgets the blocks are built to.
 - doc/design_review.rst: each finding of the design reviews, the test or run that covers it and its result.
 - doc/failures.md: each design failure met, its cause and fix.

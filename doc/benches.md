@@ -75,7 +75,7 @@ that fell back to a transient, or an ngspice error.
 
 ### meas/showcase.py: `make sim`: the filter at typical, mid code; a plot of its lp and bp responses; the leapfrog.
 
-Runs the `mid` bench through `signoff sim` (typical corner, schematic), then plots |bp / iin| and |lp / iin|
+Runs the `mid` bench through `signoff sim` (typical corner, the CDTA's extraction), then plots |bp / iin| and |lp / iin|
 from the run's mid.dat into OUT/mekora_mid_tt.png and prints the bench's figures. Then runs the `leapfrog` bench
 (`signoff sim signoff/mekora.toml leapfrog --corner tt --samples 0 -j 1`, on the CDTA's extraction, as signed
 off: `make sim` builds the layout first) and plots |lp / iin| at codes 0, 8 and 15 into OUT/leapfrog_tt.png and,

@@ -80,7 +80,7 @@ The drawn CDTA (`make layout-png`; both CDTAs of the filter simulate its extract
 | input source | 2 kohm in parallel with 1 pF | the mixer's output as the benches model it |
 | output loads | 500 ohm in parallel with 0.5 pF, to 0.6 V | each of `lp` and `bp` |
 | code and `en` edges | 1 ns, through 1 kohm | as the benches drive them |
-| signal at the input | see "Signal range": about 4 uA at f0 at code 0, 15 to 20 uA at codes 8 and 15 | the z nodes swing iin Q / Gm |
+| signal at the input, at f0 | 1 dB compression at 6.0 to 6.7 uA peak at code 0, 18 to 29 uA at codes 8 and 15 | at code 15 the band-pass gain first rises, by 1 dB near 8 to 10 uA (see "Curves"); the z nodes swing iin Q / Gm |
 
 The sign-off corners: `tt` (typical, 1.2 V, 27 C); `ss_cold` (slow MOS, 1.14 V, -20 C, resistors and MIM
 capacitance high); `ff_hot` (fast MOS, 1.26 V, 85 C, resistors and capacitance low). The tuning rows are also run
@@ -88,13 +88,56 @@ at -20 C and 85 C at each corner.
 
 ## Results
 
-RESULTS_TABLE
+Every figure in this table comes from one run, `signoff run signoff/mekora.toml` (signoff 1.6c), made by `.ci/run`
+on a fresh clone of commit c11b034 on 2026-12-23 (the whole CI run took 21.8 minutes). "Extraction" means both
+CDTAs of the filter are simulated from the drawn cell's extraction (capacitance only) with tdac and enable from
+their schematics, which signoff labels "on the schematic" since those two have no layout; "schematic" means a
+block bench on the block's xschem netlist; "model" is the Verilog-A model's figure against the extraction's. The
+run ended `SIGNOFF OPEN`: every row it did not meet is listed in `signoff/pending` (see "Known shortfalls"). The
+drawn CDTA alone, `signoff run signoff/cdta.toml`, ended `SIGNOFF PASS` in the same CI run (DRC, LVS, its p-to-z
+gain row, the planted layout fault), and the planted circuit faults were both caught (check `faults`).
+
+| row | limit | worst (corner) | range over the runs | from | status |
+|---|---|---|---|---|---|
+| f0_code0: band-pass centre at code 0 | <= 6 MHz | 4.83 MHz (ff_hot, -20 C) | 2.79 to 4.83 MHz | extraction | met |
+| f0_code15: band-pass centre at code 15 | >= 14 MHz | 15.77 MHz (ss_cold, 85 C) | 15.77 to 28.60 MHz | extraction | met |
+| tune_linearity: departure from the line through codes 0 and 15 | <= 6% | 5.74% (ff_hot, 85 C) | 0.92 to 5.74% | extraction | met |
+| tune_linearity_tt (stretch) | <= 3% at tt | 1.10% | | extraction | met |
+| q_mid: band-pass Q at code 8 | 1.5 to 2.5 | 1.68 (ss_cold) | 1.68 to 2.03 | extraction | met |
+| q_mid_mismatch: 30 fixed-seed samples at tt | 1.5 to 2.5 | 2.40 (sample 10) | 1.63 to 2.40 | extraction | met |
+| bp_gain_tt: 10 uA, 10 MHz tone, code 8, transient | -4 to 2 dB at tt | -3.06 dB | | extraction | met |
+| bp_gain: the same at every corner | -8 to 3 dB | -1.09 dB (ff_hot) | -3.30 to -1.09 dB | extraction | met |
+| wake_settle: 1 dB settling after a 1 ns `en` edge, code 8 | <= 500 ns | 252 ns (ff_hot) | 211 to 252 ns | extraction | met |
+| hd3_lp: 10 uA peak at 2 MHz, code 8 | <= -40 dBc | -56.5 dBc (ff_hot) | -63.6 to -56.5 dBc | extraction | met |
+| power_top: code 15, enabled | <= 1.8 mW at tt | 1.775 mW | | extraction | met |
+| idd_powerdown: `en` low | <= 2 uA at tt, 85 C, 1.26 V | 1.31 uA | | extraction | met |
+| input_loop_pm: each virtual-ground loop, -30/0/+30 uA | >= 45 deg | 69.3 deg (ss_cold) | 69.3 to 75.4 deg | extraction | met |
+| model_f0: model against transistors at code 8 | <= 5% | 1.32% (ff_hot) | 1.08 to 1.32% | model | met |
+| noise_in (stretch): 2 MHz around f0, code 8 | <= 40 nA rms | 79.1 nA (ff_hot) | 66.7 to 79.1 nA | extraction | missed (stretch) |
+| lgm_linearity (project, R1): Gm against the line through codes 0 and 15 | <= 3% | 1.75% (ff_hot) | 0.48 to 1.75% | schematic | met |
+| tdac_wake_settle (project, R5): IBB within 1% after `en` | <= 150 ns | 99.9 ns (ff_hot) | 40.1 to 99.9 ns | schematic | met |
+| kick_width (project): the wake-up one-shot | 20 to 60 ns | 28.2 ns (ff_hot) | 28.2 to 44.8 ns | schematic | met |
+| blocker_gain_shift (project, R12): 30 uA at 2 f0 or 4 f0 | <= 1 dB | 1.16 dB (ss_cold) | 0.42 to 1.16 dB | extraction | missed |
+| cds_local_loops_pm (project): y and a-node loops | >= 45 deg | 52.4 deg (ff_hot) | 52.4 to 56.9 deg | schematic | met |
+| q_mid_sigma (project, R7): sigma of Q over the 30 samples | <= 0.10 | 0.210 (tt) | | extraction | missed |
+| lgm_local_loops_pm (project) | >= 45 deg | 82.6 deg (tt) | 82.6 to 84.9 deg | schematic | met |
+| wake_iret_peak (project, R9): peak in the source's 2 kohm after `en` | <= 20 uA | 59.5 uA (ss_cold) | 13.2 to 59.5 uA | extraction | missed |
+| glitch_settle (project, R9): after a 30 ns low pulse on `en` | <= 500 ns | 288 ns (ff_hot) | 238 to 288 ns | extraction | met |
+| leapfrog_f3db_code0 (project) | <= 2.1 MHz | 1.47 MHz (tt) | 1.36 to 1.47 MHz | extraction | met |
+| leapfrog_f3db_code15 (project) | >= 4.9 MHz | 8.34 MHz (ff_hot) | 8.34 to 8.96 MHz | extraction | met |
+| leapfrog_ripple (project) | <= 1 dB | 0.91 dB (ff_hot) | 0.03 to 0.91 dB | extraction | met |
+| leapfrog_att2 (project): attenuation at twice the cut-off | >= 30.1 dB | 34.7 dB (ss_cold) | 34.7 to 35.4 dB | extraction | met |
+
+Not in the locked table but stated here (design review R8, from `signoff sim signoff/mekora.toml mid --corner
+tt,ss_cold,ff_hot --samples 0 --at code=0,4,12,15` on the same circuit): Q is 1.24 to 1.32 at code 0 and 2.33 to
+3.17 at code 15.
 
 ## Curves
 
 Each curve is drawn by `make datasheet` (meas/datasheet.py) from `signoff sim signoff/mekora.toml BENCH --corner
 tt,ss_cold,ff_hot --samples 0` runs of the project's own benches on the drawn CDTA's extraction (tdac and enable
-from their schematics), CURVES_RUN.
+from their schematics), run on 2026-12-23 on the circuit of commit c11b034 (the filter, the CDTA's layout and
+every block netlist unchanged since commit 3001d36). Runs and plots: `make datasheet`; `--plot-only` redraws.
 
 Band-pass and low-pass response at codes 0, 8 and 15 (`mid` bench at those codes):
 
@@ -115,6 +158,13 @@ the input level for 1 dB compression with the low-pass DC input span (the DC inp
 DC gain stays within 1 dB) against the code (`compress` bench):
 
 ![signal range](ds_compress.png)
+
+From these runs: the 1 dB compression point at f0 is 6.55 / 5.95 / 6.68 uA at code 0, 25.4 / 28.8 / 18.3 uA at
+code 8 and 25.3 / 26.9 / 18.0 uA at code 15 (tt / ss_cold / ff_hot); the DC input range is +-6 / 4.5 / 6 uA at
+code 0, +-33 / 29.5 / 30 uA at code 8, and at least +-40 uA at code 15 (the sweep's end). The range shrinks at
+the low codes because the z swing, iin Q / Gm, grows as 1/IBB while the transconductor's input range does not.
+At codes 8 and 15 the gain expands before it compresses (at code 15 by 2.7 dB at 16 uA at tt and 3.4 dB at
+ss_cold): keep the wanted tone near or under 8 uA at f0 if you need its gain within 1 dB at every code.
 
 In-band gain change under an out-of-band tone (design review R12): a 5 uA tone at f0 with a 30 uA tone at 2 f0 or
 4 f0, code 8 (`blocker` bench; the project's bar is 1 dB):
@@ -143,7 +193,20 @@ Use it for what the transistors are too slow for: the full 16-code sweep at ever
 receiver's channel. It does not model power-down or wake-up, supply current, noise, large signal (compression,
 HD3, the z swing limits), offsets and mismatch, or any corner but the one whose parameters it was given.
 
-MODEL_TABLE
+The model against the transistors (`signoff sim signoff/mekora.toml model --corner tt,ss_cold,ff_hot --samples 0
+-j 3`, into build/datasheet, the runs the curves are drawn from; transistors: both CDTAs from the drawn cell's
+extraction). The last column compares the model's 16 codes with the transistor `tune` bench at the same corner
+(`python3 -m meas.model_vs_tune`, the comparison `make model-vs-tune` makes, on runs of the same circuit; no bar,
+the aim is 2%):
+
+| corner | f0 at code 8, model / transistors | f0_err_pct (row model_f0, 5%) | Q at code 8, model / transistors | model at code 0 / 15: f0, Q | worst f0 error over the 16 codes |
+|---|---|---|---|---|---|
+| tt | 13.70 / 13.55 MHz | 1.13 | 1.92 / 1.84 | 3.78 MHz, 1.42 / 22.34 MHz, 2.56 | 1.94% (code 15) |
+| ss_cold | 13.51 / 13.37 MHz | 1.08 | 1.73 / 1.68 | 3.63 MHz, 1.39 / 22.23 MHz, 2.08 | 2.43% (code 0) |
+| ff_hot | 12.76 / 12.59 MHz | 1.32 | 2.14 / 2.03 | 3.67 MHz, 1.43 / 19.67 MHz, 3.04 | 2.08% (code 15) |
+
+The model's centre runs 0.7 to 2.4% high at every code (the open-loop block runs carry most of it; not traced
+further), and its Q is 3 to 6% high at code 8 and about 10% high at code 0 (transistors 1.24 to 1.32 there).
 
 ### The sixth-order leapfrog low-pass
 
@@ -159,10 +222,15 @@ code; its DC gain is -6 dB (the doubly terminated ladder's 1/2). The project set
 
 | row | limit | why | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-LEAPFROG_ROWS
+| leapfrog_f3db_code0 | <= 2.1 MHz | the biquad's 6 MHz bound at code 0 times 0.35 | 1.47 | 1.36 | 1.47 |
+| leapfrog_f3db_code15 | >= 4.9 MHz | the biquad's 14 MHz bound at code 15 times 0.35 | 8.96 | 8.57 | 8.34 |
+| leapfrog_ripple (dB, peaking above DC, worst code) | <= 1 dB | 2.3 deg of leftover lag an integrator at fc | 0.30 | 0.03 | 0.91 |
+| leapfrog_att2 (dB at twice fc, worst code) | >= 30.1 dB | more than any fifth-order Butterworth (36.1 dB ideal) | 34.9 | 34.7 | 35.4 |
+
+(the CI run named under "Results"; in the same runs the -3 dB frequency at code 8 is 5.35 / 5.13 / 5.19 MHz)
 
 Its power is about three times the biquad's: 3.55 / 2.95 / 4.14 mW at code 0 (tt / ss_cold / ff_hot, the
-bench's enabled operating point). Not yet checked on the leapfrog: wake-up, large signal, noise, mismatch and the
+bench's enabled operating point in the same CI run). Not yet checked on the leapfrog: wake-up, large signal, noise, mismatch and the
 temperature ends within a corner; it has no layout of its own (its CDTAs simulate the drawn cell's extraction).
 
 ![leapfrog](leapfrog_tt.png)
@@ -182,29 +250,29 @@ the z source long (4.5 um) and quiet. What it costs, each shown by a figure: z's
 310 kohm at code 0 (the diagnosis of design review R8, doc/failures.md), so Q at code 0 is 1.24 to 1.32 against its
 1.5 floor (R8); the x outputs' resistance is 40 to 196 kohm at 0.25 V and their Gm moves 2 to 11% between 0.2
 and 0.8 V (block runs `lgm_gm`, `lgm_ac`); and the unregulated mirrors' offsets spread Q at mid code with sigma
-Q_SIGMA over 30 mismatch samples (row q_mid_sigma, 0.10 wanted; R7).
+0.210 over 30 mismatch samples (row q_mid_sigma, 0.10 wanted; R7).
 
 **A square law weakened by short channels.** The original's Gm is linear in IBB because its squaring active
 resistor follows the square law with a drive of VDD - Vth. At 1.2 V that drive is about 0 V and moves 2.4 times
 over the corners, so Mekora's squaring resistor takes its value from a fixed current (`ibr`, 7 uA) at its own
 common mode: Vth cancels and Gm/IBB follows device ratios and the square root of mobility. The square law itself
-holds only with longer channels (0.5 um pairs): Gm stays within LGM_LIN of the line through codes 0 and 15 in
-small signal (row lgm_linearity, 3%) and the band-pass centre within TUNE_LIN of the line through the end codes
+holds only with longer channels (0.5 um pairs): Gm stays within 0.48 to 1.75% of the line through codes 0 and 15 in
+small signal (row lgm_linearity, 3%) and the band-pass centre within 0.92 to 5.74% of the line through the end codes
 (row tune_linearity, 6%), but with z swinging +-150 mV the pairs compress: the large-signal Gm is 12.3 to 15.1%
 off the line (block run `lgm_gm`), and the input level for 1 dB compression at f0 falls to about 4 to 7 uA at
 code 0 ("Signal range" above; R10).
 
 **Capacitors brought on chip.** C1 and C2 are `cap_cmim` units on the die (five 25 um squares, 0.94 pF each, about
 3100 um2), so their +-10% corner moves f0 by -+5% untrimmed, and the code's span has to cover it: IBB = 1 uA x
-(4 + code) places f0 at code 0 at F0_LO MHz or below and at code 15 at F0_HI MHz or above over the corners and
+(4 + code) places f0 at code 0 at 4.83 MHz or below and at code 15 at 15.77 MHz or above over the corners and
 both temperature ends (rows f0_code0, f0_code15). Each unit's 1.45 kohm rppd lead takes back the CDTAs' excess
 phase at the capacitor itself; the lead follows the resistor and MIM corners while the lag follows the
 transistors, and the two part with the code: Q at code 15 is 2.33 to 3.17 (R8).
 
 **Power-down added.** The `enable` block gates every branch and drives every gate to its off rail: at most
-IDD_PD from `vdd` at 85 C, 1.26 V (row idd_powerdown, 2 uA). At the rising edge of `en` its 20 to 60 ns kick
-pre-charges the slow bias nodes and z, so the band-pass output is within 1 dB of its final amplitude WAKE after
-the edge (row wake_settle, 500 ns), though the input's 2 kohm source still carries up to IRET at ss_cold while the
+1.31 uA from `vdd` at 85 C, 1.26 V (row idd_powerdown, 2 uA). At the rising edge of `en` its 20 to 60 ns kick
+pre-charges the slow bias nodes and z, so the band-pass output is within 1 dB of its final amplitude 211 to 252 ns after
+the edge (row wake_settle, 500 ns), though the input's 2 kohm source still carries up to 59.5 uA at ss_cold while the
 virtual grounds engage (row wake_iret_peak, 20 uA; R9).
 
 ## Known shortfalls
@@ -215,12 +283,12 @@ doc/failures.md):
 - **Q over the codes (design review R8).** The specification holds Q to 1.5 to 2.5 at mid code only, and that is
   met; across the codes Q runs from 1.24 to 1.32 at code 0 to 2.33 to 3.17 at code 15. Expect a wider band at
   the low codes and some peaking (up to 5 dB on the band-pass at ff_hot) at the top codes.
-- **Q spread with mismatch (R7).** Sigma Q_SIGMA at mid code over 30 samples against the project's 0.10; every
+- **Q spread with mismatch (R7).** Sigma 0.210 at mid code over 30 samples against the project's 0.10; every
   sample stays inside 1.5 to 2.5 (row q_mid_mismatch).
-- **The input's current at wake-up (R9).** Up to IRET flows in your source's 2 kohm at ss_cold for a few tens of
-  ns after `en` rises (20 uA wanted); at tt it is about IRET_TT.
+- **The input's current at wake-up (R9).** Up to 59.5 uA flows in your source's 2 kohm at ss_cold for a few tens of
+  ns after `en` rises (20 uA wanted); at tt it is about 13.2 uA.
 - **An out-of-band tone (R12).** A 30 uA tone at 2 f0 or 4 f0 moves the band-pass gain of a 5 uA tone at f0 by
-  up to BLOCKER at ss_cold (1 dB wanted).
-- **Noise (stretch).** NOISE rms over 2 MHz around f0 against the stretch goal of 40 nA.
+  up to 1.16 dB at ss_cold (1 dB wanted).
+- **Noise (stretch).** 66.7 to 79.1 nA rms over 2 MHz around f0 against the stretch goal of 40 nA.
 - **The simulator's rshunt.** Every node has 1 Gohm to ground in the sign-off's simulations (R11): without it the
   enabled operating point is not found at ss_cold.
