@@ -691,9 +691,8 @@ proc unit_y {r bb} {
     return [expr {$rbase($r) - [lindex $bb 1]}]
 }
 # y of every line and row, bottom up; line 0 of a half is the one next to its row. A line that holds a quiet net
-# keeps half a pitch more from its neighbours (less coupling), one of `keen` a whole pitch.
-# The nets whose wiring moves the filter's Q most (a1, a2, db1, fbo: from the runs that struck out one net's wiring
-# at a time) keep a whole pitch more from their neighbours.
+# keeps half a pitch more from its neighbours (less coupling), one of `keen` a whole pitch: `keen` are the nets
+# whose wiring moves the filter's Q most (a1, a2, db1, fbo: from the runs that struck out one net's wiring at a time).
 set keen {a1 a2 db1 fbo}
 proc quietline {hf j} {
     global line quiet keen
