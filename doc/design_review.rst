@@ -161,6 +161,16 @@ R12, an out-of-band tone
 R13, what sets the input noise (stretch row)
   Covered by: ``noise`` (row ``noise_in``, stretch). Result: missed, listed (signoff/pending); not worked on.
 
+Duty-cycled enable and code steps (checks outside CI, no row)
+  Run: scratch copies of the ``wake`` deck at tt (extraction, 10 uA, 10 MHz tone at ``in``), ngspice by hand,
+  2026-12-23. (1) ``en`` high at 200 ns, low at 1.2 us, high again at 1.7 us: the second wake-up follows the first
+  (band-pass amplitude 10.48 against 10.41 uA 100 ns after the edge, the same 6.84 uA from 400 ns on); the deck's
+  vret came from a power-down operating point, so about 10 uA of DC sat in the 2 kohm while enabled (a scratch-deck
+  artefact; the ``wake`` bench sets vret from the enabled point). (2) Code 8 -> 15 at 1 us and 15 -> 0 at 2 us, 1 ns
+  edges, enabled throughout: the 10 MHz band-pass amplitude moves 7.03 -> 3.09 uA within 200 ns and to 2.36 uA
+  within about 400 ns, the source's 2 kohm carrying at most 2.5 uA; nothing latches. Not run: other corners, the
+  leapfrog.
+
 Local loops (the review's note)
   Covered by: ``cds_loops`` (y regulation and a-node follower loops, row ``cds_local_loops_pm``) and
   ``lgm_loops`` (output mirror and vc loops, row ``lgm_local_loops_pm``), each a probe at a loop break at every
