@@ -230,8 +230,9 @@ code; its DC gain is -6 dB (the doubly terminated ladder's 1/2). The project set
 (the CI run named under "Results"; in the same runs the -3 dB frequency at code 8 is 5.35 / 5.13 / 5.19 MHz)
 
 Its power is about three times the biquad's: 3.55 / 2.95 / 4.14 mW at code 0 (tt / ss_cold / ff_hot, the
-bench's enabled operating point in the same CI run). Not yet checked on the leapfrog: wake-up, large signal, noise, mismatch and the
-temperature ends within a corner; it has no layout of its own (its CDTAs simulate the drawn cell's extraction).
+bench's enabled operating point in the same CI run). At tt it wakes with |lp| within 1 dB of its final amplitude about 480 ns after `en`
+rises (one run outside CI, doc/design.md, "Leapfrog low-pass"); not yet checked on the leapfrog: wake-up at the
+other corners, large signal, noise, mismatch and the temperature ends within a corner; it has no layout of its own (its CDTAs simulate the drawn cell's extraction).
 
 ![leapfrog](leapfrog_tt.png)
 

@@ -258,8 +258,12 @@ low-pass: a current-mode simulation of a doubly terminated LC ladder, built from
   bench's earlier form, whose op for vret was at code 15 (doc/failures.md, "Leapfrog low-pass"); the bench now
   prints power_c0_mw. Not drawn: the leapfrog has no layout; its CDTAs simulate the drawn cell's extraction, the
   tdacs and enable their schematics, with the estimated wire loads above.
-- Not checked yet: wake-up (one enable cell drives three tdacs and six CDTAs, three times the biquad's load on
-  en_i, enb_i and kick), large signal, noise, mismatch samples, the temperature ends inside each corner.
+- Wake-up, checked once at tt outside CI (a scratch copy of the leapfrog's CI run deck, ngspice by hand,
+  2026-12-23: code 8, a 10 uA tone at 2.5 MHz, `en` rising at 200 ns from power-down): |lp| stays within 1 dB of
+  its final 4.85 uA from 482 ns after the edge (a one-period lock-in, 400 ns windows, so the figure is coarse), and
+  the source's 2 kohm carries at most 8.8 uA; one enable cell drives three tdacs and six CDTAs.
+- Not checked yet: wake-up at the other corners, large signal, noise, mismatch samples, the temperature ends
+  inside each corner.
 
 Results (`signoff sim signoff/mekora.toml leapfrog --corner C --samples 0 -j 1 --out build/sim-lf-C`, C = tt,
 ss_cold, ff_hot; the CDTAs' extraction; 2026-12-23):
