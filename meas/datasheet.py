@@ -112,7 +112,7 @@ def plot_response(runs, out):
 
 def plot_tune(runs, out):
     plt = _plt()
-    fig, ax = plt.subplots(figsize=(8, 3.8), dpi=100)
+    fig, (ax, aq) = plt.subplots(1, 2, figsize=(10, 3.8), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
     codes = np.arange(16)
     for corner, colour in zip(CORNERS, ("tab:green", "tab:blue", "tab:red")):
         tr = figures(runs, "tune", corner)
@@ -127,6 +127,13 @@ def plot_tune(runs, out):
                 te = figures(runs, "tune", f"{corner}_temp_{temp}")
                 ax.plot(codes, [te[f"f0_c{c}_mhz"] for c in codes], mark, color=colour, ms=2.5, alpha=0.6,
                         label=f"{corner} at {temp} C: transistors")
+        # Q: the model at every code, the transistors at the codes the mid runs hold
+        aq.plot(codes, [mo[f"q_c{c}"] for c in codes], "-", color=colour, lw=1)
+        q_tr = []
+        for c in CODES:
+            freq, (bp, _) = read_wrdata(run_folder(runs, "mid", corner, c) / "mid.dat", 2)
+            q_tr.append(bandpass(freq, bp)[2])
+        aq.plot(CODES, q_tr, "o", color=colour, ms=4)
     ax.axhline(6, color="k", lw=0.6, ls="--")
     ax.axhline(14, color="k", lw=0.6, ls="--")
     ax.text(0.2, 6.3, "code 0 at or below 6 MHz", fontsize=7)
@@ -134,7 +141,12 @@ def plot_tune(runs, out):
     ax.set_xlabel("code d3..d0")
     ax.set_ylabel("band-pass centre (MHz)")
     ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    ax.legend(fontsize=5.5, loc="upper left")
+    for lim in (1.5, 2.5):
+        aq.axhline(lim, color="k", lw=0.6, ls="--")
+    aq.set_xlabel("code d3..d0")
+    aq.set_ylabel("band-pass Q (line: model; dots: transistors)")
+    aq.grid(True, alpha=0.3)
     _save(plt, fig, out / "ds_tune.png")
 
 
@@ -232,7 +244,7 @@ def plot_noise(runs, out):
     _save(plt, fig, out / "ds_noise.png")
 
 
-PLOTS = {"response": (plot_response, ("mid",)), "tune": (plot_tune, ("tune", "model")),
+PLOTS = {"response": (plot_response, ("mid",)), "tune": (plot_tune, ("tune", "model", "mid")),
          "wake": (plot_wake, ("wake",)), "compress": (plot_compress, ("compress",)),
          "blocker": (plot_blocker, ("blocker",)), "noise": (plot_noise, ("noise",))}
 

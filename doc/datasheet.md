@@ -143,8 +143,10 @@ Band-pass and low-pass response at codes 0, 8 and 15 (`mid` bench at those codes
 
 ![response](ds_response.png)
 
-Centre frequency against the code at each corner, transistors (`tune` bench) and the Verilog-A model (`model`
-bench, whose Gm per code, input and z impedances come from block runs of the same corner):
+Centre frequency and Q against the code at each corner, transistors (`tune` bench, with its runs at -20 C and
+85 C; Q from the `mid` runs at codes 0, 8 and 15) and the Verilog-A model over all 16 codes (`model` bench, whose Gm
+per code, input and z impedances come from block runs of the same corner). The dashed lines on the right are the
+review's 1.5 to 2.5 window for Q at every code (R8), which the locked rows hold at code 8 only:
 
 ![tuning](ds_tune.png)
 
