@@ -15,6 +15,8 @@ import numpy as np
 
 from .data import DataError, read_wrdata
 from .envelope import lockin
+from .model_vs_tune import figures as log_figures
+from .wake import final_amplitude
 from .response import bandpass, peak
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -57,23 +59,14 @@ def simulate(runs, bench, jobs):
 
 
 def figures(runs, bench, corner):
-    """The figures that a run printed as `name = number` (run.log and post.log), as a dict."""
+    """The figures that a run printed as `name = number` (run.log, post.log and command.log), as a dict."""
     found = {}
     folder = run_folder(runs, bench, corner)
-    logs = [folder / "run.log", folder / "post.log", folder / "command.log"]
-    if not any(p.is_file() for p in logs):
+    logs = [p for p in (folder / "run.log", folder / "post.log", folder / "command.log") if p.is_file()]
+    if not logs:
         raise DataError(f"{folder}: no run.log, post.log or command.log")
     for path in logs:
-        if not path.is_file():
-            continue
-        for line in path.read_text(errors="replace").splitlines():
-            name, eq, value = line.partition("=")
-            if not eq or " " in name.strip():
-                continue
-            try:
-                found[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                continue
+        found.update(log_figures(path))
     return found
 
 
@@ -157,8 +150,7 @@ def plot_wake(runs, out, tone=10e6, edge=200.5e-9):
         folder = run_folder(runs, "wake", corner)
         t, (ibp, iret) = read_wrdata(folder / "wake.dat", 2)
         ts, (ibps,) = read_wrdata(folder / "steady.dat", 1)
-        cs, amps = lockin(ts, ibps, tone)
-        final = float(np.mean(amps[cs >= cs[-1] - 2 / tone]))
+        final = final_amplitude(ts, ibps, tone)
         centre, amp = lockin(t, ibp, tone)
         axes[0].plot((centre - edge) * 1e9, 20 * np.log10(np.maximum(amp, 1e-12) / final), STYLE[corner],
                      lw=1, label=LABEL[corner])
