@@ -33,7 +33,7 @@ C1 is one 0.94 pF `cap_cmim` unit and C2 four of them, each unit with a 1.45 koh
 ## Results
 
 The full table of results, each figure with its limit, corner, source (model, schematic or extraction) and run,
-is in the datasheet, doc/datasheet.md ("Results"). It comes from one run, `signoff run signoff/mekora.toml`
+is in the datasheet, doc/datasheet.md ("Results"), and below. It comes from one run, `signoff run signoff/mekora.toml`
 (signoff 1.6c), made by `.ci/run` on a fresh clone of commit c11b034 on 2026-12-23 (21.8 minutes for the whole CI
 run). In short:
 
@@ -47,6 +47,41 @@ run). In short:
   with their attempts in `signoff/pending`; the leapfrog's four rows are met. Both planted circuit faults are caught.
 - Not in any row: Q over the codes (design review R8) is 1.24 to 1.32 at code 0 and up to 3.17 at code 15,
   listed in `signoff/pending`.
+
+The table, from that run (c11b034; "extraction": both CDTAs from the drawn cell's extraction, tdac and enable
+from their schematics; "schematic": a block bench on the block's netlist; "model": the Verilog-A model's figure
+against the extraction's):
+
+| row | limit | worst (corner) | range over the runs | from | status |
+|---|---|---|---|---|---|
+| f0_code0: band-pass centre at code 0 | <= 6 MHz | 4.83 MHz (ff_hot, -20 C) | 2.79 to 4.83 MHz | extraction | met |
+| f0_code15: band-pass centre at code 15 | >= 14 MHz | 15.77 MHz (ss_cold, 85 C) | 15.77 to 28.60 MHz | extraction | met |
+| tune_linearity: departure from the line through codes 0 and 15 | <= 6% | 5.74% (ff_hot, 85 C) | 0.92 to 5.74% | extraction | met |
+| tune_linearity_tt (stretch) | <= 3% at tt | 1.10% | | extraction | met |
+| q_mid: band-pass Q at code 8 | 1.5 to 2.5 | 1.68 (ss_cold) | 1.68 to 2.03 | extraction | met |
+| q_mid_mismatch: 30 fixed-seed samples at tt | 1.5 to 2.5 | 2.40 (sample 10) | 1.63 to 2.40 | extraction | met |
+| bp_gain_tt: 10 uA, 10 MHz tone, code 8, transient | -4 to 2 dB at tt | -3.06 dB | | extraction | met |
+| bp_gain: the same at every corner | -8 to 3 dB | -1.09 dB (ff_hot) | -3.30 to -1.09 dB | extraction | met |
+| wake_settle: 1 dB settling after a 1 ns `en` edge, code 8 | <= 500 ns | 252 ns (ff_hot) | 211 to 252 ns | extraction | met |
+| hd3_lp: 10 uA peak at 2 MHz, code 8 | <= -40 dBc | -56.5 dBc (ff_hot) | -63.6 to -56.5 dBc | extraction | met |
+| power_top: code 15, enabled | <= 1.8 mW at tt | 1.775 mW | | extraction | met |
+| idd_powerdown: `en` low | <= 2 uA at tt, 85 C, 1.26 V | 1.31 uA | | extraction | met |
+| input_loop_pm: each virtual-ground loop, -30/0/+30 uA | >= 45 deg | 69.3 deg (ss_cold) | 69.3 to 75.4 deg | extraction | met |
+| model_f0: model against transistors at code 8 | <= 5% | 1.32% (ff_hot) | 1.08 to 1.32% | model | met |
+| noise_in (stretch): 2 MHz around f0, code 8 | <= 40 nA rms | 79.1 nA (ff_hot) | 66.7 to 79.1 nA | extraction | missed (stretch) |
+| lgm_linearity (project, R1): Gm against the line through codes 0 and 15 | <= 3% | 1.75% (ff_hot) | 0.48 to 1.75% | schematic | met |
+| tdac_wake_settle (project, R5): IBB within 1% after `en` | <= 150 ns | 99.9 ns (ff_hot) | 40.1 to 99.9 ns | schematic | met |
+| kick_width (project): the wake-up one-shot | 20 to 60 ns | 28.2 ns (ff_hot) | 28.2 to 44.8 ns | schematic | met |
+| blocker_gain_shift (project, R12): 30 uA at 2 f0 or 4 f0 | <= 1 dB | 1.16 dB (ss_cold) | 0.42 to 1.16 dB | extraction | missed |
+| cds_local_loops_pm (project): y and a-node loops | >= 45 deg | 52.4 deg (ff_hot) | 52.4 to 56.9 deg | schematic | met |
+| q_mid_sigma (project, R7): sigma of Q over the 30 samples | <= 0.10 | 0.210 (tt) | | extraction | missed |
+| lgm_local_loops_pm (project) | >= 45 deg | 82.6 deg (tt) | 82.6 to 84.9 deg | schematic | met |
+| wake_iret_peak (project, R9): peak in the source's 2 kohm after `en` | <= 20 uA | 59.5 uA (ss_cold) | 13.2 to 59.5 uA | extraction | missed |
+| glitch_settle (project, R9): after a 30 ns low pulse on `en` | <= 500 ns | 288 ns (ff_hot) | 238 to 288 ns | extraction | met |
+| leapfrog_f3db_code0 (project) | <= 2.1 MHz | 1.47 MHz (tt) | 1.36 to 1.47 MHz | extraction | met |
+| leapfrog_f3db_code15 (project) | >= 4.9 MHz | 8.34 MHz (ff_hot) | 8.34 to 8.96 MHz | extraction | met |
+| leapfrog_ripple (project) | <= 1 dB | 0.91 dB (ff_hot) | 0.03 to 0.91 dB | extraction | met |
+| leapfrog_att2 (project): attenuation at twice the cut-off | >= 30.1 dB | 34.7 dB (ss_cold) | 34.7 to 35.4 dB | extraction | met |
 
 ![Band-pass and low-pass response at codes 0, 8 and 15](doc/ds_response.png)
 
