@@ -4,13 +4,19 @@ import numpy as np
 from .data import DataError
 
 
+class NoPeak(DataError):
+    """The sampled |H| has no band-pass peak: its largest sample is at an end of the sweep, or it does not fall
+    by the asked level on both sides of it inside the sweep. A measured outcome (a response that does not
+    filter), not a garbled file."""
+
+
 def peak(freq, mag):
     """Return (f0, peak_db) of the largest sample of |H|, refined by a parabola in (log f, dB)."""
     freq = np.asarray(freq, float)
     db = 20 * np.log10(np.asarray(mag, float))
     k = int(np.argmax(db))
     if k == 0 or k == len(db) - 1:
-        raise DataError(f"peak at the edge of the sweep ({freq[k]:.4g} Hz): widen the sweep")
+        raise NoPeak(f"peak at the edge of the sweep ({freq[k]:.4g} Hz): widen the sweep")
     x = np.log10(freq[k - 1:k + 2])
     y = db[k - 1:k + 2]
     a, b, c = np.polyfit(x - x[1], y, 2)
@@ -28,7 +34,7 @@ def edges(freq, mag, level_db):
     lo = np.nonzero(db[:k] < level_db)[0]
     hi = np.nonzero(db[k:] < level_db)[0]
     if len(lo) == 0 or len(hi) == 0:
-        raise DataError(f"|H| does not fall to {level_db:.2f} dB on both sides of the peak")
+        raise NoPeak(f"|H| does not fall to {level_db:.2f} dB on both sides of the peak")
     i = lo[-1]          # last sample below the level, left of the peak
     j = k + hi[0]       # first sample below the level, right of the peak
     lf = np.log10(freq)

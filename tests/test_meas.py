@@ -8,7 +8,7 @@ from meas import hd3, mid, tune, wake
 from meas.data import DataError, read_wrdata
 from meas.envelope import lockin, settle_time
 from meas.harmonics import harmonics_dbc
-from meas.response import bandpass, peak
+from meas.response import NoPeak, bandpass, peak
 
 CASES = Path(__file__).parent / "cases"
 
@@ -77,12 +77,50 @@ def test_no_3db_edge_fails():
         bandpass(FREQ, bp_mag(FREQ, 12e6, 0.3))
 
 
+def figures(text):
+    return dict(l.split(" = ") for l in text.split("\n") if " = " in l)
+
+
 def test_mid_main(tmp_path, capsys):
     write(tmp_path / "mid.dat", FREQ, bp_mag(FREQ, 11e6, 2.2), np.full_like(FREQ, 1.0))
     mid.main(tmp_path)
-    out = dict(l.split(" = ") for l in capsys.readouterr().out.split("\n") if " = " in l)
+    out = figures(capsys.readouterr().out)
     assert float(out["q"]) == pytest.approx(2.2, rel=5e-3)
     assert float(out["f0_mhz"]) == pytest.approx(11.0, rel=2e-3)
+    assert float(out["bp_peak_found"]) == 1
+    assert float(out["lp_dc_db"]) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("lp_gain,db", [(0.5, -6.02), (2.0, 6.02)])
+def test_mid_lp_dc_gain_sign(tmp_path, capsys, lp_gain, db):
+    """The low-pass DC gain is the first sample's, in dB with its sign (a loss and a gain both ways)."""
+    lp = np.full_like(FREQ, 1.0)
+    lp[0] = lp_gain
+    write(tmp_path / "mid.dat", FREQ, bp_mag(FREQ, 11e6, 2.2), lp)
+    mid.main(tmp_path)
+    assert float(figures(capsys.readouterr().out)["lp_dc_db"]) == pytest.approx(db, abs=0.01)
+
+
+@pytest.mark.parametrize("bp", [bp_mag(FREQ, 60e6, 2), bp_mag(FREQ, 12e6, 0.3)])
+def test_mid_no_peak_is_a_figure(tmp_path, capsys, bp):
+    """A response with no band-pass peak (at the sweep's edge, or too flat for -3 dB points on both sides) is a
+    measured outcome: bp_peak_found = 0, the low-pass DC gain still printed, and no f0 or Q."""
+    write(tmp_path / "mid.dat", FREQ, bp, np.full_like(FREQ, 1e-3))
+    mid.main(tmp_path)
+    out = figures(capsys.readouterr().out)
+    assert float(out["bp_peak_found"]) == 0
+    assert float(out["lp_dc_db"]) == pytest.approx(-60.0, abs=0.01)
+    assert "q" not in out and "f0_mhz" not in out
+
+
+def test_mid_garbled_or_missing_fails(tmp_path):
+    """A garbled or missing data file is no 'no peak': it fails."""
+    with pytest.raises(DataError):
+        mid.main(tmp_path)
+    (tmp_path / "mid.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(DataError) as err:
+        mid.main(tmp_path)
+    assert not isinstance(err.value, NoPeak)
 
 
 # ---- tuning line ----
