@@ -161,6 +161,10 @@ R12, an out-of-band tone
 R13, what sets the input noise (stretch row)
   Covered by: ``noise`` (row ``noise_in``, stretch). Result: missed, listed (signoff/pending); not worked on.
 
+Low codes under mismatch (no review finding; rows ``low_code_bp_peak``, ``low_code_lp_dc``)
+  Of 30 samples at codes 0 / 2, 14 / 8 (tt), 20 / 8 (ss_cold), 13 / 5 (ff_hot) do not filter (extraction,
+  2026-12-24): z offsets exceed the x outputs' code-0 range. Three attempts, none landed (doc/failures.md); listed.
+
 Duty-cycled enable and code steps (checks outside CI, no row)
   Run: scratch copies of the ``wake`` deck at tt (extraction, 10 uA, 10 MHz tone at ``in``), ngspice by hand,
   2026-12-23. (1) ``en`` high at 200 ns, low at 1.2 us, high again at 1.7 us: the second wake-up follows the first

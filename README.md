@@ -2,7 +2,9 @@
 
 Mekora is a 1.2 V current-mode CDTA-C biquad for IHP SG13G2 (`sg13_lv` devices): the channel filter behind a
 current-output passive mixer in a duty-cycled low-IF receiver. A 4-bit code tunes its band-pass centre over
-6 to 14 MHz, untrimmed, through one bias current, and it is awake within 500 ns of `en`. Two CDTAs (current
+6 to 14 MHz, untrimmed, through one bias current, and it is awake within 500 ns of `en`. That range holds on the
+nominal part; on mismatched parts the low codes may not filter at all (see "Results": up to 20 of 30 mismatch
+samples at code 0), so a real part is not yet guaranteed to reach 6 MHz. Two CDTAs (current
 differencing transconductance amplifiers) form the second-order current-mode loop with low-pass and band-pass
 outputs. Each CDTA has an NMOS-only AC signal path (after Hu et al., "A Wideband Linear Tunable CDTA and its
 Application in Field Programmable Analogue Array", section 2.1) and a transconductor whose Gm is linear in its
@@ -45,6 +47,11 @@ run). In short:
   missed (79.1 nA against 40). Of the project's own rows, q_mid_sigma (0.210 against 0.10), wake_iret_peak
   (59.5 uA at ss_cold against 20) and blocker_gain_shift (1.16 dB at ss_cold against 1) are missed, and listed
   with their attempts in `signoff/pending`; the leapfrog's four rows are met. Both planted circuit faults are caught.
+- Mismatched parts at the low codes (the project's rows low_code_bp_peak and low_code_lp_dc, from `signoff sim
+  signoff/mekora.toml mid --corner tt,ss_cold,ff_hot --samples 30 --at code=0,2` and `--at code=4`, 2026-12-24,
+  extraction, not the CI run above): of 30 samples, 14 / 20 / 13 at code 0 and 8 / 8 / 5 at code 2 (tt / ss_cold /
+  ff_hot) have no band-pass peak; at code 4 every sample filters at tt and ff_hot, 2 of 30 do not at ss_cold. Missed, listed with three recorded attempts in
+  `signoff/pending`.
 - Not in any row: Q over the codes (design review R8) is 1.24 to 1.32 at code 0 and up to 3.17 at code 15,
   listed in `signoff/pending`.
 
@@ -82,6 +89,8 @@ against the extraction's):
 | leapfrog_f3db_code15 (project) | >= 4.9 MHz | 8.34 MHz (ff_hot) | 8.34 to 8.96 MHz | extraction | met |
 | leapfrog_ripple (project) | <= 1 dB | 0.91 dB (ff_hot) | 0.03 to 0.91 dB | extraction | met |
 | leapfrog_att2 (project): attenuation at twice the cut-off | >= 30.1 dB | 34.7 dB (ss_cold) | 34.7 to 35.4 dB | extraction | met |
+| low_code_bp_peak (project): a band-pass peak in each of 30 samples at codes 0 and 2 (run of 2026-12-24, not CI) | 30 of 30 | 20 of 30 without (ss_cold, code 0) | 5 to 20 of 30 without | extraction | missed |
+| low_code_lp_dc (project): low-pass gain at 0.5 MHz within 3 dB, the same samples (run of 2026-12-24, not CI) | -3 to 3 dB | -78.6 dB (ff_hot, code 0) | | extraction | missed |
 
 ![Band-pass and low-pass response at codes 0, 8 and 15](doc/ds_response.png)
 

@@ -3,8 +3,9 @@
 Mekora is a 1.2 V current-mode band-pass and low-pass biquad for IHP SG13G2 (`sg13_lv` devices only). You place it
 as the channel filter behind a current-output passive mixer in a duty-cycled low-IF receiver: it takes the
 mixer's baseband current at a virtual-ground input, gives you a band-pass and a low-pass output current, tunes its
-band-pass centre over 6 to 14 MHz with a 4-bit code and one bias reference, untrimmed, and is awake within 500 ns
-of `en`. In power-down it draws at most 2 uA.
+band-pass centre over 6 to 14 MHz with a 4-bit code and one bias reference, untrimmed, on the nominal part, and is
+awake within 500 ns of `en`. On mismatched parts the lowest codes may not filter at all (see "Known shortfalls"),
+so a real part is not yet guaranteed to tune down to 6 MHz. In power-down it draws at most 2 uA.
 
 This page tells you how to connect and drive it, what it does at the corners the sign-off runs, and where it
 falls short. Every figure names the run that made it and says whether it comes from the model, from the
@@ -127,6 +128,12 @@ gain row, the planted layout fault), and the planted circuit faults were both ca
 | leapfrog_f3db_code15 (project) | >= 4.9 MHz | 8.34 MHz (ff_hot) | 8.34 to 8.96 MHz | extraction | met |
 | leapfrog_ripple (project) | <= 1 dB | 0.91 dB (ff_hot) | 0.03 to 0.91 dB | extraction | met |
 | leapfrog_att2 (project): attenuation at twice the cut-off | >= 30.1 dB | 34.7 dB (ss_cold) | 34.7 to 35.4 dB | extraction | met |
+| low_code_bp_peak (project): a band-pass peak in every one of 30 mismatch samples at codes 0 and 2 | 30 of 30 at each corner | 20 of 30 without a peak (ss_cold, code 0) | tt 14 / 8, ss_cold 20 / 8, ff_hot 13 / 5 of 30 without (codes 0 / 2) | extraction | missed |
+| low_code_lp_dc (project): low-pass gain at 0.5 MHz within 3 dB of unity, the same samples | -3 to 3 dB | -78.6 dB (ff_hot, code 0, sample 19) | | extraction | missed |
+
+The two low_code rows are not from the CI run above: they come from `signoff sim signoff/mekora.toml mid
+--corner tt,ss_cold,ff_hot --samples 30 --at code=0,2` on the same circuit (2026-12-24, extraction), and the
+figures at code 4 in "Known shortfalls" from the same command with `--at code=4`.
 
 Not in the locked table but stated here (design review R8, from `signoff sim signoff/mekora.toml mid --corner
 tt,ss_cold,ff_hot --samples 0 --at code=0,4,12,15` on the same circuit): Q is 1.24 to 1.32 at code 0 and 2.33 to
@@ -283,6 +290,12 @@ virtual grounds engage (row wake_iret_peak, 20 uA; R9).
 What Mekora does not yet meet, as `signoff/pending` lists it (each with its recorded attempts in
 doc/failures.md):
 
+- **The low codes on a real part.** On mismatched parts the filter stops filtering at the low codes: with the
+  kit's mismatch models, of 30 fixed-seed samples, 14 (tt), 20 (ss_cold) and 13 (ff_hot) have no band-pass peak at
+  code 0, and 8, 8 and 5 at code 2; their low-pass gain falls far from unity (down to -78.6 dB). The CDTAs' z
+  offset currents push an integrator to a rail, since the x outputs' DC range shrinks with IBB (about +7.5 / -5.6 uA
+  at code 0, tt). At code 4 (f0 about 5.5 MHz at tt) every sample filters at tt and ff_hot, and 2 of 30 do not at ss_cold. Until the rows `low_code_bp_peak` and `low_code_lp_dc` are met, count on the
+  untrimmed 6 to 14 MHz range only on the nominal part.
 - **Q over the codes (design review R8).** The specification holds Q to 1.5 to 2.5 at mid code only, and that is
   met; across the codes Q runs from 1.24 to 1.32 at code 0 to 2.33 to 3.17 at code 15. Expect a wider band at
   the low codes and some peaking (up to 5 dB on the band-pass at ff_hot) at the top codes.

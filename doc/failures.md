@@ -499,6 +499,49 @@ conductance is cds's z source (MPZ, 50 uA so that MK never cuts off under the 2 
 does not fit in 1.14 V with z at 0.55 to 0.79 V and its +-150 mV swing. The lead stays at 5.4 um; R8 stays listed
 with its best figures, Q 1.24 to 3.17 over the codes and corners.
 
+## Low codes under mismatch (rows low_code_bp_peak, low_code_lp_dc)
+
+- About half of the mismatch samples do not filter at code 0: samples with no band-pass peak (and the low-pass
+  gain far from unity), of 30 at codes 0 / 2, tt 14 / 8, ss_cold 20 / 8, ff_hot 13 / 5 (`signoff sim
+  signoff/mekora.toml mid --corner tt,ss_cold,ff_hot --samples 30 --at code=0,2`, extraction, 2026-12-24); at
+  code 4, 0 / 2 / 0 (the same with `--at code=4`). In tt
+  sample 3 at code 0, z1 rests at 0.25 V, 0.41 V under zref. Cause: at DC each integrator's z is balanced by the
+  other CDTA's x outputs (CDTA1's carry Ioff1 - Ioff2, CDTA2's carry Ioff1), and at IBB = 4 uA they reach only
+  about +7.5 / -5.6 uA (lgm alone, tt, x at 0.26 V, z swept): pair A switches fully within about 100 mV, so
+  a1 - a2 reaches +70 / -95 mV and pair B steers about 2.2 uA of its 4. cds's z offset is 4.65 uA sigma. Below pair
+  B's ceiling (3 IBB = 12 uA at code 0) the range is Gm times about 0.12 V; pair A cannot take a wider range at
+  code 0 without its tail going into triode at code 15. None of the three attempts below is landed; each ran on
+  the schematic (`--schematic`: both CDTAs from cds and lgm's netlists), in work trees of the project.
+- Attempt 1 (lgm, Gm per IBB through the squaring resistor): MR1, MR2, MRR units 0.3u/0.75u (W/L 0.4 against 0.76),
+  MC 9u, MCR 4.5u, CFF 14.5u, the fold's cascodes and level shifts (MOC, MOCR, MOC3, MOK, MXK1-3, MXDK, MVC, MVB) at
+  L = 0.5u, capacitor units 29.3 um square (1.37 times the area) with 1.41u / 5u leads. Gm 1.31 times, range at
+  code 0 +9.3 / -7.0 uA (tt); lag at 12 MHz, code 8, 0.87 to 1.36 deg (1.43 to 1.91 before); lgm_linearity 0.53 to
+  2.53%; supply at code 15 unchanged. Code 0, tt, 30 samples: 14 fail (16 on the schematic before). Costs: Q at code
+  0 fell to 1.07 to 1.13 and rose to 2.12 to 2.76 at code 15 (R8 worse). A longer MR (0.38u/2u) gave Gm 1.3 to 1.8
+  times but 5.5 to 7.2 deg of lag: a1 has no lead and its pole is C(a1) / gm_R. Even a fully steered pair B gives
+  +-12 uA at code 0, under the worst samples' need.
+- Attempt 2 (cds, the z offset): the shunt family MSP, MSN (4u/0.8u, ng 2), MCP1 2.08u/0.8u, MZN 4.04u/0.8u and the
+  replica MRS 0.8u/0.8u; a 60 mV level shift between each common gate's drain and its shunts' gates (rppd 1u/120u,
+  31 kohm, a 2 uA sink MLP/MLN 1u/2.5u and 100 fF bypass CLP/CLN), its current taken out of MPCP/MPCN's 45 uA so no
+  supply is added; CCP 40 fF, CCN 75 fF; MA/MZA at L = 1 um with CSA 180 fF; MB0-2 at four times the area
+  (L = 2 um), MVS and MSS 2u/2u. A wider shunt at L = 0.3 um gained little (3.96 against 4.55 uA over 100 scratch
+  seeds): in moderate inversion the error goes as 1/L here. Result (schematic): z offset sigma 4.36 to 1.98 uA
+  (cds_dc, 30 samples, tt); code 0, 30 samples: 2 fail at tt, 3 at ss_cold, 1 at ff_hot (code 2 not run); p lag
+  at 12 MHz 4.39 / 4.10 / 5.26 deg (tt / ss_cold / ff_hot; 4.43 / 4.24 / 5.03 before), n lag 1.21 / 1.26 / 1.56
+  (1.67 / 1.69 / 1.91); input loop 65 deg or more, y and a-node loops 51 deg or more; supply and power at code 15
+  unchanged (1.771 mW at tt). Costs: MSP in triode at ff_hot at 0 and +30 uA (its copies see the same VDS, gains
+  within 1%); Q at code 8 on the schematic 1.54 / 1.39 / 1.74, a wider corner spread (1/Q 0.144 against 0.109).
+  Not landed: the level shift is not drawn, so the drawn CDTA would no longer match its schematic, and the filter
+  was not rerun on an extraction (tuning line, Q at codes 8 and 15, blocker, wake-up).
+- Attempt 3 (both together): code 0, 30 samples: 1 fails at tt (sample 2), 2 at ss_cold (2, 21). What is left is
+  lgm's x offset at a virtual ground: with both z held at their zref in tt sample 2, CDTA2's x3 delivers 3.5 uA into
+  n1 (5.0 uA in sample 21). lgm alone at code 0, x at 0.26 V, z at zref, 30 scratch seeds: sigma 1.72 uA, of which
+  the output mirror MO 1.09, the vbx replica MXD/MXDK/MPXD 1.12 and MO3/MOC3 0.97, the copies MX 0.65, pair B 0.54
+  uA. The replica carries no signal: MO3 and MXD at 3u/0.8u (four times the area) gave 1.46 uA.
+- Next: attempt 2's cds drawn (the level shift's layout as in the 8u/1.2u cut, history at fc6b89e) with the
+  replica at four times the area, then the rows on the extraction at every corner; the x mirror's MO share costs
+  lag. Until then the rows stay in signoff/pending, and the datasheet narrows the untrimmed tuning range.
+
 ## Leapfrog low-pass
 
 - Bench: the first cut of `benches/leapfrog.sp` took two operating points a code before each AC (op, alter vret,
