@@ -35,7 +35,10 @@ Reads hd3.dat (time, lp load current) and prints hd3_dbc and hd2_dbc over the la
 
 ### meas/mid.py: `mid` bench: band-pass Q at mid code, Q = f0 / (-3 dB bandwidth of bp).
 
-Reads mid.dat (frequency, |bp/iin|, |lp/iin|) from the run folder; prints f0_mhz, q, bp_peak_db and lp_dc_db.
+Reads mid.dat (frequency, |bp/iin|, |lp/iin|) from the run folder; prints lp_dc_db (the low-pass gain at the
+sweep's first point, 0.5 MHz) and bp_peak_found: 1 when |bp/iin| has a peak with both -3 dB points inside the
+sweep, then f0_mhz, q and bp_peak_db; 0 when it has none (a part that does not filter at that code), and then no
+f0, Q or peak, so the rows on them find no value there. A missing or garbled file fails.
 
 ### meas/noise.py: `noise` bench: input-referred current noise integrated over the band-pass centre +- 1 MHz.
 
