@@ -159,7 +159,7 @@ def test_tune_main_known(tmp_path, capsys):
     for code in range(16):
         write(tmp_path / f"tune_c{code}.dat", FREQ, bp_mag(FREQ, (4 + code) * 1e6, 2))
     tune.main(tmp_path)
-    out = dict(l.split(" = ") for l in capsys.readouterr().out.split("\n") if " = " in l)
+    out = figures(capsys.readouterr().out)
     assert float(out["f0_lo_mhz"]) == pytest.approx(4.0, rel=2e-3)
     assert float(out["f0_hi_mhz"]) == pytest.approx(19.0, rel=2e-3)
     assert float(out["lin_err_pct"]) < 0.3
@@ -223,7 +223,7 @@ def test_wake_final_from_steady_run_not_end_of_record(tmp_path, capsys):
     write(tmp_path / "steady.dat", t, tone(t, np.full_like(t, 8e-6)))
     wake.main(["--tone", "10e6", "--edge", str(t0), "--amp", "10e-6", str(tmp_path)])
     out = capsys.readouterr().out
-    figs = dict(l.split(" = ") for l in out.split("\n") if " = " in l)
+    figs = figures(out)
     # 1 dB below 8 uA is 7.13 uA: 8 - 2 exp(-x/1.7 us) reaches it at 1.7 us x ln(2/0.87) = 1.41 us: past the record.
     assert "lower bound" in out
     assert float(figs["settle_ns"]) > 900
@@ -236,7 +236,7 @@ def test_wake_iret_peak_after_edge_only(tmp_path, capsys):
     write(tmp_path / "wake.dat", t, tone(t, np.full_like(t, 5e-6)), iret)
     write(tmp_path / "steady.dat", t, tone(t, np.full_like(t, 5e-6)))
     wake.main(["--tone", "10e6", "--edge", "2e-7", "--amp", "10e-6", str(tmp_path)])
-    figs = dict(l.split(" = ") for l in capsys.readouterr().out.split("\n") if " = " in l)
+    figs = figures(capsys.readouterr().out)
     assert float(figs["iret_peak_ua"]) == pytest.approx(20.0, rel=1e-6)
 
 

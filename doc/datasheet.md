@@ -294,8 +294,9 @@ doc/failures.md):
   kit's mismatch models, of 30 fixed-seed samples, 14 (tt), 20 (ss_cold) and 13 (ff_hot) have no band-pass peak at
   code 0, and 8, 8 and 5 at code 2; their low-pass gain falls far from unity (down to -78.6 dB). The CDTAs' z
   offset currents push an integrator to a rail, since the x outputs' DC range shrinks with IBB (about +7.5 / -5.6 uA
-  at code 0, tt). At code 4 (f0 about 5.5 MHz at tt) every sample filters at tt and ff_hot, and 2 of 30 do not at ss_cold. Until the rows `low_code_bp_peak` and `low_code_lp_dc` are met, count on the
-  untrimmed 6 to 14 MHz range only on the nominal part.
+  at code 0, tt). At code 4 (f0 about 5.5 MHz at tt) every sample filters at tt and ff_hot, and 2 of 30 do not
+  at ss_cold. Until the rows `low_code_bp_peak` and `low_code_lp_dc` are met, count on the untrimmed 6 to 14 MHz
+  range only on the nominal part.
 - **Q over the codes (design review R8).** The specification holds Q to 1.5 to 2.5 at mid code only, and that is
   met; across the codes Q runs from 1.24 to 1.32 at code 0 to 2.33 to 3.17 at code 15. Expect a wider band at
   the low codes and some peaking (up to 5 dB on the band-pass at ff_hot) at the top codes.
