@@ -123,18 +123,18 @@ N 2420 -90 2420 0 {lab=rs}
 N 2420 0 2420 30 {lab=rs}
 C {lab_wire.sym} 2000 -90 0 0 {name=lw5 lab=rs}
 T {MPVR: 15 uA into the
-shunt replica} 2490 -220 0 0 0.15 0.15 {}
+shunt replica} 2220 -230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 60 0 0 {name=MRS w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2380 60 2380 0 {lab=rs}
 N 2380 0 2420 0 {lab=rs}
 N 2420 60 2420 90 {lab=vss}
 N 2420 90 2420 160 {lab=vss}
 T {MRS: replica of MSP (L=0.3u),
-1.3 x its density at 10 uA: rs
+1.2 x its density at 10 uA: rs
 follows the shunt's VGS over
-process and temperature} 2490 40 0 0 0.15 0.15 {}
-C {iopin.sym} 2700 0 2 0 {name=p1 lab=p}
-N 2700 0 2920 0 {lab=p}
+process and temperature} 2510 100 0 0 0.15 0.15 {}
+C {iopin.sym} 2780 0 2 0 {name=p1 lab=p}
+N 2780 0 2920 0 {lab=p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -200 0 0 {name=MPCP w=27u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2920 -200 2920 -230 {lab=vdd}
 N 2920 -230 2920 -300 {lab=vdd}
@@ -163,24 +163,25 @@ N 2860 60 2880 60 {lab=sp}
 N 2860 60 2860 125 {lab=sp}
 N 2860 125 3580 125 {lab=sp}
 N 3580 125 3580 60 {lab=sp}
-C {ipin.sym} 2500 -170 0 0 {name=p11 lab=fbp_g}
-N 2500 -170 2560 -170 {lab=fbp_g}
-N 2560 -170 2660 -170 {lab=fbp_g}
-C {sg13g2_pr/cap_cmim.sym} 2560 -140 0 0 {name=CLP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2660 -140 0 0 {name=RLP w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2560 -110 2660 -110 {lab=sp}
-N 2660 -110 2660 -90 {lab=sp}
-N 2660 -110 2780 -110 {lab=sp}
-N 2780 -110 2780 60 {lab=sp}
-N 2780 60 2860 60 {lab=sp}
-C {lab_wire.sym} 2730 -110 0 0 {name=lw30 lab=sp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -60 0 0 {name=MLP w=1u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -60 0 0 {name=lg30 lab=ib}
-C {lab_pin.sym} 2660 -60 2 0 {name=lb30 lab=vss}
-C {lab_pin.sym} 2660 -30 2 0 {name=ls30 lab=vss}
+C {ipin.sym} 2540 -150 0 0 {name=p11 lab=fbp_g}
+N 2540 -150 2600 -150 {lab=fbp_g}
+N 2600 -150 2700 -150 {lab=fbp_g}
+C {sg13g2_pr/cap_cmim.sym} 2600 -120 0 0 {name=CLP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2700 -120 0 0 {name=RLP w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 2600 -90 2700 -90 {lab=sp}
+N 2700 -90 2700 -60 {lab=sp}
+N 2700 -90 2820 -90 {lab=sp}
+N 2820 -90 2820 60 {lab=sp}
+N 2820 60 2860 60 {lab=sp}
+C {lab_wire.sym} 2770 -90 0 0 {name=lw30 lab=sp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -30 0 0 {name=MLP w=1u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 -30 0 0 {name=lg30 lab=ib}
+C {lab_pin.sym} 2700 -30 2 0 {name=lb30 lab=vss}
+N 2700 0 2700 40 {lab=vss}
+C {lab_pin.sym} 2700 40 2 0 {name=ls30 lab=vss}
 T {Level shift: RLP (31 kohm) carries MLP's 2 uA (from MPCP),
 so the shunt gates sp sit 62 mV under fbp_d: room for MCGP
-under the raised vg; CLP (100 fF) bypasses RLP} 2440 -240 0 0 0.15 0.15 {}
+under the raised vg; CLP (100 fF) bypasses RLP} 2540 -240 0 0 0.15 0.15 {}
 N 2920 -140 3300 -140 {lab=fbp_d}
 N 3300 -140 3540 -140 {lab=fbp_d}
 C {opin.sym} 3540 -140 0 0 {name=p10 lab=fbp_d}
@@ -344,7 +345,7 @@ N 2600 620 2600 670 {lab=sn}
 N 2600 620 2780 620 {lab=sn}
 N 2780 620 2780 700 {lab=sn}
 N 2780 700 2860 700 {lab=sn}
-C {lab_wire.sym} 2680 620 0 0 {name=lw31 lab=sn}
+C {lab_wire.sym} 2550 620 0 0 {name=lw31 lab=sn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2580 700 0 0 {name=MLN w=1u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 700 0 0 {name=lg31 lab=ib}
 C {lab_pin.sym} 2600 700 2 0 {name=lb31 lab=vss}
