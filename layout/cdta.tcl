@@ -23,9 +23,7 @@
 #   a device of its own in the extraction), nets drain gate source (bodies: vss for n, vdd for p). Nets as cdta.sch names them: the loop breaks
 #   joined (fbp, fbn, fby, fba, fbo, fbv), lgm's kick pin on cds's hold; inner nets by their block's names.
 # kind r (rppd): w, l of one segment, units = segments in series (total l = l units; a chain may run on over
-#   rows), nets end_a end_b. Kind v: the same, each segment upright (its length across the row, for a long
-#   resistor beside the units it serves): segment k has node k on top when k is even, at the bottom when odd, so
-#   that neighbours join in the channel above or below and an even chain has both ends on top.
+#   rows), nets end_a end_b.
 # kind c (cap_cmim): w, l, units 1, nets top bottom (the top plate first, as in the schematic).
 # When a device changes, edit its line; when one is added, add a line and place its units in a row below.
 set devices {
@@ -36,17 +34,15 @@ set devices {
     {xd.MB2K   n  1.9   1    1  4  kz     ib     vss}
     {xd.MSS    n  1     1    1  1  fba    ib     vss}
     {xd.MVS    n  1     1    1  1  vg     ib     vss}
-    {xd.MLP    n  1     2.5  1  1  sp     ib     vss}
-    {xd.MLN    n  1     2.5  1  1  sn     ib     vss}
     {xd.MD     n  4     0.5  1  1  dg     dg     vg}
     {xd.MRS    n  0.6   0.3  1  1  rs     rs     vss}
     {xd.MCGP   n  4.5   0.5  2  4  fbp    dg     p}
     {xd.MCGN   n  4.5   0.5  2  4  fbn    dg     n}
     {xd.MKA2   n  4     0.5  2  4  a      dg     ad}
-    {xd.MSP    n  1.5   0.3  1  2  p      sp     vss}
-    {xd.MCP1   n  1.56  0.3  1  1  ad     sp     vss}
-    {xd.MSN    n  1.5   0.3  1  2  n      sn     vss}
-    {xd.MZN    n  1.512 0.3  1  2  y      sn     vss}
+    {xd.MSP    n  1.5   0.3  1  2  p      fbp    vss}
+    {xd.MCP1   n  1.56  0.3  1  1  ad     fbp    vss}
+    {xd.MSN    n  1.5   0.3  1  2  n      fbn    vss}
+    {xd.MZN    n  1.512 0.3  1  2  y      fbn    vss}
     {xd.MA     n  6     0.5  1  1  ad     fba    vss}
     {xd.MZA    n  6     0.5  1  2  y      fba    vss}
     {xd.MK     n  6     0.5  2  1  z      fby    y}
@@ -110,14 +106,10 @@ set devices {
     {xd.RV2    r  1     45.25 1 4  vg     vss}
     {xd.RCP    r  1     20   1  1  fbp    cpp}
     {xd.RCN    r  1     20   1  1  fbn    cpn}
-    {xd.RLP    v  1     12   1  10 fbp    sp}
-    {xd.RLN    v  1     12   1  10 fbn    sn}
     {xd.CCP    c  10    10   1  1  cpp    vss}
     {xd.CCN    c  10    10   1  1  cpn    vss}
     {xd.CDG    c  12    12   1  1  dg     vss}
     {xd.CSA    c  8     8    1  1  a      fba}
-    {xd.CLP    c  8     8    1  1  fbp    sp}
-    {xd.CLN    c  8     8    1  1  fbn    sn}
     {xd.CY     c  6.8   6.8  1  1  fby    vss}
     {xd.CW     c  15    15   1  1  wt     vss}
     {xg.MNBB   n  4     1    1  4  ibb    ibb    vss}
@@ -221,9 +213,6 @@ set devices {
 # "top" has its units' tops level (their upward terminals), else their bottoms; "@x" starts the next unit at x um
 # or later, so that a column lines up over rows. Matched groups with two or more units each are in common-centroid
 # order (ABBA, mirror-symmetric, or the least centroid error a row allows); single-finger pairs sit side by side.
-# "name:k" places segment k of a resistor chain (else its segments are numbered in placement order): the level
-# shift's RLP and RLN interleave PNNP in single segments and each folds back on itself, so that both its ends sit
-# together, RLP's at the left, RLN's at the right, next to their capacitors CLP and CLN.
 set rows {
     {xd.RV1 xd.RV1}
     {xd.RV1 xd.RV1}
@@ -240,16 +229,14 @@ set rows {
      xd.MSW14 @91 xd.MSW7 @93 xd.MSW12 @99 xd.MSW15 @111 xd.MSW17 d}
     {top d xg.MDN6 xg.MXD^ xg.MO3^ xg.MOR^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MO^ xg.MX1^ xg.MX2^ xg.MX3^ xg.MX1^ xg.MX2^ xg.MX3^
      xg.MX3^ xg.MX2^ xg.MX1^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MO^ xg.MX3^ xg.MX2^ xg.MX1^ xg.MOR^ xg.MO3^ xg.MXD^ d
-     xg.MC xg.MCR d xg.MVB xg.MVC d xg.MCZ^ xg.RZK d xd.MFA d xd.CLP^
-     xd.RLP:0 xd.RLN:5 xd.RLN:4 xd.RLP:9 xd.RLP:1 xd.RLN:6 xd.RLN:3 xd.RLP:8 xd.RLP:2 xd.RLN:7
-     xd.RLN:2 xd.RLP:7 xd.RLP:3 xd.RLN:8 xd.RLN:1 xd.RLP:6 xd.RLP:4 xd.RLN:9 xd.RLN:0 xd.RLP:5 xd.CLN^}
+     xg.MC xg.MCR d xg.MVB xg.MVC d xg.MCZ^ xg.RZK d xd.MFA d}
     {top d xg.MOC3^ xg.MOCR^ xg.MOC^ xg.MOC^ xg.MOCR^ xg.MOC3^ d xg.MXDK^ xg.MXK1^ xg.MXK2^ xg.MXK3^ xg.MXK2^
      xg.MXK3^ xg.MOK^ xg.MXK1^ xg.MXK3^ xg.MXK1^ xg.MXK2^ d xg.CFF^ xg.MZD^ xg.MNPC^
      d xd.MKA2 xd.MCGP xd.MCGN xd.MKA2 xd.MCGP xd.MCGN xd.MD xd.MCGN xd.MCGP xd.MKA2 xd.MCGN xd.MCGP xd.MKA2 d
      xd.MK d xd.CY^ xd.MSW8 xd.MNRO xd.MNRD xd.MRS d xd.MZA xd.MA xd.MZA d}
     {d xg.MDT6^ xg.MDT7^ xg.MDT13^ d xg.MB3^ xg.MB2^ xg.MB1^ xg.MB1^ xg.MB2^ xg.MB3^ d xg.MRR^ xg.MR1^ xg.MR2^ xg.MR2^
      xg.MR1^ xg.MRR^ d xg.MDN4^ xg.MDN5^ d xg.MA1^ xg.MA2^ xg.MA2^ xg.MA1^ d xg.MDN3 d xg.MSN1 xg.MDT1 xd.MSW13
-     @62 xd.MSW5 xd.MSW6 d xd.MSP^ xd.MCP1^ xd.MSP^ d xd.MLP^ xd.MLN^ d xd.MSN^ xd.MZN^ xd.MZN^ xd.MSN^ d xd.RCP xd.RCN}
+     @62 xd.MSW5 xd.MSW6 d xd.MSP^ xd.MCP1^ xd.MSP^ d d xd.MSN^ xd.MZN^ xd.MZN^ xd.MSN^ d xd.RCP xd.RCN}
     {d xg.MPF3^ xg.MPF1^ xg.MPZ^ xg.MPR1^ xg.MPA1^ xg.MPA2^ xg.MPBR^ xg.MPA2^ xg.MPA1^ xg.MPR2^ xg.MPZ^ xg.MPF2^
      xg.MPRR^ d xg.MSP1^ xg.MPK^ xd.MPZ^ xd.MPZ^ xd.MPZR^ xd.MPZ^ xd.MPZ^ d}
     {d xg.MPVC^ xg.MPBP^ xg.MPB3^ xg.MPB2^ xg.MPB1^ xg.MPB1^ xg.MPB2^ xg.MPB3^ xg.MPBP^ xg.MPVC^ d
@@ -346,7 +333,7 @@ proc unit {kind w l nf flip} {
             set c [magic::gencell_makecell sg13g2::$dev w $w l $l nf $nf m 1 viasrc 0 viadrn 0 viagate 0 \
                        topc $flip botc [expr {!$flip}] conn_gates [expr {$nf > 1}] guard 0]
         }
-        r - v {set c [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]}
+        r {set c [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]}
         c {set c [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]}
     }
     writeall force $c
@@ -406,13 +393,6 @@ proc unit {kind w l nf flip} {
                 lappend terms [list [expr {$t eq "R1" ? "A" : "B"}] $y [expr {-$x}] $up]}
             set orient 90
         }
-        v {
-            # upright: R1 on top drops up, R2 at the bottom drops down; B is the segment's first node
-            set bb [bbox $rects]
-            foreach lab $labels {lassign $lab t ly x y
-                lappend terms [expr {$t eq "R1" ? [list B $x $y up] : [list A $x $y down]}]}
-            set orient 0
-        }
         c {
             # both plates reach their via stacks on one side (below, or above if flipped): the bottom plate
             # (Metal5) through a tab, the top plate through a TopMetal1 strap and a TopVia1 onto a Metal5 pad
@@ -469,7 +449,7 @@ proc unit_extras {kind x y terms {diode 0}} {
 array set dev {}
 foreach d $devices {set dev([lindex $d 0]) [lrange $d 1 end]}
 array set count {}
-foreach row $rows {foreach u $row {set u [string trimright $u "^"]; regsub {:\d+$} $u "" u; if {$u ni {d top} && [string index $u 0] ne "@"} {incr count($u)}}}
+foreach row $rows {foreach u $row {set u [string trimright $u "^"]; if {$u ni {d top} && [string index $u 0] ne "@"} {incr count($u)}}}
 foreach name [array names dev] {
     set want [lindex $dev($name) 4]
     if {![info exists count($name)] || $count($name) != $want} {
@@ -491,8 +471,6 @@ foreach row $rows {
         set name [lindex $row $k]
         if {[string index $name 0] eq "@"} {lappend list [list @ [string range $name 1 end]]; continue}
         set flip [string match "*^" $name]; set name [string trimright $name "^"]
-        # "name:k": segment k of a resistor chain (else the next in placement order)
-        set useg ""; regexp {^(.*):(\d+)$} $name -> name useg
         if {$name eq "d"} {
             # the nearest MOS unit, before it or else after it
             set nb ""
@@ -508,7 +486,7 @@ foreach row $rows {
             set nets [lrange $dev($name) 5 end]
         }
         lassign [unit $kind $w $l $nf $flip] cell bb terms orient
-        lappend list [list $name $kind $cell $bb $terms $orient $nets $useg]
+        lappend list [list $name $kind $cell $bb $terms $orient $nets]
     }
     lappend rowunits $list
 }
@@ -518,7 +496,7 @@ proc termnet {kind role nets seg nseg name} {
     switch $kind {
         n - p {return [lindex $nets [dict get {D 0 G 1 S 2} $role]]}
         c     {return [lindex $nets [expr {$role eq "T" ? 0 : 1}]]}
-        r - v {
+        r {
             # segment k (0..nseg-1) runs from node k to node k+1, left to right; nodes 0 and nseg are the ends
             set k [expr {$role eq "B" ? $seg : $seg + 1}]
             if {$k == 0} {return [lindex $nets 0]}
@@ -539,21 +517,17 @@ set r 0
 # a resistor's segments are numbered over the whole cell, so that its chain may run on over rows
 array set rseg {}
 foreach list $rowunits {
-    set x 0; set placed {}; set prev ""
+    set x 0; set placed {}
     foreach u $list {
-        lassign $u name kind cell bb terms orient nets useg
+        lassign $u name kind cell bb terms orient nets
         # "@x": the next unit starts at x um or later (a column edge)
         if {$name eq "@"} {set x [expr {max($x, [i $kind])}]; continue}
         lassign $bb bx0 by0 bx1 by1
-        # 1 um between a resistor and its neighbours; upright segments side by side 0.8 apart (their EXTBlock
-        # markers, each grown 0.18, keep 0.44 of space)
-        if {$kind eq "v" && $prev eq "v"} {set x [expr {$x - [i 0.2]}]
-        } elseif {$kind in {r v} && $x > 0} {set x [expr {$x - $GAP + [i 1.0]}]}
-        set prev $kind
+        if {$kind eq "r" && $x > 0} {set x [expr {$x - $GAP + [i 1.0]}]}
         set ox [expr {$x - $bx0}]
-        if {$kind in {r v}} {
+        if {$kind eq "r"} {
             if {![info exists rseg($name)]} {set rseg($name) 0}
-            set seg [expr {$useg ne "" ? $useg : $rseg($name)}]; incr rseg($name)
+            set seg $rseg($name); incr rseg($name)
             set nseg [lindex $dev($name) 4]
         } else {set seg 0; set nseg 1}
         set tl {}
@@ -561,13 +535,11 @@ foreach list $rowunits {
         set diode [expr {$kind in {n p} && [lindex $nets 0] eq [lindex $nets 1] && [lindex $nets 0] in $strapped}]
         foreach t $terms {lassign $t role tx ty dir
             if {$diode && $role eq "D"} continue
-            # an upright segment with an odd index has its first node at the bottom
-            if {$kind eq "v" && $seg % 2} {set role [expr {$role eq "A" ? "B" : "A"}]}
             set net [termnet $kind $role $nets $seg $nseg $name]
             lappend tl [list $net [expr {$ox + $tx}] $ty $dir]
         }
         lappend placed [list $name $kind $cell $bb $terms $orient $ox $tl $diode]
-        set x [expr {$x + $bx1 - $bx0 + ($kind in {r v} ? [i 1.0] : $GAP)}]
+        set x [expr {$x + $bx1 - $bx0 + ($kind eq "r" ? [i 1.0] : $GAP)}]
     }
     set width [expr {max($width, $x - $GAP)}]
     puts "row $r: [format %.1f [expr {($x - $GAP) / $G}]] um"
@@ -579,7 +551,7 @@ foreach list $rowunits {
 # from row k-1, its upper half (3k+1) those that go down from row k; row k itself is index 3k+2. In a half, a net
 # has one track segment over the span of its drops (and of its spine); segments that do not overlap share a track
 # line, and the nets in `quiet` take the lines next to the row first, so that their drops are short.
-set quiet {a1 db1 a2 fbo db3 fby fbp fbn sp sn z db2 y a fba ad p n zref fbv ta tb}
+set quiet {a1 db1 a2 fbo db3 fby fbp fbn z db2 y a fba ad p n zref fbv ta tb}
 set nrows [llength $rowx]
 proc rowkind {placed} {
     set k ""

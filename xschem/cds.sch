@@ -98,8 +98,8 @@ T {RV1: upper leg, 44 kohm: vg follows 0.52
 of the shunt's VGS (0.25 V at ff 85 C to
 0.32 V at ss -20 C), so lgm's x outputs at
 the virtual grounds keep room (the tuning
-line at ff 85 C); the level shift RLP/RLN
-gives MCGP/MCGN the 62 mV it costs them} 1570 -80 0 0 0.15 0.15 {}
+line at ff 85 C, 1.14 V); MCGP is then
+close to triode at ff 85 C} 1570 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 60 0 0 {name=RV2 w=1u l=181u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RV2: lower leg, 47 kohm: vg = 0.47 rs,
 a ratio, so the resistor corner moves
@@ -123,65 +123,47 @@ N 2420 -90 2420 0 {lab=rs}
 N 2420 0 2420 30 {lab=rs}
 C {lab_wire.sym} 2000 -90 0 0 {name=lw5 lab=rs}
 T {MPVR: 15 uA into the
-shunt replica} 2220 -230 0 0 0.15 0.15 {}
+shunt replica} 2490 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 60 0 0 {name=MRS w=0.6u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2380 60 2380 0 {lab=rs}
 N 2380 0 2420 0 {lab=rs}
 N 2420 60 2420 90 {lab=vss}
 N 2420 90 2420 160 {lab=vss}
 T {MRS: replica of MSP (L=0.3u),
-1.2 x its density at 10 uA: rs
+1.3 x its density at 10 uA: rs
 follows the shunt's VGS over
-process and temperature} 2510 100 0 0 0.15 0.15 {}
-C {iopin.sym} 2780 0 2 0 {name=p1 lab=p}
-N 2780 0 2920 0 {lab=p}
+process and temperature} 2490 40 0 0 0.15 0.15 {}
+C {iopin.sym} 2700 0 2 0 {name=p1 lab=p}
+N 2700 0 2920 0 {lab=p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -200 0 0 {name=MPCP w=27u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2920 -200 2920 -230 {lab=vdd}
 N 2920 -230 2920 -300 {lab=vdd}
 N 2880 -250 2880 -200 {lab=pg}
 N 2920 -170 2920 -140 {lab=fbp_d}
 N 2920 -140 2920 -90 {lab=fbp_d}
-T {MPCP: 45 uA: 43 uA common-gate and p shunt
-quiescent current, 2 uA through the level
-shift RLP; L=2u for rds at fbp_d} 2990 -220 0 0 0.15 0.15 {}
+T {MPCP: 45 uA: common-gate and p shunt
+quiescent current; L=2u for rds at fbp_d} 2990 -220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -60 0 0 {name=MCGP w=36u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 -60 0 0 {name=lg2 lab=dg}
 C {lab_pin.sym} 2920 -60 2 0 {name=lb2 lab=vss}
 N 2920 -30 2920 0 {lab=p}
 N 2920 0 2920 30 {lab=p}
 T {MCGP: p common gate: 36u for a VDSsat
-of 0.15 V at ff 85 C (its drain is
-VGS(MSP) + 62 mV (RLP) - vg above its source)} 2990 -125 0 0 0.15 0.15 {}
+of 0.15 V at ff 85 C (its drain is only
+VGS(MSP) - vg above its source)} 2990 -125 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 60 0 0 {name=MSP w=3u l=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2920 60 2920 90 {lab=vss}
 N 2920 90 2920 160 {lab=vss}
-T {MSP: p shunt: 43 uA +- 30 uA DC +- signal;
+T {MSP: p shunt: 45 uA +- 30 uA DC +- signal;
 L=0.3u: this kit's short-channel Vth rise
 lifts its VGS 35 mV above L=0.5u,
 room for MCGP} 2990 35 0 0 0.15 0.15 {}
-N 2860 60 2880 60 {lab=sp}
-N 2860 60 2860 125 {lab=sp}
-N 2860 125 3580 125 {lab=sp}
-N 3580 125 3580 60 {lab=sp}
-C {ipin.sym} 2540 -150 0 0 {name=p11 lab=fbp_g}
-N 2540 -150 2600 -150 {lab=fbp_g}
-N 2600 -150 2700 -150 {lab=fbp_g}
-C {sg13g2_pr/cap_cmim.sym} 2600 -120 0 0 {name=CLP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2700 -120 0 0 {name=RLP w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2600 -90 2700 -90 {lab=sp}
-N 2700 -90 2700 -60 {lab=sp}
-N 2700 -90 2820 -90 {lab=sp}
-N 2820 -90 2820 60 {lab=sp}
-N 2820 60 2860 60 {lab=sp}
-C {lab_wire.sym} 2770 -90 0 0 {name=lw30 lab=sp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 -30 0 0 {name=MLP w=1u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 -30 0 0 {name=lg30 lab=ib}
-C {lab_pin.sym} 2700 -30 2 0 {name=lb30 lab=vss}
-N 2700 0 2700 40 {lab=vss}
-C {lab_pin.sym} 2700 40 2 0 {name=ls30 lab=vss}
-T {Level shift: RLP (31 kohm) carries MLP's 2 uA (from MPCP),
-so the shunt gates sp sit 62 mV under fbp_d: room for MCGP
-under the raised vg; CLP (100 fF) bypasses RLP} 2540 -240 0 0 0.15 0.15 {}
+C {ipin.sym} 2800 60 0 0 {name=p11 lab=fbp_g}
+N 2800 60 2860 60 {lab=fbp_g}
+N 2860 60 2880 60 {lab=fbp_g}
+N 2860 60 2860 125 {lab=fbp_g}
+N 2860 125 3580 125 {lab=fbp_g}
+N 3580 125 3580 60 {lab=fbp_g}
 N 2920 -140 3300 -140 {lab=fbp_d}
 N 3300 -140 3540 -140 {lab=fbp_d}
 C {opin.sym} 3540 -140 0 0 {name=p10 lab=fbp_d}
@@ -319,8 +301,8 @@ N 2920 410 2920 340 {lab=vdd}
 C {lab_pin.sym} 2880 440 0 0 {name=lg6 lab=pg}
 N 2920 470 2920 500 {lab=fbn_d}
 N 2920 500 2920 550 {lab=fbn_d}
-T {MPCN: 45 uA: 43 uA common-gate and n
-shunt quiescent current, 2 uA through RLN} 2990 420 0 0 0.15 0.15 {}
+T {MPCN: 45 uA: common-gate
+and n shunt quiescent current} 2990 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 580 0 0 {name=MCGN w=36u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 580 0 0 {name=lg7 lab=dg}
 C {lab_pin.sym} 2920 580 2 0 {name=lb6 lab=vss}
@@ -331,27 +313,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2900 700 0 0 {name=MSN w=3u l=0.3u ng=2 m=1 model
 N 2920 700 2920 730 {lab=vss}
 N 2920 730 2920 800 {lab=vss}
 T {MSN: n shunt, as MSP} 2990 700 0 0 0.15 0.15 {}
-N 2860 700 2880 700 {lab=sn}
-N 2860 700 2860 765 {lab=sn}
-N 2860 765 5180 765 {lab=sn}
-N 5180 765 5180 700 {lab=sn}
-C {ipin.sym} 2440 560 0 0 {name=p13 lab=fbn_g}
-N 2440 560 2500 560 {lab=fbn_g}
-N 2500 560 2600 560 {lab=fbn_g}
-C {sg13g2_pr/cap_cmim.sym} 2500 590 0 0 {name=CLN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2600 590 0 0 {name=RLN w=1u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2500 620 2600 620 {lab=sn}
-N 2600 620 2600 670 {lab=sn}
-N 2600 620 2780 620 {lab=sn}
-N 2780 620 2780 700 {lab=sn}
-N 2780 700 2860 700 {lab=sn}
-C {lab_wire.sym} 2550 620 0 0 {name=lw31 lab=sn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 700 0 0 {name=MLN w=1u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2560 700 0 0 {name=lg31 lab=ib}
-C {lab_pin.sym} 2600 700 2 0 {name=lb31 lab=vss}
-C {lab_pin.sym} 2600 730 2 0 {name=ls31 lab=vss}
-T {Level shift RLN, MLN, CLN: as on p,
-sn 62 mV under fbn_d} 2400 480 0 0 0.15 0.15 {}
+C {ipin.sym} 2800 700 0 0 {name=p13 lab=fbn_g}
+N 2800 700 2860 700 {lab=fbn_g}
+N 2860 700 2880 700 {lab=fbn_g}
+N 2860 700 2860 765 {lab=fbn_g}
+N 2860 765 5180 765 {lab=fbn_g}
+N 5180 765 5180 700 {lab=fbn_g}
 N 2920 500 3300 500 {lab=fbn_d}
 N 3300 500 3540 500 {lab=fbn_d}
 C {opin.sym} 3540 500 0 0 {name=p12 lab=fbn_d}
