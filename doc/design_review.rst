@@ -165,6 +165,10 @@ Low codes under mismatch (no review finding; rows ``low_code_bp_peak``, ``low_co
   Of 30 samples at codes 0 / 2, 14 / 8 (tt), 20 / 8 (ss_cold), 13 / 5 (ff_hot) do not filter (extraction,
   2026-12-24): z offsets exceed the x outputs' code-0 range. Three attempts, none landed (doc/failures.md); listed.
 
+Tuning line at the low supply (no review finding; row ``tune_linearity_supply``)
+  6.24% at ff, 85 C, 1.14 V (extraction, 2026-12-24) against 6%: the f0-setting x outputs sit at 0.24 V virtual
+  grounds. Three attempts met it but broke other rows (doc/failures.md); listed.
+
 Duty-cycled enable and code steps (checks outside CI, no row)
   Run: scratch copies of the ``wake`` deck at tt (extraction, 10 uA, 10 MHz tone at ``in``), ngspice by hand,
   2026-12-23. (1) ``en`` high at 200 ns, low at 1.2 us, high again at 1.7 us: the second wake-up follows the first

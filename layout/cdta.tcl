@@ -102,7 +102,7 @@ set devices {
     {xd.MPN2   p  2     0.13 1  1  hn     wt     hm}
     {xd.MPI    p  2     0.13 1  1  holdb  hn     vdd}
     {xd.MPO    p  1     0.13 1  1  hold   holdb  vdd}
-    {xd.RV1    r  1     42   1  4  rs     vg}
+    {xd.RV1    r  1     51   1  4  rs     vg}
     {xd.RV2    r  1     45.25 1 4  vg     vss}
     {xd.RCP    r  1     20   1  1  fbp    cpp}
     {xd.RCN    r  1     20   1  1  fbn    cpn}

@@ -93,13 +93,11 @@ N 1800 0 1800 30 {lab=vg}
 N 1800 90 1800 160 {lab=vss}
 N 1800 0 2120 0 {lab=vg}
 C {lab_wire.sym} 1650 0 0 0 {name=lw4 lab=vg}
-C {sg13g2_pr/rppd.sym} 1800 -60 0 0 {name=RV1 w=1u l=168u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {RV1: upper leg, 44 kohm: vg follows 0.52
-of the shunt's VGS (0.25 V at ff 85 C to
-0.32 V at ss -20 C), so lgm's x outputs at
-the virtual grounds keep room (the tuning
-line at ff 85 C, 1.14 V); MCGP is then
-close to triode at ff 85 C} 1570 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 -60 0 0 {name=RV1 w=1u l=204u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RV1: upper leg, 53 kohm (4.5 uA in the
+divider): vg follows 0.47 of the shunt's
+VGS, so MCGP keeps 40 mV or more of
+VDS - VDSsat and vg stays within 0.2-0.3 V} 1570 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 60 0 0 {name=RV2 w=1u l=181u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {RV2: lower leg, 47 kohm: vg = 0.47 rs,
 a ratio, so the resistor corner moves

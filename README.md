@@ -52,6 +52,10 @@ run). In short:
   extraction, not the CI run above): of 30 samples, 14 / 20 / 13 at code 0 and 8 / 8 / 5 at code 2 (tt / ss_cold /
   ff_hot) have no band-pass peak; at code 4 every sample filters at tt and ff_hot, 2 of 30 do not at ss_cold. Missed, listed with three recorded attempts in
   `signoff/pending`.
+- The tuning line at both supply ends (the project's row tune_linearity_supply, from `signoff sim
+  signoff/mekora.toml tune --corner tt,ss_cold,ff_hot --at vdd=1.14,1.26 --at temp=-20,85`, 2026-12-24,
+  extraction, not the CI run above): missed at ff, 85 C, 1.14 V, 6.24% against 6% (5.74% at 1.26 V, 3.51% or
+  less elsewhere). Listed with three recorded attempts in `signoff/pending`.
 - Not in any row: Q over the codes (design review R8) is 1.24 to 1.32 at code 0 and up to 3.17 at code 15,
   listed in `signoff/pending`.
 
@@ -91,6 +95,7 @@ against the extraction's):
 | leapfrog_att2 (project): attenuation at twice the cut-off | >= 30.1 dB | 34.7 dB (ss_cold) | 34.7 to 35.4 dB | extraction | met |
 | low_code_bp_peak (project): a band-pass peak in each of 30 samples at codes 0 and 2 (run of 2026-12-24, not CI) | 30 of 30 | 20 of 30 without (ss_cold, code 0) | 5 to 20 of 30 without | extraction | missed |
 | low_code_lp_dc (project): low-pass gain at 0.5 MHz within 3 dB, the same samples (run of 2026-12-24, not CI) | -3 to 3 dB | -78.6 dB (ff_hot, code 0) | | extraction | missed |
+| tune_linearity_supply (project): the tuning line at 1.14 and 1.26 V, -20 C and 85 C, every corner (run of 2026-12-24, not CI) | <= 6% | 6.24% (ff_hot, 85 C, 1.14 V) | 0.92 to 6.24% | extraction | missed |
 
 ![Band-pass and low-pass response at codes 0, 8 and 15](doc/ds_response.png)
 

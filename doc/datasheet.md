@@ -130,10 +130,13 @@ gain row, the planted layout fault), and the planted circuit faults were both ca
 | leapfrog_att2 (project): attenuation at twice the cut-off | >= 30.1 dB | 34.7 dB (ss_cold) | 34.7 to 35.4 dB | extraction | met |
 | low_code_bp_peak (project): a band-pass peak in every one of 30 mismatch samples at codes 0 and 2 | 30 of 30 at each corner | 20 of 30 without a peak (ss_cold, code 0) | tt 14 / 8, ss_cold 20 / 8, ff_hot 13 / 5 of 30 without (codes 0 / 2) | extraction | missed |
 | low_code_lp_dc (project): low-pass gain at 0.5 MHz within 3 dB of unity, the same samples | -3 to 3 dB | -78.6 dB (ff_hot, code 0, sample 19) | | extraction | missed |
+| tune_linearity_supply (project): the tuning line at 1.14 and 1.26 V, -20 C and 85 C, every corner | <= 6% | 6.24% (ff_hot, 85 C, 1.14 V) | 0.92 to 6.24% | extraction | missed |
 
 The two low_code rows are not from the CI run above: they come from `signoff sim signoff/mekora.toml mid
 --corner tt,ss_cold,ff_hot --samples 30 --at code=0,2` on the same circuit (2026-12-24, extraction), and the
-figures at code 4 in "Known shortfalls" from the same command with `--at code=4`.
+figures at code 4 in "Known shortfalls" from the same command with `--at code=4`. Nor is tune_linearity_supply:
+it comes from `signoff sim signoff/mekora.toml tune --corner tt,ss_cold,ff_hot --at vdd=1.14,1.26 --at
+temp=-20,85` on the same circuit (2026-12-24, extraction).
 
 Not in the locked table but stated here (design review R8, from `signoff sim signoff/mekora.toml mid --corner
 tt,ss_cold,ff_hot --samples 0 --at code=0,4,12,15` on the same circuit): Q is 1.24 to 1.32 at code 0 and 2.33 to
@@ -297,6 +300,12 @@ doc/failures.md):
   at code 0, tt). At code 4 (f0 about 5.5 MHz at tt) every sample filters at tt and ff_hot, and 2 of 30 do not
   at ss_cold. Until the rows `low_code_bp_peak` and `low_code_lp_dc` are met, count on the untrimmed 6 to 14 MHz
   range only on the nominal part.
+- **The tuning line at ff, 85 C, 1.14 V.** The tuning line is missed there: the band-pass centre departs 6.24%
+  from the straight line through codes 0 and 15 (code 6 above the line), against 6% (row
+  `tune_linearity_supply`). At 1.26 V the same corner gives 5.74%, and every other corner, supply end and
+  temperature end 3.51% or less. The outputs that set f0 sit at the virtual grounds, about 0.24 V there, where
+  their cascodes run in triode and the Gm falls short at the top codes. Expect up to 6.2% between the code and a
+  straight-line f0 at fast, hot and low supply.
 - **Q over the codes (design review R8).** The specification holds Q to 1.5 to 2.5 at mid code only, and that is
   met; across the codes Q runs from 1.24 to 1.32 at code 0 to 2.33 to 3.17 at code 15. Expect a wider band at
   the low codes and some peaking (up to 5 dB on the band-pass at ff_hot) at the top codes.

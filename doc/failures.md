@@ -542,6 +542,48 @@ with its best figures, Q 1.24 to 3.17 over the codes and corners.
   replica at four times the area, then the rows on the extraction at every corner; the x mirror's MO share costs
   lag. Until then the rows stay in signoff/pending, and the datasheet narrows the untrimmed tuning range.
 
+## Tuning line at the low supply (row tune_linearity_supply)
+
+- At ff, 85 C, 1.14 V, bcs passives the band-pass centre left the line through codes 0 and 15 by 6.24% (code 6
+  above the line; 5.74% at 1.26 V; every other case of the row 3.51% or less) on the CDTA's extraction (`signoff
+  sim signoff/mekora.toml tune --corner tt,ss_cold,ff_hot --at vdd=1.14,1.26 --at temp=-20,85`, 2026-12-24).
+  Cause: the outputs that set f0, CDTA1's x1 and CDTA2's x3, sit at the virtual grounds, 0.24 V there (0.25 V
+  at 1.26 V: the pg mirror's currents follow the supply). lgm alone at that corner (a scratch copy of `lgm_gm`
+  with the x pins held at a chosen level, schematic): Gm departs 3.93% from its line with x at 0.24 V against
+  1.94% at 0.5 V; at code 15 the x cascode MXK has 65 mV of VDS against a VDSsat of 200 mV and leaves MX at
+  0.175 V against MO's 0.211 V, so the copy falls short as the current grows.
+- Tried in lgm (scratch, schematic): the x cascodes shorted gave 3.76%, and MX, at 16% more current than MO at code
+  0 (DIBL at L = 0.4 um), moved the x offset by 3.5 uA: not a fix. A lower cascode gate (MVB 1.6 / 2.4 / 3.2 um
+  against 0.8) gave 3.48 / 2.97 / 2.92% at 0.24 V but 2.24 / 2.68 / 3.09% at 0.5 V (lgm_linearity's bar is
+  3%), and in the filter (schematic, codes 0, 5, 6, 7 and 15) 4.86% against 4.72% for MVB 1.6 um: left out.
+- vg is the lever (filter, schematic, the same five codes, ff, 85 C, 1.14 V): 12 mV higher (RV1 185 um) 4.32%,
+  24 mV higher (RV1 168 um) 3.98%, against 4.72%. It costs the common gates MCGP/MCGN, the tightest devices
+  there: 54 mV above VDSsat at 0 uA and 45 mV in triode at +-30 uA of DC before (`cds_op`, scratch copy at the
+  corner and supply).
+- Attempt 1: vg at 0.52 of the replica's VGS (RV1 168 um) with a level shift that gave MCGP its room back (each
+  shunt family's gates 62 mV under its common gate's drain: rppd 1 um x 120 um, 31 kohm, 2 uA sinks, 100 fF
+  across; drawn, DRC and LVS clean). Tuning line on the extraction 5.79% at ff, 85 C, 1.14 V (met; `tune` alone with RV1
+  155 um: 5.61%). Not kept: the level shift's R-C at the shunt gates added lag in both input loops (p 0.14 to
+  0.32 deg, n 0.07 to 0.2 deg at 12 MHz, `cds_ac`), and on the extraction (`signoff run signoff/mekora.toml`,
+  2026-12-24) Q at code 8 rose about 12% (2.07 at tt), q_mid_mismatch's sample 2 reached 2.509 (bar 2.5),
+  leapfrog_ripple 1.50 dB at ff_hot (bar 1 dB) and blocker_gain_shift 1.05 / 1.76 / 0.36 dB (listed miss, 0.73
+  / 1.16 / 0.42 before). On the schematic at the same corners the level shift alone raised Q at code 8 3.7%
+  (1.577 against 1.520 at tt) and the blocker shift at ss_cold from 0.46 to 0.59 dB; vg alone moved neither
+  (1.523; 0.44 dB).
+- Attempt 2: vg alone at 0.52 of the replica's VGS (RV1 168 um; MCGP 38 mV above VDSsat at 0 uA and 60 mV in
+  triode at +-30 uA at ff, 85 C, 1.14 V, `cds_op` on the schematic). On the extraction (`signoff run
+  signoff/mekora.toml`, 2026-12-24) the row was met, 5.44% at ff, 85 C, 1.14 V (RV1 155 / 145 um, `tune` alone:
+  5.21 / 5.03%), and every locked row held (Q at code 8 1.65 to 2.00, the 30 samples 1.54 to 2.33), but
+  wake_iret_peak, a listed miss, rose from 59.5 to 72.0 uA at ss_cold (14.8 against 13.2 uA at tt; 18.1 against
+  20.5 uA at ff_hot), more than a tenth; why it follows vg was not analysed. Not kept.
+- Attempt 3: half the raise, vg at 0.494 of the replica's VGS (RV1 185 um). On the extraction (`signoff run
+  signoff/mekora.toml`, 2026-12-24, stopped once these were read): 5.77% at ff, 85 C, 1.14 V; wake_iret_peak 68.3 uA at ss_cold (13.0 at tt,
+  19.2 at ff_hot), still over a tenth above 59.5. Not kept.
+- Left as it was: the row stays listed at 6.24%. Each attempt traded it against another row: attempt 1 through the
+  level shift's lag, attempts 2 and 3 through the wake-up current at ss_cold, which rose with vg there. The tuning
+  line wants vg higher at ff and hot only; a vg that rises with temperature, or an x output stage that works below
+  0.24 V, was not tried.
+
 ## Leapfrog low-pass
 
 - Bench: the first cut of `benches/leapfrog.sp` took two operating points a code before each AC (op, alter vret,
