@@ -562,8 +562,8 @@ with its best figures, Q 1.24 to 3.17 over the codes and corners.
   corner and supply).
 - Attempt 1: vg at 0.52 of the replica's VGS (RV1 168 um) with a level shift that gave MCGP its room back (each
   shunt family's gates 62 mV under its common gate's drain: rppd 1 um x 120 um, 31 kohm, 2 uA sinks, 100 fF
-  across; drawn, DRC and LVS clean). Tuning line on the extraction 5.79% at ff, 85 C, 1.14 V (met; `tune` alone with RV1
-  155 um: 5.61%). Not kept: the level shift's R-C at the shunt gates added lag in both input loops (p 0.14 to
+  across; drawn, DRC and LVS clean). Tuning line on the extraction 5.79% at ff, 85 C, 1.14 V (met; `tune`
+  alone with RV1 155 um: 5.61%). Not kept: the level shift's R-C at the shunt gates added lag in both input loops (p 0.14 to
   0.32 deg, n 0.07 to 0.2 deg at 12 MHz, `cds_ac`), and on the extraction (`signoff run signoff/mekora.toml`,
   2026-12-24) Q at code 8 rose about 12% (2.07 at tt), q_mid_mismatch's sample 2 reached 2.509 (bar 2.5),
   leapfrog_ripple 1.50 dB at ff_hot (bar 1 dB) and blocker_gain_shift 1.05 / 1.76 / 0.36 dB (listed miss, 0.73
@@ -577,8 +577,8 @@ with its best figures, Q 1.24 to 3.17 over the codes and corners.
   wake_iret_peak, a listed miss, rose from 59.5 to 72.0 uA at ss_cold (14.8 against 13.2 uA at tt; 18.1 against
   20.5 uA at ff_hot), more than a tenth; why it follows vg was not analysed. Not kept.
 - Attempt 3: half the raise, vg at 0.494 of the replica's VGS (RV1 185 um). On the extraction (`signoff run
-  signoff/mekora.toml`, 2026-12-24, stopped once these were read): 5.77% at ff, 85 C, 1.14 V; wake_iret_peak 68.3 uA at ss_cold (13.0 at tt,
-  19.2 at ff_hot), still over a tenth above 59.5. Not kept.
+  signoff/mekora.toml`, 2026-12-24, stopped once these were read): 5.77% at ff, 85 C, 1.14 V; wake_iret_peak
+  68.3 uA at ss_cold (13.0 at tt, 19.2 at ff_hot), still over a tenth above 59.5. Not kept.
 - Left as it was: the row stays listed at 6.24%. Each attempt traded it against another row: attempt 1 through the
   level shift's lag, attempts 2 and 3 through the wake-up current at ss_cold, which rose with vg there. The tuning
   line wants vg higher at ff and hot only; a vg that rises with temperature, or an x output stage that works below
