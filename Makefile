@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # A target whose recipe fails is deleted, so no half-written netlist or plot is taken for a good one.
 .DELETE_ON_ERROR:
-.PHONY: all netlist kit layout layout-png schematic-png model model-vs-tune datasheet sim test pytest signoff crossings clean
+.PHONY: all netlist kit layout widespace layout-png schematic-png model model-vs-tune datasheet sim test pytest signoff crossings clean
 all: netlist model
 netlist: $(NETLISTS)
 
@@ -41,6 +41,23 @@ build/layout/cdta.gds: layout/cdta.tcl layout/extblock.py
 	@grep -q "^cdta:" $(@D)/magic.log && test -s $(@D)/cdta_raw.gds || { grep -i "error" $(@D)/magic.log; exit 1; }
 	@grep "^cdta:" $(@D)/magic.log
 	klayout -zz -r layout/extblock.py -rd inp=$(@D)/cdta_raw.gds -rd out=$@
+
+# The own check of wide-metal space (M1.e, M1.f, Mn.e, Mn.f), which the kit's deck, run by signoff, can't see
+# between two wide lines (layout/widespace.py), with its values from the kit's rule table. Then its planted case: the
+# layout drawn from a copy of layout/cdta.tcl with tests/faults/cdta_cap_space.patch applied must fail it on M5.f.
+KIT_DRC_RULES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+WSF := build/widespace-fault
+widespace: build/layout/cdta.gds layout/widespace.py tests/faults/cdta_cap_space.patch
+	klayout -zz -r layout/widespace.py -rd inp=$< -rd rules=$(KIT_DRC_RULES)
+	@rm -rf $(WSF) && mkdir -p $(WSF)/layout $(WSF)/build/layout && cp layout/cdta.tcl $(WSF)/layout/
+	patch -s -d $(WSF) -p1 < tests/faults/cdta_cap_space.patch
+	cd $(WSF)/build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdta.tcl >magic.log 2>&1
+	@test -s $(WSF)/build/layout/cdta_raw.gds || { echo "make: the planted case drew no layout"; exit 1; }
+	@status=0; klayout -zz -r layout/widespace.py -rd inp=$(WSF)/build/layout/cdta_raw.gds -rd rules=$(KIT_DRC_RULES) \
+	  >$(WSF)/widespace.log 2>&1 || status=$$?; \
+	if [ $$status -eq 1 ] && grep -q '^widespace: M5.f .*: [1-9][0-9]* error' $(WSF)/widespace.log; then \
+	  echo "widespace: the planted case (tests/faults/cdta_cap_space.patch) failed on M5.f, as it must"; \
+	else echo "make: widespace passed the planted case (exit $$status)"; cat $(WSF)/widespace.log; exit 1; fi
 
 # Its picture for doc/.
 layout-png: doc/cdta_layout.png
@@ -101,8 +118,9 @@ signoff: netlist layout model
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-# The README's test command: measurement tests, then signoff run on each configuration.
-test: pytest signoff
+# The README's test command: measurement tests, the own wide-metal space check, then signoff run on each
+# configuration.
+test: pytest widespace signoff
 
 # Once, outside CI: each block's shortest bench and the filter's mid and tune at the crossings, into doc/.
 crossings: netlist layout model

@@ -260,6 +260,7 @@ set E    [i 0.15]               ;# a wire's end past its last via's centre (0.05
 set TP   [i 0.44]               ;# track and spine pitch
 set VS   [i 0.20]               ;# via size (Via1 to Via4)
 set GAP  [i 0.50]               ;# space between units in a row
+set CGP  [i 0.60]               ;# between two caps: their Metal5 plates, over 10 wide on a 10 run (Mn.f)
 set CGAP [i 0.40]               ;# row edge to its first track
 set MID  [i 1.20]               ;# between the two halves of a channel (holds the tap bar)
 set RM   [i 1.60]               ;# rows to the rings
@@ -517,13 +518,15 @@ set r 0
 # a resistor's segments are numbered over the whole cell, so that its chain may run on over rows
 array set rseg {}
 foreach list $rowunits {
-    set x 0; set placed {}
+    set x 0; set placed {}; set last ""; set xend 0
     foreach u $list {
         lassign $u name kind cell bb terms orient nets
         # "@x": the next unit starts at x um or later (a column edge)
         if {$name eq "@"} {set x [expr {max($x, [i $kind])}]; continue}
         lassign $bb bx0 by0 bx1 by1
         if {$kind eq "r" && $x > 0} {set x [expr {$x - $GAP + [i 1.0]}]}
+        if {$kind eq "c" && $last eq "c"} {set x [expr {max($x, $xend + $CGP)}]}
+        set last $kind
         set ox [expr {$x - $bx0}]
         if {$kind eq "r"} {
             if {![info exists rseg($name)]} {set rseg($name) 0}
@@ -539,7 +542,8 @@ foreach list $rowunits {
             lappend tl [list $net [expr {$ox + $tx}] $ty $dir]
         }
         lappend placed [list $name $kind $cell $bb $terms $orient $ox $tl $diode]
-        set x [expr {$x + $bx1 - $bx0 + ($kind eq "r" ? [i 1.0] : $GAP)}]
+        set xend [expr {$x + $bx1 - $bx0}]
+        set x [expr {$xend + ($kind eq "r" ? [i 1.0] : $GAP)}]
     }
     set width [expr {max($width, $x - $GAP)}]
     puts "row $r: [format %.1f [expr {($x - $GAP) / $G}]] um"

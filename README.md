@@ -121,12 +121,18 @@ Two commands do all the set-up and the work on a fresh machine with the tools be
 
     make sim     # the filter at typical, mid code: AC of lp and bp, plot in build/sim/mekora_mid_tt.png;
                  # the leapfrog at codes 0, 8, 15: build/sim/leapfrog_tt.png and doc/leapfrog_tt.png
-    make test    # the README's test command: measurement tests, then `signoff run` on each configuration
+    make test    # the README's test command: measurement tests, `make widespace`, then `signoff run` on each
+                 # configuration
 
 Further targets, outside CI: `make model` (the Verilog-A model, which every simulating target builds first),
 `make datasheet` (the datasheet's curves, doc/ds_*.png, from signoff sim runs at the three corners, about 25
 minutes), `make model-vs-tune` (the model against the transistors at all 16 codes), `make schematic-png` (cds and lgm
 as PNGs; needs xvfb-run), `make layout-png`, `make crossings`.
+
+`make widespace` (in `make test`) is the project's own check of the drawn CDTA's wide-metal space (the kit's rules
+M1.e, M1.f, Mn.e and Mn.f), which stands in where signoff's drc can't see a pair of wide lines (the `tool:` row
+drc_wide_space in `signoff/pending`); it then draws a copy with a planted fault (tests/faults/cdta_cap_space.patch,
+two caps 0.5 um apart), which it must fail.
 
 One bench at one corner, while designing (its figures and the rows they meet, not a sign-off):
 

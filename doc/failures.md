@@ -300,6 +300,10 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
 - DRC, EXTB.b (EXTBlock space 0.31 um): two rppd segments end to end 0.5 um apart, each marker grown 0.18 um. Fix:
   1 um between a resistor and its neighbours.
 - DRC, M4.b: a Metal4 spine 0.18 um from a cap's via-stack pad. Fix: spines keep 0.48 um from stack pads.
+- DRC, M5.f (0.6 um beside a line wider than 10 um over a run of more than 10 um), which signoff's drc does not
+  report: two caps side by side in a row (xd.CCP, xd.CCN, xd.CDG) kept the 0.5 um gap of other units, and their
+  Metal5 bottom plates, 11.2 um and more wide, faced over 11.2 um. Fix: two caps keep 0.6 um (CGP); `make
+  widespace` checks the rule.
 - Extraction ran for more than 10 minutes and found 37 nets of about 140: the drops that go down from a row were
   sent to the lower half of the channel below, with the drops that come up from the row under it, and shorted
   them. Fix: the upper half's index.
