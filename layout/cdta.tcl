@@ -260,7 +260,6 @@ set E    [i 0.15]               ;# a wire's end past its last via's centre (0.05
 set TP   [i 0.44]               ;# track and spine pitch
 set VS   [i 0.20]               ;# via size (Via1 to Via4)
 set GAP  [i 0.50]               ;# space between units in a row
-set CGP  [i 0.60]               ;# between two caps: their Metal5 plates, over 10 wide on a 10 run (Mn.f)
 set CGAP [i 0.40]               ;# row edge to its first track
 set MID  [i 1.20]               ;# between the two halves of a channel (holds the tap bar)
 set RM   [i 1.60]               ;# rows to the rings
@@ -518,15 +517,13 @@ set r 0
 # a resistor's segments are numbered over the whole cell, so that its chain may run on over rows
 array set rseg {}
 foreach list $rowunits {
-    set x 0; set placed {}; set last ""; set xend 0
+    set x 0; set placed {}
     foreach u $list {
         lassign $u name kind cell bb terms orient nets
         # "@x": the next unit starts at x um or later (a column edge)
         if {$name eq "@"} {set x [expr {max($x, [i $kind])}]; continue}
         lassign $bb bx0 by0 bx1 by1
         if {$kind eq "r" && $x > 0} {set x [expr {$x - $GAP + [i 1.0]}]}
-        if {$kind eq "c" && $last eq "c"} {set x [expr {max($x, $xend + $CGP)}]}
-        set last $kind
         set ox [expr {$x - $bx0}]
         if {$kind eq "r"} {
             if {![info exists rseg($name)]} {set rseg($name) 0}
@@ -542,8 +539,7 @@ foreach list $rowunits {
             lappend tl [list $net [expr {$ox + $tx}] $ty $dir]
         }
         lappend placed [list $name $kind $cell $bb $terms $orient $ox $tl $diode]
-        set xend [expr {$x + $bx1 - $bx0}]
-        set x [expr {$xend + ($kind eq "r" ? [i 1.0] : $GAP)}]
+        set x [expr {$x + $bx1 - $bx0 + ($kind eq "r" ? [i 1.0] : $GAP)}]
     }
     set width [expr {max($width, $x - $GAP)}]
     puts "row $r: [format %.1f [expr {($x - $GAP) / $G}]] um"
@@ -736,15 +732,33 @@ set height [expr {$y + $RM}]
 foreach key [array names line] {lassign [split $key ,] hf net; set trk($key) $ly($hf,$line($key))}
 
 # ---- Place the units, their pads and their drops ----
+# Two caps side by side whose bottom plates (Metal5, over 10 um wide) are one net are joined across their 0.5 um gap
+# in Metal5, as one plate: apart, they would need 0.6 um (Mn.f). Caps on two nets keep the gap; none of them faces
+# the other over more than 10 um (make widespace checks).
 set h [expr {$TW / 2}]
 for {set r 0} {$r < $nrows} {incr r} {
     set n 0
+    set plate ""
     foreach u [lindex $rowx $r] {
         lassign $u name kind cell bb terms orient ox tl diode
         set oy [unit_y $r $bb]
         getcell $cell $orient child 0 0 parent $ox $oy
         identify [string map {. _} "${name}_r${r}_$n"]
         unit_extras $kind $ox $oy $terms $diode
+        if {$kind eq "c"} {
+            # the plate: the unit's box less the 1.9 um of its terminals' side (below, or above if flipped)
+            lassign $bb bx0 by0 bx1 by1
+            set flip [expr {[lindex $terms 0 3] eq "up"}]
+            set py0 [expr {$oy + $by0 + ($flip ? 0 : [i 1.9])}]
+            set py1 [expr {$oy + $by1 - ($flip ? [i 1.9] : 0)}]
+            foreach t $terms tn $tl {if {[lindex $t 0] eq "B"} {set bnet [lindex $tn 0]}}
+            set here [list [expr {$ox + $bx0}] $py0 [expr {$ox + $bx1}] $py1 $bnet]
+            if {$plate ne "" && [lindex $plate 4] eq [lindex $here 4]} {
+                rect m5 [lindex $plate 2] [expr {max([lindex $plate 1], $py0)}] [lindex $here 0] \
+                    [expr {min([lindex $plate 3], $py1)}]
+            }
+            set plate $here
+        } else {set plate ""}
         foreach t $tl {lassign $t net x ty dir
             set y0 [expr {$oy + $ty}]
             set yt $trk([expr {$dir eq "up" ? 3 * ($r + 1) : 3 * $r + 1}],$net)

@@ -132,7 +132,7 @@ as PNGs; needs xvfb-run), `make layout-png`, `make crossings`.
 `make widespace` (in `make test`) is the project's own check of the drawn CDTA's wide-metal space (the kit's rules
 M1.e, M1.f, Mn.e and Mn.f), which stands in where signoff's drc can't see a pair of wide lines (the `tool:` row
 drc_wide_space in `signoff/pending`); it then draws a copy with a planted fault (tests/faults/cdta_cap_space.patch,
-two caps 0.5 um apart), which it must fail.
+the bottom plates of the vss caps not joined, 0.5 um apart), which it must fail.
 
 One bench at one corner, while designing (its figures and the rows they meet, not a sign-off):
 

@@ -177,8 +177,8 @@ its extraction in both of the filter's instances.
   a tap bar across each channel, for the 20 um latch-up distance). Each source or drain drops in Metal2 to a Metal3
   track segment in the channel above its row, each gate to the channel below (a flipped unit the other way round);
   a net in more than one channel half is joined by one Metal4 spine. Segments that do not overlap share a track
-  line. Caps (MIM, Metal5 and TopMetal1) and rppd resistors are units of their rows; two caps side by side keep
-  0.6 um, as their Metal5 plates are over 10 um wide (Mn.f).
+  line. Caps (MIM, Metal5 and TopMetal1) and rppd resistors are units of their rows; two caps side by side on one
+  bottom-plate net have their Metal5 plates (over 10 um wide) joined across the gap, which Mn.f would want 0.6 um.
 - The device table holds one line a device, as in the schematic: finger width (the schematic's w / ng), l,
   fingers per unit, units, nets (lgm's matched instances A, B, ... are one line with their units). A drawn finger
   narrower than the schematic's is another device (narrow-width effects) although LVS, which adds widths, passes

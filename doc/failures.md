@@ -302,8 +302,10 @@ Each failure met while designing Mekora: what was seen, its cause, and the fix. 
 - DRC, M4.b: a Metal4 spine 0.18 um from a cap's via-stack pad. Fix: spines keep 0.48 um from stack pads.
 - DRC, M5.f (0.6 um beside a line wider than 10 um over a run of more than 10 um), which signoff's drc does not
   report: two caps side by side in a row (xd.CCP, xd.CCN, xd.CDG) kept the 0.5 um gap of other units, and their
-  Metal5 bottom plates, 11.2 um and more wide, faced over 11.2 um. Fix: two caps keep 0.6 um (CGP); `make
-  widespace` checks the rule.
+  Metal5 bottom plates, 11.2 um and more wide, faced over 11.2 um. Fix: the plates of two neighbouring caps on one
+  net (these three are on vss) are joined across the gap in Metal5, which moves no device, so the extraction
+  keeps its device order and the mismatch samples their draw (moving two caps 0.1 um reordered it, see
+  q_mid_sigma in `signoff/pending`); `make widespace` checks the rule.
 - Extraction ran for more than 10 minutes and found 37 nets of about 140: the drops that go down from a row were
   sent to the lower half of the channel below, with the drops that come up from the row under it, and shorted
   them. Fix: the upper half's index.
