@@ -260,6 +260,7 @@ set E    [i 0.15]               ;# a wire's end past its last via's centre (0.05
 set TP   [i 0.44]               ;# track and spine pitch
 set VS   [i 0.20]               ;# via size (Via1 to Via4)
 set GAP  [i 0.50]               ;# space between units in a row
+set CTS  [i 1.90]               ;# a cap unit's terminal side: below its plate, or above if flipped
 set CGAP [i 0.40]               ;# row edge to its first track
 set MID  [i 1.20]               ;# between the two halves of a channel (holds the tap bar)
 set RM   [i 1.60]               ;# rows to the rings
@@ -319,7 +320,7 @@ proc under {rects ly x y} {
 # ("^" in a row) has its gate contacts on top, so that its gate drops up and its sources and drains down.
 array set made {}
 proc unit {kind w l nf flip} {
-    global made
+    global made CTS
     set key "$kind $w $l $nf $flip"
     if {[info exists made($key)]} {return $made($key)}
     set up [expr {$flip ? "down" : "up"}]; set dn [expr {$flip ? "up" : "down"}]
@@ -400,7 +401,7 @@ proc unit {kind w l nf flip} {
             lassign [bbox $rects] x0 y0 x1 y1
             set e [expr {$flip ? $y1 : $y0}]
             lappend terms [list T [i 1.2] [expr {$e + $sg * [i 1.10]}] $up] [list B [i -1.2] [expr {$e + $sg * [i 0.70]}] $up]
-            set bb [expr {$flip ? [list $x0 $y0 $x1 [expr {$y1 + [i 1.9]}]] : [list $x0 [expr {$y0 - [i 1.9]}] $x1 $y1]}]
+            set bb [expr {$flip ? [list $x0 $y0 $x1 [expr {$y1 + $CTS}]] : [list $x0 [expr {$y0 - $CTS}] $x1 $y1]}]
             set orient 0
         }
     }
@@ -746,11 +747,11 @@ for {set r 0} {$r < $nrows} {incr r} {
         identify [string map {. _} "${name}_r${r}_$n"]
         unit_extras $kind $ox $oy $terms $diode
         if {$kind eq "c"} {
-            # the plate: the unit's box less the 1.9 um of its terminals' side (below, or above if flipped)
+            # the plate: the unit's box less its terminals' side (below, or above if flipped)
             lassign $bb bx0 by0 bx1 by1
             set flip [expr {[lindex $terms 0 3] eq "up"}]
-            set py0 [expr {$oy + $by0 + ($flip ? 0 : [i 1.9])}]
-            set py1 [expr {$oy + $by1 - ($flip ? [i 1.9] : 0)}]
+            set py0 [expr {$oy + $by0 + ($flip ? 0 : $CTS)}]
+            set py1 [expr {$oy + $by1 - ($flip ? $CTS : 0)}]
             foreach t $terms tn $tl {if {[lindex $t 0] eq "B"} {set bnet [lindex $tn 0]}}
             set here [list [expr {$ox + $bx0}] $py0 [expr {$ox + $bx1}] $py1 $bnet]
             if {$plate ne "" && [lindex $plate 4] eq [lindex $here 4]} {

@@ -15,8 +15,8 @@ import sys
 
 import pya
 
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
-
+# rule prefix: GDS layer of Metal1 to Metal5
+LAYERS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0)}
 
 
 def fail(msg):
@@ -44,8 +44,8 @@ for layer, (num, dt) in LAYERS.items():
     if metal.is_empty():
         fail(f"no {layer} ({num}/{dt}) in {inp}")  # noqa: F821
     for k in ("e", "f"):
-        key = f"M1_{k}" if layer == "Metal1" else f"Mn_{k}"
-        rule = f"{'M1' if layer == 'Metal1' else 'M' + layer[-1]}.{k}"
+        key = f"{'M1' if layer == 'M1' else 'Mn'}_{k}"
+        rule = f"{layer}.{k}"
         s, w, cr = (float(table[key + x]) for x in ("", "_w", "_cr"))
         half = dbu(w / 2)
         wide = metal.sized(-half).sized(half) & metal
